@@ -20,7 +20,7 @@ r2 g 0 1meg
 r3 b 0 1meg
 .ends
 .subckt inverter in out vdd vss
-xmp out in vdd vdd sky130_fd_pr__pfet_test w=1 l=0.5
+xmp out in vdd vdd sky130_fd_pr__pfet_test w=1 l=0.5 $ pull-up, inline comment
 xmn out in vss vss sky130_fd_pr__nfet_test
 + w=1 l=0.5
 .ends

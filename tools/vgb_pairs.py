@@ -12,7 +12,7 @@ def logical_lines(text):
     """SPICE lines with continuations joined, comments dropped, lower case."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
+        line = re.split(r"\s[;$]", " " + raw)[0][1:].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+"):

@@ -1,0 +1,38 @@
+# IBADEX build and checks
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/ibadex.toml
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+include tb/Makefile.cosim
+
+.PHONY: all ramp test signoff tables probe check-probe headroom clean
+
+all: cosim
+
+# main job: the 33-level ramp at the typical corner
+ramp: cosim
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+test: cosim check-probe
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+# gm/ID and delay tables
+tables:
+	$(PYTHON) tools/gmid_tables.py --out doc/tables
+
+# gate-bulk probe of the start-up bench
+probe:
+	$(PYTHON) tools/vgb_pairs.py benches/startup.sp spice/*.sp $(KIT_CELLS) --out benches/startup_vgb.inc
+
+check-probe:
+	mkdir -p build
+	$(PYTHON) tools/vgb_pairs.py benches/startup.sp spice/*.sp $(KIT_CELLS) --out build/startup_vgb.inc
+	diff -u benches/startup_vgb.inc build/startup_vgb.inc
+
+clean: clean-cosim
+	rm -rf build

@@ -1,0 +1,23 @@
+IBADEX TIA release from outputs at VDDA, code 0
+.include spice/dac_array.sp
+.include spice/ibadex.sp
+.param clk_level=0
+.include benches/static_fixture.inc
+
+* both outputs and virtual grounds start at the rail, the latched state
+.ic v(OUTP)={vdd} v(OUTN)={vdd} v(xdut.INP)={vdd} v(xdut.INN)={vdd}
+
+.control
+set num_threads=1
+save v(OUTP) v(OUTN) v(xdut.VCM)
+tran 20n 30u
+let error_p = abs(v(OUTP) - v(xdut.VCM))
+let error_n = abs(v(OUTN) - v(xdut.VCM))
+meas tran end_error_p find error_p at=29u
+meas tran end_error_n find error_n at=29u
+let out_error_mv = 1e3 * ((end_error_p + end_error_n + abs(end_error_p - end_error_n)) / 2)
+let start_v = v(OUTP)[0]
+echo "start_outp_v = $&start_v"
+echo "out_error_mv = $&out_error_mv"
+.endc
+.end
