@@ -2,7 +2,11 @@ IBADEX TIA release from outputs at VDDA, code 0
 .include spice/dac_array.sp
 .include spice/ibadex.sp
 .param clk_level=0
+.include benches/latch_states_top.inc
 .include benches/static_fixture.inc
+xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
++ POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
++ NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex
 
 * both outputs and virtual grounds start at the rail, the latched state
 .ic v(OUTP)={vdd} v(OUTN)={vdd} v(xdut.INP)={vdd} v(xdut.INN)={vdd}

@@ -69,3 +69,22 @@ def test_garbled_or_short_input(tmp_path):
     np.savetxt(short, np.column_stack([np.linspace(0, 1e-6, 50), np.zeros(50)]))
     with pytest.raises(ValueError):
         ramp_levels.main([str(short), "--start", str(START), "--period", str(PERIOD)])
+
+
+def test_longer_last_code(tmp_path, capsys):
+    # the last code is held 12 clocks and reaches its level only after 9 of them
+    codes = np.arange(-16, 17)
+    time = np.arange(0, START + (32 * 8 + 12 + 3) * PERIOD, 5e-9)
+    volts = np.full_like(time, -2.0)
+    for index, code in enumerate(codes[:-1]):
+        volts[time >= START + index * 8 * PERIOD + 1.5 * PERIOD] = code * 0.125
+    volts[time >= START + 256 * PERIOD + 1.5 * PERIOD] = 1.0
+    volts[time >= START + 265 * PERIOD] = 2.0
+    path = tmp_path / "ramp.txt"
+    np.savetxt(path, np.column_stack([time, volts]))
+    ramp_levels.main([str(path), "--start", str(START), "--period", str(PERIOD), "--latency-clocks", "1.5", "--last-clocks", "12"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["fullscale_v"]) == pytest.approx(2.0, abs=1e-3)
+    ramp_levels.main([str(path), "--start", str(START), "--period", str(PERIOD), "--latency-clocks", "1.5"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["fullscale_v"]) < 1.8

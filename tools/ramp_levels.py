@@ -35,11 +35,18 @@ def window_mean(time, volts, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
-def levels(time, volts, start, period, clocks_per_code, codes, average_clocks, latency_clocks):
-    """Mean output over the last average_clocks of each code, shifted by the latency."""
+def levels(time, volts, start, period, clocks_per_code, codes, average_clocks, latency_clocks,
+           last_clocks=None):
+    """Mean output over the last average_clocks of each code, shifted by the latency.
+
+    The last code may be held longer (last_clocks) so that the full-scale end point is settled.
+    """
     result = []
     for index, _ in enumerate(codes):
-        end = start + (index + 1) * clocks_per_code * period + latency_clocks * period
+        clocks = (index + 1) * clocks_per_code
+        if index == len(codes) - 1 and last_clocks is not None:
+            clocks = index * clocks_per_code + last_clocks
+        end = start + clocks * period + latency_clocks * period
         result.append(window_mean(time, volts, end - average_clocks * period, end))
     return np.array(result)
 
@@ -67,11 +74,12 @@ def main(argv=None):
     parser.add_argument("--last", type=int, default=16)
     parser.add_argument("--average-clocks", type=float, default=3)
     parser.add_argument("--latency-clocks", type=float, default=2)
+    parser.add_argument("--last-clocks", type=int, help="clocks the last code is held (default: as the others)")
     args = parser.parse_args(argv)
     codes = list(range(args.first, args.last + 1))
     time, volts = read_wave(args.wave)
     values = levels(time, volts, args.start, args.period, args.clocks_per_code, codes,
-                    args.average_clocks, args.latency_clocks)
+                    args.average_clocks, args.latency_clocks, args.last_clocks)
     full_scale, slope, error_lsb, within = judge(codes, values)
     if slope <= 0:
         print(f"ramp falls: slope {slope:.4g} V a code", file=sys.stderr)
