@@ -1,30 +1,47 @@
-IBADEX loop gains: TIA differential and common mode, bias generator loops
+IBADEX loop gains: TIA differential and common mode, every bias generator loop
 .include spice/dac_array.sp
 .include spice/ibadex.sp
 .param clk_level=0
 .include benches/latch_states_open.inc
 .include benches/static_fixture.inc
 
-* whole circuit with the TIA loop opened between its output devices and every load
-xdac VDDA 0 VDDD VREF PGOOD CLK INP INN VCM IBT
+* the whole circuit, each loop closed through a Tian probe pair (series source, shunt current)
+xbias VREF PGOOD VDDA 0 VDDD VGP VCP VGN VCN VONP VONN VCM IBT
++ ly1 lx1 lx2 ly3 lx3 ly4 lx4 lx5 ly5 lx6 ly6 bias_gen_core
+vcm_tap ly2 VCM dc 0
+xcore VDDA 0 VDDD CLK INP INN VCM VGP VCP VGN VCN VONP VONN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
-+ NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex_dac
++ NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex_core
 xamplifier INP INN DRVP DRVN OUTP OUTN VCM IBT VDDA 0 tia_amplifier
 xfeedback INP INN OUTP OUTN 0 tia_feedback
 
-* Tian probes
+* TIA probes between the output devices and every load
 vprobep OUTP DRVP dc 0 ac 0
 vproben OUTN DRVN dc 0 ac 0
 iprobep 0 OUTP dc 0 ac 0
 iproben 0 OUTN dc 0 ac 0
 
+* bias loops: V-to-I, VCM buffer, VONP, VONN, VGP and VGN settling amplifiers
+vloop1 lx1 ly1 dc 0 ac 0
+iloop1 0 lx1 dc 0 ac 0
+vloop2 lx2 ly2 dc 0 ac 0
+iloop2 0 lx2 dc 0 ac 0
+vloop3 lx3 ly3 dc 0 ac 0
+iloop3 0 lx3 dc 0 ac 0
+vloop4 lx4 ly4 dc 0 ac 0
+iloop4 0 lx4 dc 0 ac 0
+vloop5 lx5 ly5 dc 0 ac 0
+iloop5 0 lx5 dc 0 ac 0
+vloop6 lx6 ly6 dc 0 ac 0
+iloop6 0 lx6 dc 0 ac 0
+
 .control
 set num_threads=1
-let pm_min = 1000
-let cm_pm_min = 1000
-let ugf_min = 1e12
-let cm_ugf_min = 1e12
+set pm_min = 1000
+set cm_pm_min = 1000
+set bias_pm_min = 1000
 
+* TIA loops at code 0 and +16
 foreach code 0 16
   if $code = 16
     foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -81,27 +98,53 @@ foreach code 0 16
   meas ac cm_ugf when tdb_cm=0 cross=last
   meas ac ph_ugf find tph_dm at=ugf
   meas ac cm_ph_ugf find tph_cm at=cm_ugf
-  meas ac a0_db find tdb_dm at=10
-  meas ac cm_a0_db find tdb_cm at=10
   let pm = 180+ph_ugf
   let cm_pm = 180+cm_ph_ugf
-  echo "code $code: pm $&pm deg at $&ugf Hz, cm_pm $&cm_pm deg at $&cm_ugf Hz, dc loop gain $&a0_db dB, cm $&cm_a0_db dB"
-  if pm < pm_min
-    let pm_min = pm
+  echo "code $code: pm $&pm deg at $&ugf Hz, cm_pm $&cm_pm deg at $&cm_ugf Hz"
+  if pm < $pm_min
+    set pm_min = "$&pm"
   end
-  if cm_pm < cm_pm_min
-    let cm_pm_min = cm_pm
-  end
-  if ugf < ugf_min
-    let ugf_min = ugf
-  end
-  if cm_ugf < cm_ugf_min
-    let cm_ugf_min = cm_ugf
+  if cm_pm < $cm_pm_min
+    set cm_pm_min = "$&cm_pm"
   end
 end
-echo "pm_deg = $&pm_min"
-echo "cm_pm_deg = $&cm_pm_min"
-echo "ugf_hz = $&ugf_min"
-echo "cm_ugf_hz = $&cm_ugf_min"
+
+* bias loops at code 0; the settling amplifiers run only while PGOOD is low
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam cell$cell = 0
+end
+reset
+foreach loop 1 2 3 4 5 6
+  if $loop = 5
+    alter vpgood dc = 0
+  end
+  op
+  alter vloop$loop acmag=1
+  ac dec 20 10 200meg
+  set vrun = $curplot
+  alter vloop$loop acmag=0
+  alter iloop$loop acmag=1
+  ac dec 20 10 200meg
+  set irun = $curplot
+  alter iloop$loop acmag=0
+  let tv = -{$vrun}.v(ly$loop)/{$vrun}.v(lx$loop)
+  let ti = {$irun}.i(vloop$loop)/(1-{$irun}.i(vloop$loop))
+  let t_bias = (tv*ti-1)/(tv+ti+2)
+  let tdb_bias = db(t_bias)
+  let tph_bias = 180/pi*cph(t_bias)
+  let bias_ugf = 0
+  let bias_ph = -180
+  meas ac bias_ugf when tdb_bias=0 cross=last
+  meas ac bias_ph find tph_bias at=bias_ugf
+  let bias_pm = 180+bias_ph
+  echo "bias loop $loop: pm $&bias_pm deg at $&bias_ugf Hz"
+  if bias_pm < $bias_pm_min
+    set bias_pm_min = "$&bias_pm"
+  end
+end
+
+echo "pm_deg = $pm_min"
+echo "cm_pm_deg = $cm_pm_min"
+echo "bias_pm_deg = $bias_pm_min"
 .endc
 .end

@@ -1,12 +1,9 @@
 * IBADEX top: bias, 16 switch drivers, cell array and TIA
 
-* everything but the amplifier, so that the stability bench can break the TIA loop
-.subckt ibadex_dac VDDA VSSA VDDD VREF PGOOD CLK INP INN VCM IBT
+* drivers and cells between the bias lines and the virtual grounds
+.subckt ibadex_core VDDA VSSA VDDD CLK INP INN VCM VGP VCP VGN VCN VONP VONN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15
-
-* bias
-xbias VREF PGOOD VDDA VSSA VDDD VGP VCP VGN VCN VONP VONN VCM IBT bias_gen
 
 * clock spine to the drivers, estimated
 rclk CLK CLKD 50
@@ -48,13 +45,14 @@ xarray INP INN VCM VDDA VSSA VGP VCP VGN VCN
 + SPP13 SPN13 SPD13 SNP13 SNN13 SND13
 + SPP14 SPN14 SPD14 SNP14 SNN14 SND14
 + SPP15 SPN15 SPD15 SNP15 SNN15 SND15 dac_array
-.ends ibadex_dac
+.ends ibadex_core
 
 .subckt ibadex VDDA VSSA VDDD VREF PGOOD CLK OUTP OUTN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15
-xdac VDDA VSSA VDDD VREF PGOOD CLK INP INN VCM IBT
+xbias VREF PGOOD VDDA VSSA VDDD VGP VCP VGN VCN VONP VONN VCM IBT bias_gen
+xcore VDDA VSSA VDDD CLK INP INN VCM VGP VCP VGN VCN VONP VONN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
-+ NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex_dac
++ NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex_core
 xtia INP INN OUTP OUTN VCM IBT VDDA VSSA tia
 .ends ibadex

@@ -10,9 +10,9 @@ TOTALS = """onoise_total = 1.214984e-06
 onoise_total_r1 = 8.591233e-07
 onoise_total_r1_1overf = 0.000000e+00
 onoise_total_r1_thermal = 8.591233e-07
-onoise_total_m.x1.m2 = 3.0e-07
-onoise_total_m.x1.m2_id = 2.9e-07
-onoise_total_m.x1.m2_1overf = 7.0e-08
+onoise_total.m.x1.m2 = 3.0e-07
+onoise_total.m.x1.m2.id = 2.9e-07
+onoise_total.m.x1.m2.1overf = 7.0e-08
 onoise_total_r2 = 9.591233e-07
 onoise_total_r2_1overf = 0.000000e+00
 onoise_total_r2_thermal = 9.591233e-07
@@ -41,9 +41,11 @@ def test_ranking_in_other_order(tmp_path):
 
 @pytest.mark.parametrize("value", ["-2.0e-08", "nan", "inf"])
 def test_negative_or_nan_contribution_fails(tmp_path, capsys, value):
-    text = TOTALS.replace("onoise_total_m.x1.m2_id = 2.9e-07", f"onoise_total_m.x1.m2_id = {value}")
+    text = TOTALS.replace("onoise_total.m.x1.m2.id = 2.9e-07", f"onoise_total.m.x1.m2.id = {value}")
     assert noise_report.main([write(tmp_path, text)]) == 1
-    assert "vout_uvrms" not in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "vout_uvrms" not in out
+    assert "bad_contributions = 1" in out
 
 
 def test_missing_or_garbled(tmp_path):

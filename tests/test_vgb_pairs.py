@@ -14,6 +14,9 @@ r1 d s 1k
 r2 g 0 1meg
 r3 b 0 1meg
 .ends
+.subckt sky130_fd_pr__res_high_po r0 r1 b w=1 l=1
+r1 r0 r1 1k
+.ends
 .subckt sky130_fd_pr__pfet_test d g s b w=1 l=1
 r1 d s 1k
 r2 g 0 1meg
@@ -25,6 +28,7 @@ xmn out in vss vss sky130_fd_pr__nfet_test
 + w=1 l=0.5
 .ends
 .subckt pair a b vdd vss
+xload mid vss vss sky130_fd_pr__res_high_po w=1.41 l=10
 xfirst a mid vdd vss inverter
 xsecond mid b vdd vss inverter
 .ends

@@ -36,10 +36,12 @@ def check(values):
 def contributors(values):
     """Per-device totals: the vectors that have component vectors under them."""
     names = [name for name in values if name != "onoise_total"]
+    prefixes = {name: (name + "_", name + ".") for name in names}
     devices = [name for name in names
-               if any(other.startswith(name + "_") for other in names if other != name)]
-    ranked = sorted(devices, key=lambda name: values[name], reverse=True)
-    return [(name[len("onoise_total_"):], values[name]) for name in ranked]
+               if any(other.startswith(prefixes[name]) for other in names if other != name)]
+    finite = [name for name in devices if math.isfinite(values[name])]
+    ranked = sorted(finite, key=lambda name: values[name], reverse=True)
+    return [(name[len("onoise_total") + 1:], values[name]) for name in ranked]
 
 
 def main(argv=None):
@@ -49,13 +51,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     values = read_totals(args.totals)
     bad = check(values)
-    for name in bad:
+    for name in bad[:args.top]:
         print(f"bad contribution: {name} = {values[name]}")
     for name, value in contributors(values)[:args.top]:
         print(f"contributor {name}: {value * 1e6:.3f} uVrms")
     total = values["onoise_total"]
     if bad:
-        print(f"noise_bad_contributions = {len(bad)}")
+        # the simulator's total leaves these devices out, so it is printed under another name
+        print(f"total_without_bad_uvrms = {total * 1e6:.4f}")
+        print(f"bad_contributions = {len(bad)}")
         return 1
     print(f"vout_uvrms = {total * 1e6:.4f}")
     return 0

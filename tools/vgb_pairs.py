@@ -89,6 +89,8 @@ def flatten(lines, subcircuits, prefix="", nets=None, pairs=None, depth=0):
                 raise ValueError(f"MOSFET {prefix}{name} has {len(flat)} terminals")
             pairs.add((flat[1], flat[3]))
             continue
+        if model.startswith("sky130_fd_pr__"):
+            continue
         if model not in subcircuits:
             raise ValueError(f"unknown subcircuit {model} in {prefix}{name}")
         ports, body = subcircuits[model]
