@@ -2,7 +2,6 @@ IBADEX unit-current matching, each cell alone at +1
 .include spice/dac_array.sp
 .include spice/ibadex.sp
 .param clk_level=0
-.include benches/latch_states_top.inc
 .include benches/static_fixture.inc
 xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
@@ -11,18 +10,19 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 .control
 set num_threads=1
 op
+let logic_high = v(vddd_in)
+set high = "$&logic_high"
 let dump_dm = v(OUTP) - v(OUTN)
 set zero = "$&dump_dm"
 echo "# output step of each cell alone at +1, volts" > units.txt
 
-* the cell's select lines and its driver's latches move together
+* NEG low with POS high is +1; CLK is held low, so the driver latches follow
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam cell$cell = 1
-  reset
+  alter vneg$cell dc = 0
   op
   let step = v(OUTP) - v(OUTN) - $zero
   echo "unit $cell $&step" >> units.txt
-  alterparam cell$cell = 0
+  alter vneg$cell dc = $high
 end
 .endc
 .end

@@ -2,7 +2,6 @@ IBADEX loop gains: TIA differential and common mode, every bias generator loop
 .include spice/dac_array.sp
 .include spice/ibadex.sp
 .param clk_level=0
-.include benches/latch_states_open.inc
 .include benches/static_fixture.inc
 
 * the whole circuit, each loop closed through a Tian probe pair (series source, shunt current)
@@ -45,11 +44,14 @@ set bias_pm_min = 1000
 foreach code 0 16
   if $code = 16
     foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      alterparam cell$cell = 1
+      alter vneg$cell dc = 0
     end
-    reset
   end
   op
+  if $code = 0
+    let logic_high = v(vddd_in)
+    set high = "$&logic_high"
+  end
 
   * differential then common-mode voltage injection
   alter vprobep acmag=1
@@ -111,9 +113,8 @@ end
 
 * bias loops at code 0; the settling amplifiers run only while PGOOD is low
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam cell$cell = 0
+  alter vneg$cell dc = $high
 end
-reset
 foreach loop 1 2 3 4 5 6
   if $loop = 5
     alter vpgood dc = 0

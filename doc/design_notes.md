@@ -1,0 +1,61 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the run that made them. Scratch runs were plain ngspice decks at the named corner; bench runs are `signoff sim signoff/ibadex.toml BENCH --corner CORNER`.
+
+## Unit cell and array
+
+**VGP short over its gate-bulk budget.** With the PMOS main device at W 100 / L 1, VGP sat at 3.73 V at fast_hot, above the 3.7 V the plan allows the released short. The main device is now W 50 / L 2 and VGP is 3.62 V (operating point of bias_gen with one cell, fast_hot).
+
+**Headroom at slow_cold.** ngspice drops the temperature coefficient of res_xhigh_po, so every bench underestimates R_deg at -40 C. The cell takes `rdeg_scale`, and the headroom run lengthens both degeneration resistors by 1.1817, the kit's coefficient from 25 C to -40 C. There every cell device keeps at least 0.19 V above its saturation voltage (main 0.275 V with V_dsat 0.077 V, cascode 0.475 V, switch 0.448 V).
+
+## Bias generator
+
+**False operating points.** The res_xhigh_po model has operating points with about 1 kV across a unit resistor, and ngspice's default gmin stepping settled on one at slow_cold (-1262 V and +1302 V on two nodes, sink current 3.69 uA instead of 2.85 uA) and gave a fake 27 degree margin at fast_hot. Every run now uses `gmin=1e-10` (set for all simulations in `signoff/ibadex.toml`), with which 36 of 36 scratch operating points over process, temperature, supply and PGOOD came out right.
+
+**Slow filter settling.** Through the replica alone the shorted lines settled with a time constant of about 7.7 us, 42 us after the ramp at tt. Two settling amplifiers now force the filtered lines to fast copies of the replicas while PGOOD is low.
+
+**Settling amplifier offset.** Unequal drain voltages on L 1 mirrors gave 6 to 10 mV of offset, up to 0.9 % of the cell current. Narrow strong-inversion mirrors at L 2 and a PMOS input pair on the VGN side bring it to 0.46 % at most.
+
+**Starved sink copy.** A PMOS enable switch driven from the clamped shifter pushed the copy's cascodes into triode (2.36 uA instead of 2.85 uA at slow_cold). The switch was removed and the copy made half size and always on.
+
+**PGOOD raised early.** With PGOOD at 10 us the assists switched off at once and the shorts opened too early, leaving the output 21 % low. The release is now two steps: the settling amplifiers stop first and the shorts open 16 to 28 us later.
+
+**VONN railing during the ramp.** VONN reached 4.99 V at tt because VCM slewed too slowly (4 uA into 20 pF). The VCM buffer tail is now 8 uA with 10 pF.
+
+**Flat loop gain in the V-to-I loop.** A 59 kOhm nulling resistor against 1/gm of 20 kOhm flattened the gain near crossover. It is now 30 kOhm with 7.5 pF.
+
+**Filter noise.** The first filter (130 MOhm, 80 pF) left 6.6 uVrms in band at fast_hot once the resistor's own noise, which `.noise` leaves out, was added by hand with the silicon temperature coefficient. 177 MOhm with 100 pF gives 5.0 uVrms.
+
+**Shorted resistor.** A sense node first had the name of a unit stack's inner node, which shorted that resistor. It was renamed.
+
+## Switch driver
+
+**Static level shifter into the floating domain.** A PMOS-cascode latch and a PMOS-only shifter followed by a NAND stage both failed, because the switch-gate domains are only a little wider than two PMOS thresholds, so the cascode floor is no valid low. The gates are now held by latches written in a short window after each falling clock edge.
+
+**Overlap too small.** The first cut overlapped the source-side switches by only 0.335 ns at tt because the latch PMOS was too strong (L 1). L 2 on the source side and L 1.5 on the sink side give 0.93 and 1.22 ns.
+
+**Write undershoot.** With a 2 ns window the written node went 0.77 V below VONP. The window is 0.8 ns and the latch NMOS is wider.
+
+## TIA
+
+**Flicker of the first-stage loads.** With loads at L 8 each load gave 2.54 uVrms at slow_hot and the TIA's own noise was 4.1 uVrms. At L 16 each gives 1.45 uVrms and the TIA 2.88 uVrms (scratch `.noise`, ideal bias).
+
+**Common-mode margin after the longer loads.** The longer loads added gate capacitance on the 2:1 CMFB mirror node, and the CM margin fell to 57 degrees at fast_hot. A 1:1 mirror at 10 uA a branch, with the error pair at gm/ID 8, gives 76 degrees or more.
+
+**Outputs latched at VDDA.** With both outputs started at VDDA and no start-up device, they were still at 4.98 V (tt) and 4.48 V (slow_cold) after 20 us. Two PMOS devices from the tail into the first-stage outputs, gated by the bias diode, now pull the outputs back within 3.1 to 4.8 us at every corner and carry no current in normal operation.
+
+**Settling against the 2.5 us target.** Settling to 0.1 % takes 6.9 R_fb C_f, 2.77 us at tt with the planned 20 pF. C_f stays at the plan's value, and the conversion bench averages each level late enough for 0.1 LSB.
+
+**Impact ionisation at fast_hot.** The PMOS devices pass about 20 % extra drain current from the well at 3 V of V_SD, differently in the input and CMFB pairs, so the output common mode sits 22 mV below VCM. This moves the virtual grounds 22 mV away from DUMP, which changes a cell's current negligibly, so it is left.
+
+## Benches and simulation
+
+**Noise of fully-on thick-oxide NMOS.** The whole-circuit `.noise` at code 0 (tt) listed 177 nfet_g5v0d10v5 devices with a NaN contribution, and ngspice's total of 4.44 uVrms silently leaves them out. The kit's thermal noise for this device goes negative in triode at high gate overdrive: at V_DS 50 mV it is NaN for L 0.5 at V_GS 3.2 V (2.3 V for W 5) and for L 1 at 5.0 V. The devices are the latch, buffer and output NMOS of every switch driver and one switch in bias_gen, all on at DC with V_GS of 3 V or more. The bench fails on them as intended, so the noise row stays open until those devices are resized or biased out of that region.
+
+**Noise analysis without an AC input.** ngspice aborts `.noise` with "Too many iterations without convergence" when its input source has no AC value, which looked like a convergence failure. The bench sets the AC value of the reference source just before the analysis, so that no loop-gain run sees it.
+
+**Latches at DC.** The switch-driver latches are written only in a window after a falling clock edge, so a static operating point can settle in either state or between them. The static benches set every latch with `.nodeset` lines generated from the cell state parameters (`tools/latch_states.py`) and drive the select lines from the same parameters.
+
+**Transient cost of the whole circuit.** About 2,300 MOSFETs cost about 70 ms a time point, so a clock period with its two bursts of edges costs about 7 s, and XSPICE lowers trtol to 1, which triples the time points. The conversion bench restores trtol 7, lets steps grow to 50 ns between edges, uses KLU, and plays 4 clocks a code instead of 8. Each level is averaged over the last clock before the next code reaches the switches, 2.95 to 3.95 periods after its own switching (2.4 to 3.2 time constants of the TIA), so every level lags by about 0.1 LSB, and the end codes are held longer so that full scale is taken settled.
+
+**Loop-breaking views hidden from the sign-off.** The stability bench instantiates bias_gen_core, tia_amplifier and tia_feedback, which live inside the listed cells' files, and the sign-off supplied only the cells it could trace. They are listed as their own cells with the same schematic files.
