@@ -11,8 +11,9 @@ rvddd vddd_in VDDD 0.5
 vvref vref_in 0 dc 1.2 pwl(0 0 10u 1.2)
 rvref vref_in VREF 1k
 
-* PGOOD rises at 60 us
-vpgood pgood_in 0 dc {vddd} pwl(0 0 60u 0 60.001u {vddd})
+* PGOOD rises at 60 us unless a row asks for another time
+.param pgood_us=60
+vpgood pgood_in 0 dc {vddd} pwl(0 0 {pgood_us*1e-6} 0 {pgood_us*1e-6+1e-9} {vddd})
 rpgood pgood_in PGOOD 1k
 
 * clock: a few cycles around the end of reset, stopped once +16 is in, then 16 cycles from 210 us

@@ -31,7 +31,7 @@ xa4 afirst amir VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 p
 xa5 gref afirst VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * twice the mirror width at twice its current, so no systematic offset
 xa6 gref nbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrz afirst azero VSSA sky130_fd_pr__res_xhigh_po w=1.41 l=20
+xrz afirst azero VSSA sky130_fd_pr__res_high_po w=1.41 l=123
 xcc azero gref sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * reference current, 12.5 uA into the source replica
@@ -237,13 +237,17 @@ xcfn4 VGN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xshp VGP shortp VGPR VGPR sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xshn VGN shortn VGNR VGNR sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* Every NMOS below that is on at DC with VONN on its gate sits in triode at
+* a high overdrive. It uses L 4 because the kit's model returns NaN thermal
+* noise there at L 0.5 and, at slow_cold, also at L 2.
+
 * PGOOD inverter, VDDD domain
 xip pgoodb PGOOD VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xin pgoodb PGOOD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level shifter into VSSA..VONN
-xla lna PGOOD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlb lnb pgoodb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xla lna PGOOD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlb lnb pgoodb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlc lna lnb VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld lnb lna VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -254,19 +258,19 @@ xld lnb lna VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xrdl1 lnb dly1 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=270
 xcdl1 dly1 VSSA sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xd1ap settle dly1 VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1an settle dly1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1an settle dly1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd1bp settled settle VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1bn settled settle VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1bn settled settle VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdl2 settled dly2 VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=540
 xcdl2 dly2 VSSA sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xd2ap dlyb dly2 VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2an dlyb dly2 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2an dlyb dly2 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2bp shortn dlyb VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2bn shortn dlyb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2bn shortn dlyb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level shifter into VONP..VDDA, clamped at VONP
-xha hya shortn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhb hyb dlyb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xha hya shortn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xhb hyb dlyb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xhc hya VONP hua VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhd hyb VONP hub VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhe hua hub VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -274,7 +278,7 @@ xhf hub hua VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 
 * split-rail stage for the VGP short
 xsu shortp hua VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsd shortp dlyb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd shortp dlyb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * settling amplifiers
 * While the filters are shorted, each amplifier forces its replica line to a
@@ -282,7 +286,7 @@ xsd shortp dlyb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 * instead of through the replica (time constant about 8 us). Their tails come
 * from the amplifier bias branch, not from I_ref.
 xgptail gptail nbn gpen VSSA sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xgpen gpen settle VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgpen gpen settle VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xgp1 gpmir gpa gptail VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xgp2 GPSET VGPR gptail VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * gm/ID 9.1 at L 2 (gm/ID table, ID/W 1e-6)
@@ -292,7 +296,7 @@ xgp4 GPSET gpmir VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 
 * and the offset from unequal drain voltages stays near 1 mV
 
 xgnref gnbias nbn gnen VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgnen gnen settle VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgnen gnen settle VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgnd gnbias gnbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgntail gntail gnbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xgn1 gnmir gna gntail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -352,35 +356,78 @@ xmwn dwn VGNR swn VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=
 xcwn NSENSE VCN dwn VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsenn VCM VONN NSENSE VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VONP regulator, shunt to VSSA
+* class-AB bias for the VONP and VONN output stages
+* Each output stage is a PMOS and an NMOS common source with a floating pair
+* between their gates (xpabn/xpabp, xnabn/xnabp). The stacks below close the
+* translinear loops, so every output device idles at three stack currents
+* (about 6.5 uA at tt) and either side can still drive tens of microamps.
+xabp1 abp1 abp1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xabp2 abp abp abp1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xabpi abp nbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xabni abn nbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xabn2 abn abn abn1 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xabn1 abn1 abn1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* VONP regulator
 xptail ptail nbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp1 pmir PGATE ptail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp2 pfirst tgtp ptail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* gm/ID 16.4 at L 2 (gm/ID table, ID/W 5e-8)
+xp1 pmir PGATE ptail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xp2 pfirst tgtp ptail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* gm/ID 16.6 at L 4 (gm/ID table, ID/W 2.7e-8)
+* The input pair and the floating PMOS see up to 3.9 V V_DS. They use L 4
+* because the kit's L 2 PMOS bin sends about a quarter of its current into the
+* well at that V_DS and 125 C, which the amplifier would read as 40 mV offset.
 xp3 pmir pmir VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp4 pfirst pmir VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpshunt VONP pfirst VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* gm/ID 15.9 at L 1 (gm/ID table, ID/W 4.9e-7)
-xpfeed VONP nbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrzp pfirst pzero VSSA sky130_fd_pr__res_xhigh_po w=1.41 l=40
+
+* push-pull output
+xpsink VONP pfirst VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* gm/ID 16.9 at L 1 (gm/ID table, ID/W 3.5e-7)
+xpsource VONP pup VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* gm/ID 16.6 at L 1 (gm/ID table, ID/W 1.6e-7)
+* The gate feeds are two unit devices each. One double-width device mirrors
+* about 10 % off, and the amplifier has to supply the difference.
+xpupfeed0 pup nbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpupfeed1 pup nbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdnfeed0 pfirst nbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdnfeed1 pfirst nbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpabn pup abn pfirst VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 11.8 at L 2 (gm/ID table, ID/W 5.3e-7)
+xpabp pfirst abp pup VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* compensation and decoupling
+* The zero resistors are res_high_po. Their node sees only the resistor and a
+* capacitor, and res_xhigh_po made the matrix singular there in gmin stepping.
+xrzp pfirst pzero VSSA sky130_fd_pr__res_high_po w=1.41 l=246
 xccp pzero VONP sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcdp0 VONP VDDA sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcdp1 VONP VDDA sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdp2 VONP VDDA sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 60 pF a side takes the 0.4 pC switch-gate pulses with about 7 mV of step
 
-* VONN regulator, shunt to VDDA
+* VONN regulator
 xntail ntail nbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn1 nmir NGATE ntail VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn2 nfirst tgtn ntail VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * gm/ID 17.8 at L 2 (gm/ID table, ID/W 9e-8)
 xn3 nmir nmir VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn4 nfirst nmir VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnshunt VONN nfirst VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* gm/ID 14.5 at L 1 (gm/ID table, ID/W 3e-7)
-xnfeed VONN nbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrzn nfirst nzero VSSA sky130_fd_pr__res_xhigh_po w=1.41 l=40
+
+* push-pull output
+xnsource VONN nfirst VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xnsink VONN ndn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xnupfeed0 nfirst nbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnupfeed1 nfirst nbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xndnfeed0 ndn nbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xndnfeed1 ndn nbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnabn nfirst abn ndn VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnabp ndn abp nfirst VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* compensation and decoupling
+xrzn nfirst nzero VSSA sky130_fd_pr__res_high_po w=1.41 l=246
 xccn nzero VONN sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcdn0 VONN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcdn1 VONN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdn2 VONN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * TIA bias, 3.2 unit sinks
 xrt VSSA st VSSA sky130_fd_pr__res_xhigh_po w=1.41 l={57.53*rdeg_scale}
