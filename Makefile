@@ -7,19 +7,26 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 include tb/Makefile.cosim
 
-.PHONY: all ramp test signoff tables probe check-probe headroom clean
+.PHONY: all deps ramp test signoff tables probe check-probe headroom clean
 
 all: cosim
 
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # main job: the 33-level ramp at the typical corner
-ramp: cosim
+ramp: deps cosim
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
-test: cosim check-probe
+test: deps cosim check-probe
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
+
+# cell headroom with R_deg at its silicon value
+headroom:
+	$(SIGNOFF) sim $(CONFIG) headroom --corner slow_cold
 
 # gm/ID and delay tables
 tables:

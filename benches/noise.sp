@@ -15,8 +15,10 @@ let out_cm_v = (v(OUTP) + v(OUTN)) / 2
 echo "out_dm_mv = $&out_dm_mv"
 echo "out_cm_v = $&out_cm_v"
 
-* default sparse solver: KLU breaks .noise
-noise v(OUTP,OUTN) vvref dec 25 20 20k
+* default sparse solver: KLU breaks .noise; the input needs an AC value, the last
+* argument lists every device's contribution
+alter vvref acmag=1
+noise v(OUTP,OUTN) vvref dec 25 20 20k 1
 setplot noise2
 print all > noise2.txt
 .endc

@@ -4,6 +4,7 @@
 .subckt ibadex_core VDDA VSSA VDDD CLK INP INN VCM VGP VCP VGN VCN VONP VONN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15
++ rdeg_scale=1
 
 * clock spine to the drivers, estimated
 rclk CLK CLKD 50
@@ -44,15 +45,16 @@ xarray INP INN VCM VDDA VSSA VGP VCP VGN VCN
 + SPP12 SPN12 SPD12 SNP12 SNN12 SND12
 + SPP13 SPN13 SPD13 SNP13 SNN13 SND13
 + SPP14 SPN14 SPD14 SNP14 SNN14 SND14
-+ SPP15 SPN15 SPD15 SNP15 SNN15 SND15 dac_array
++ SPP15 SPN15 SPD15 SNP15 SNN15 SND15 dac_array rdeg_scale={rdeg_scale}
 .ends ibadex_core
 
 .subckt ibadex VDDA VSSA VDDD VREF PGOOD CLK OUTP OUTN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15
-xbias VREF PGOOD VDDA VSSA VDDD VGP VCP VGN VCN VONP VONN VCM IBT bias_gen
++ rdeg_scale=1
+xbias VREF PGOOD VDDA VSSA VDDD VGP VCP VGN VCN VONP VONN VCM IBT bias_gen rdeg_scale={rdeg_scale}
 xcore VDDA VSSA VDDD CLK INP INN VCM VGP VCP VGN VCN VONP VONN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
-+ NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex_core
++ NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex_core rdeg_scale={rdeg_scale}
 xtia INP INN OUTP OUTN VCM IBT VDDA VSSA tia
 .ends ibadex
