@@ -3,6 +3,7 @@ IBADEX cell headroom with R_deg at its silicon value, code +16
 .include spice/ibadex.sp
 .param clk_level=0
 .include benches/static_fixture.inc
+.include benches/static_selects.inc
 
 * ngspice drops res_xhigh_po's temperature coefficient; lengthen R_deg by the kit's
 * tc1 and tc2 (body, high sheet) from 25 C to the corner temperature
@@ -22,14 +23,14 @@ echo "# V_DS - V_DSAT of the conducting devices of every cell at +16, volts" > m
 set margin_min = 100
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach device xmp xcp xspp
-    let margin = abs(@m.xdut.xcore.xarray.xcell$cell.$device.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xarray.xcell$cell.$device.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let margin = abs(@m.xdut.xcore.xarray.xcell{$cell}.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xarray.xcell{$cell}.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
     echo "cell$cell $device $&margin" >> margins.txt
     if margin < $margin_min
       set margin_min = "$&margin"
     end
   end
   foreach device xmn xcn xsnn
-    let margin = abs(@m.xdut.xcore.xarray.xcell$cell.$device.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xarray.xcell$cell.$device.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+    let margin = abs(@m.xdut.xcore.xarray.xcell{$cell}.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xarray.xcell{$cell}.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
     echo "cell$cell $device $&margin" >> margins.txt
     if margin < $margin_min
       set margin_min = "$&margin"

@@ -3,6 +3,7 @@ IBADEX loop gains: TIA differential and common mode, every bias generator loop
 .include spice/ibadex.sp
 .param clk_level=0
 .include benches/static_fixture.inc
+.include benches/static_selects.inc
 
 * the whole circuit, each loop closed through a Tian probe pair (series source, shunt current)
 xbias VREF PGOOD VDDA 0 VDDD VGP VCP VGN VCN VONP VONN VCM IBT

@@ -17,20 +17,18 @@ vpgood pgood_in 0 dc {vddd} pwl(0 0 {pgood_us*1e-6} 0 {pgood_us*1e-6+1e-9} {vddd
 rpgood pgood_in PGOOD 1k
 
 * clock: a few cycles around the end of reset, stopped once +16 is in, then 16 cycles from 210 us
-vclk_start clk_mid 0 pulse(0 {vddd} 1.086018e-05 1n 1n 1.617604e-07 3.255208e-07 8)
+vclk_start clk_mid 0 pulse(0 {vddd} 1.0860177e-05 1n 1n 1.617604e-07 3.255208e-07 8)
 vclk_burst clk_src clk_mid pulse(0 {vddd} 2.099995e-04 1n 1n 1.617604e-07 3.255208e-07 16)
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 VDDD VDDD CLK sky130_fd_sc_hd__clkbuf_4
 
-* selector, co-simulated in Icarus; reset ends at 12 us, code +16
-aclk [CLK] [clk_d] clock_bridge
-.model clock_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
-acode [rst_n c5 c4 c3 c2 c1 c0] code_source
-.model code_source d_source(input_file="$ROOT/benches/startup_codes.txt")
-aselector [rst_n clk_d c5 c4 c3 c2 c1 c0] [negd15 negd14 negd13 negd12 negd11 negd10 negd9 negd8 negd7 negd6 negd5 negd4 negd3 negd2 negd1 negd0 posd15 posd14 posd13 posd12 posd11 posd10 posd9 posd8 posd7 posd6 posd5 posd4 posd3 posd2 posd1 posd0] selector
-.model selector d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/selector_cosim.vvp"])
+* selector outputs from its model: dump in reset, +16 from the first edge after 12 us,
+* then the burst. The co-simulated selector runs only once in an ngspice process, and this
+* deck needs a second operating point for its final value, so its outputs are played here.
+aselect [posd0 posd1 posd2 posd3 posd4 posd5 posd6 posd7 posd8 posd9 posd10 posd11 posd12 posd13 posd14 posd15 negd0 negd1 negd2 negd3 negd4 negd5 negd6 negd7 negd8 negd9 negd10 negd11 negd12 negd13 negd14 negd15] select_source
+.model select_source d_source(input_file="$ROOT/benches/startup_selects.txt")
 
-* selector outputs through kit buffers; the NEG bridge is separate so that the operating point can hold +16
+* select lines through kit buffers; the NEG bridge is separate so that the operating point can hold +16
 abridge_pos [posd0 posd1 posd2 posd3 posd4 posd5 posd6 posd7 posd8 posd9 posd10 posd11 posd12 posd13 posd14 posd15] [posa0 posa1 posa2 posa3 posa4 posa5 posa6 posa7 posa8 posa9 posa10 posa11 posa12 posa13 posa14 posa15] pos_bridge
 abridge_neg [negd0 negd1 negd2 negd3 negd4 negd5 negd6 negd7 negd8 negd9 negd10 negd11 negd12 negd13 negd14 negd15] [nega0 nega1 nega2 nega3 nega4 nega5 nega6 nega7 nega8 nega9 nega10 nega11 nega12 nega13 nega14 nega15] neg_bridge
 .model pos_bridge dac_bridge(out_low=0 out_high={vddd} t_rise=150p t_fall=150p)
@@ -80,26 +78,27 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex
 
 .save v(OUTP) v(OUTN)
-.include benches/startup_vgb.inc
 .option klu
 
 .control
 set num_threads=1
-
-* final value: operating point of this deck with PGOOD high at +16; the selector sits in reset,
-* so the NEG lines are pulled low by their bridge, and the driver latches follow with CLK low
-altermod neg_bridge out_high=0
-op
-let final_dm = v(OUTP) - v(OUTN)
-let vddd_level = v(vddd_in)
-echo "final = $&final_dm" > final.txt
-echo "final_v = $&final_dm"
-altermod neg_bridge out_high=$&vddd_level
 
 * power-up from zero
 option trtol=7
 tran 10n 217.5u 0 100n uic
 let vdiff = v(OUTP) - v(OUTN)
 wrdata startup.txt vdiff
+
+* final value: operating point of this deck with PGOOD high at +16; the select lines
+* start in dump, the NEG bridge pulls them low, and the driver latches follow with CLK low
+altermod neg_bridge out_high=0
+op
+let final_dm = v(OUTP) - v(OUTN)
+echo "final = $&final_dm" > final.txt
+echo "final_v = $&final_dm"
+setplot tran1
 .endc
+
+* gate-bulk of every MOSFET over the run, after the transient
+.include benches/startup_vgb.inc
 .end

@@ -33,7 +33,7 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
      - ngspice drops res_xhigh_po's temperature coefficient, so at -40 C the degeneration drop is 18 % larger on silicon than in any bench.
      - medium
      - V_RD is 0.85 V at 27 C, sized for 1.04 V at slow_cold; an own operating-point run lengthens R_deg by the kit's coefficient and lists the V_DS margin of every cell device.
-     - ``make headroom``
+     - ``headroom`` at slow_cold (``make headroom``)
    * - 5
      - At code +16 the positive pointer does not move, so no switch edge happened at full supply.
      - medium
@@ -62,10 +62,10 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
    * - 10
      - A rise/fall delay difference of the select lines changes every switching cell's on-time, and the number of switching cells is nonlinear in the code; 38 ps already gives -90 dB of HD3.
      - medium
-     - Each switch driver retimes POS and NEG with its own clocked stage before decoding, so the selector's and the routing's edges no longer reach the switches.
-     - ``conversion``; the model bench (pending) takes the driver's edge timing
+     - Each switch driver holds its gates in a latch that follows the decode only while CLK is low, so the switches move on the falling clock edge, half a period after the selector's own edges, and the selector's rise/fall difference no longer reaches them.
+     - ``conversion``; the driver's remaining edge timing goes to the model bench (pending)
    * - 11
      - PGOOD raised like an ordinary power-good about 10 us into the ramp releases the filters long before VGP and VGN settle, and they then settle through the filter RC for milliseconds.
      - high
-     - The port table states how long PGOOD must stay low after VDDA reaches 4.5 V.
-     - ``startup`` (PGOOD at 60 us); the port table in the README
+     - bias_gen releases the filters in two steps after PGOOD rises: its settling amplifiers run on for 8 to 14 us and the shorts open 16 to 28 us after PGOOD, so PGOOD may rise as soon as VDDA is up. The port table says so.
+     - ``startup_early_pgood`` (PGOOD at 10 us, slow_cold) and ``startup`` (PGOOD at 60 us)

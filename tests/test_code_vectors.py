@@ -43,3 +43,25 @@ def test_committed_vectors_and_post_arguments_agree():
     assert start == pytest.approx(code_vectors.ramp_start(), abs=1e-12)
     assert f"--clocks-per-code {code_vectors.RAMP_PER_CODE} " in config
     assert f"--last-clocks {code_vectors.RAMP_PER_CODE + code_vectors.RAMP_TAIL} " in config
+
+
+def test_startup_selects_follow_the_clock_and_the_model():
+    with open(os.path.join(ROOT, "benches", "startup_selects.txt")) as handle:
+        committed = handle.read().splitlines()
+    assert committed[1:] == code_vectors.startup()
+    # +16 after reset: POS all high, NEG all low, one clock-to-output after the first edge past 12 us
+    first_edge = min(t for t, code in code_vectors.startup_edges() if code is not None)
+    time, *bits = committed[3].split()
+    assert float(time) == pytest.approx(first_edge + code_vectors.CLOCK_TO_OUTPUT)
+    assert bits == ["1s"] * 16 + ["0s"] * 16
+    time, *bits = committed[4].split()
+    assert bits == ["0s"] * 16 + ["1s"] * 16
+
+
+def test_startup_clock_in_the_deck_matches_the_vectors():
+    with open(os.path.join(ROOT, "benches", "startup.sp")) as handle:
+        deck = handle.read()
+    start = re.search(r"^vclk_start \S+ \S+ pulse\(0 \{vddd\} (\S+) ", deck, re.M)
+    burst = re.search(r"^vclk_burst \S+ \S+ pulse\(0 \{vddd\} (\S+) ", deck, re.M)
+    assert float(start.group(1)) == pytest.approx(code_vectors.STARTUP_FIRST_RISE - 0.5e-9, abs=1e-12)
+    assert float(burst.group(1)) == pytest.approx(code_vectors.BURST_START - 0.5e-9, abs=1e-12)

@@ -6,17 +6,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import noise_report  # noqa: E402
 
-TOTALS = """onoise_total = 1.214984e-06
-onoise_total_r1 = 8.591233e-07
-onoise_total_r1_1overf = 0.000000e+00
-onoise_total_r1_thermal = 8.591233e-07
-onoise_total.m.x1.m2 = 3.0e-07
-onoise_total.m.x1.m2.id = 2.9e-07
-onoise_total.m.x1.m2.1overf = 7.0e-08
-onoise_total_r2 = 9.591233e-07
-onoise_total_r2_1overf = 0.000000e+00
-onoise_total_r2_thermal = 9.591233e-07
-"""
+with open(os.path.join(os.path.dirname(__file__), "cases", "noise2_small.txt")) as _handle:
+    TOTALS = _handle.read()
 
 
 def write(tmp_path, text):

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""d_source vector files for the benches: reset, then codes that change on falling clock edges."""
+"""d_source vector files for the benches: codes for the co-simulated selector, or its outputs."""
 
 import argparse
 import sys
+
+import dwa_model
 
 PERIOD = 1 / 3.072e6
 FIRST_RISE = 100e-9
@@ -65,12 +67,37 @@ BURST_START = 210e-6
 BURST_CLOCKS = 16
 
 
-def startup():
-    schedule = [(0.0, 0, 16), (RESET_END, 1, 16)]
+CLOCK_TO_OUTPUT = 0.3e-9
+
+
+def startup_edges():
+    """(rising edge time, sampled code or None while in reset) of the start-up run."""
+    edges = []
+    for index in range(STARTUP_CLOCKS):
+        time = STARTUP_FIRST_RISE + index * PERIOD
+        edges.append((time, 16 if time > RESET_END else None))
     for index in range(BURST_CLOCKS):
-        schedule.append((BURST_START + index * PERIOD - PERIOD / 2, 1, -16 if index % 2 == 0 else 16))
-    schedule.append((BURST_START + BURST_CLOCKS * PERIOD - PERIOD / 2, 1, 16))
-    return events(schedule)
+        edges.append((BURST_START + index * PERIOD, -16 if index % 2 == 0 else 16))
+    return edges
+
+
+def startup():
+    """Select lines of the start-up run, POS0..POS15 then NEG0..NEG15, from the selector's model."""
+    edges = startup_edges()
+    sampled = [code for _, code in edges if code is not None]
+    outputs = iter(dwa_model.select(sampled))
+    lines = ["* t pos0..pos15 neg0..neg15", "0 " + " ".join(["1s"] * 32)]
+    previous = (dwa_model.ALL, dwa_model.ALL)
+    for time, code in edges:
+        if code is None:
+            continue
+        pos, neg = next(outputs)
+        if (pos, neg) == previous:
+            continue
+        bits = [(pos >> cell) & 1 for cell in range(16)] + [(neg >> cell) & 1 for cell in range(16)]
+        lines.append(f"{time + CLOCK_TO_OUTPUT:.6e} " + " ".join(f"{bit}s" for bit in bits))
+        previous = (pos, neg)
+    return lines
 
 
 RAMP_LEAD = 12
@@ -89,7 +116,8 @@ def ramp_stop():
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["ramp", "startup", "times"])
+    parser.add_argument("kind", choices=["ramp", "startup", "times"],
+                        help="ramp: codes for the selector; startup: the selector's outputs from its model")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     if args.kind == "times":

@@ -30,11 +30,19 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Switch driver
 
-**Static level shifter into the floating domain.** A PMOS-cascode latch and a PMOS-only shifter followed by a NAND stage both failed, because the switch-gate domains are only a little wider than two PMOS thresholds, so the cascode floor is no valid low. The gates are now held by latches written in a short window after each falling clock edge.
+**Static level shifter into the floating domain.** A PMOS-cascode latch and a PMOS-only shifter followed by a NAND stage both failed, because the switch-gate domains are only a little wider than two PMOS thresholds, so the cascode floor is no valid low. The first working driver held each of the six gates in a latch written in a short window after each falling clock edge.
 
-**Overlap too small.** The first cut overlapped the source-side switches by only 0.335 ns at tt because the latch PMOS was too strong (L 1). L 2 on the source side and L 1.5 on the sink side give 0.93 and 1.22 ns.
+**Overlap too small.** That first driver overlapped the source-side switches by only 0.335 ns at tt because the latch PMOS was too strong (L 1). L 2 on the source side and L 1.5 on the sink side gave 0.93 and 1.22 ns.
 
-**Write undershoot.** With a 2 ns window the written node went 0.77 V below VONP. The window is 0.8 ns and the latch NMOS is wider.
+**Current out of VONP.** The first driver wrote its source-side latches below VONP, and the p-well junction then drew about 8 uA on average and 150 uA peaks out of VONP, which bias_gen can only sink. The driver now holds its state on the sink side alone, in a ring of three NAND gates, and pulls each source gate down to VONP with an NMOS driven by the sink gate of the same code, so current only ever flows into VONP. The new source gate falls before the old one rises, which gives make-before-break. The driver went from 98 to 55 devices, and the 16-driver scratch bench went from 3.1 to 2.0 s of CPU a clock.
+
+**Clamped write into a source-side ring.** A first try at the new driver wrote a source-side ring through a clamp PMOS, whose threshold with its bulk on VDDA is about 1.7 V, so the node stopped near VONP + 1.7 V and the ring never flipped. The source side has no state now.
+
+**Weak source pull-down.** With the pull-down at W 4 and VONP at 1.98 V, 16 simultaneous pulls bounced VONP and one source turn-on took 6.7 ns. It is W 6, five times the pull-up.
+
+**Metastable ring.** With symmetric pull-ups the ring's operating point sat at mid-rail and drew 40 to 70 uA a driver from VONN. The three pull-ups now differ, so a ring that is not written settles in dump.
+
+**Latches undefined at DC.** Written only in a window after the falling edge, the latches had no defined state in an operating point with the clock stopped, and the whole-circuit operating point put every switch gate at its metastable level (source gates at 4.40 V, sink gates at 0.29 V at tt), which made the static benches meaningless. A `.nodeset` from the bench cannot help because ngspice rejects a top-level `.nodeset` on a hierarchical node. The ring is now written for the whole low phase of CLK, so a clock held low sets every gate from POS and NEG. The switches still move on the falling edge, and the ring closes on the rising edge one inverter delay before the selector's new outputs arrive.
 
 ## TIA
 
@@ -50,7 +58,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Benches and simulation
 
-**Noise of fully-on thick-oxide NMOS.** The whole-circuit `.noise` at code 0 (tt) listed 177 nfet_g5v0d10v5 devices with a NaN contribution, and ngspice's total of 4.44 uVrms silently leaves them out. The kit's thermal noise for this device goes negative in triode at high gate overdrive: at V_DS 50 mV it is NaN for L 0.5 at V_GS 3.2 V (2.3 V for W 5) and for L 1 at 5.0 V. The devices are the latch, buffer and output NMOS of every switch driver and one switch in bias_gen, all on at DC with V_GS of 3 V or more. The bench fails on them as intended, so the noise row stays open until those devices are resized or biased out of that region.
+**Noise of fully-on thick-oxide NMOS.** The whole-circuit `.noise` at code 0 (tt) listed 177 nfet_g5v0d10v5 devices with a NaN contribution, and ngspice's total of 4.44 uVrms silently left them out. The kit's thermal noise for this device goes negative in triode at high gate overdrive: at V_DS 50 mV and tt it is NaN for L 0.5 from V_GS 3.2 V (2.3 V for W 5) and for L 1 at 5.0 V, and at ss and -40 C from about 2.0 V at L 0.5, 2.5 V at L 1 and 3.3 V at L 2. The devices were the latch, buffer and output NMOS of every switch driver and a few switches in bias_gen, all on at DC with V_GS of 3 V or more. Every NMOS that is on at DC now has a length for which its gate drive stays inside the finite region at every corner (L 4 in bias_gen, L 2 or L 1 in the driver), and the bench at tt lists no bad contribution.
 
 **Noise analysis without an AC input.** ngspice aborts `.noise` with "Too many iterations without convergence" when its input source has no AC value, which looked like a convergence failure. The bench sets the AC value of the reference source just before the analysis, so that no loop-gain run sees it.
 
