@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import settle  # noqa: E402
 
 
-def wave(tmp_path, tau=10e-6, final=2.0, release=60e-6, stop=260e-6, sign=1.0):
-    time = np.linspace(0, stop, 26001)
+def wave(tmp_path, tau=10e-6, final=2.0, release=60e-6, stop=260e-6, sign=1.0, first=0.0):
+    time = np.linspace(first, stop, 26001)
     volts = np.where(time < release, 0.0, sign * final * (1 - np.exp(-(time - release) / tau)))
     path = tmp_path / "wave.txt"
     np.savetxt(path, np.column_stack([time, volts]))
@@ -55,3 +55,10 @@ def test_final_missing_or_garbled(tmp_path):
         settle.read_final(final_file(tmp_path, "final = nan\n"))
     with pytest.raises(ValueError):
         settle.main([wave(tmp_path, stop=150e-6), final_file(tmp_path), "--stop", "210e-6", "--check", "205e-6"])
+
+
+def test_late_start_is_refused_and_a_uic_start_is_not(tmp_path, capsys):
+    assert settle.main([wave(tmp_path, first=1e-10), final_file(tmp_path), "--stop", "210e-6", "--check", "205e-6"]) == 0
+    capsys.readouterr()
+    with pytest.raises(ValueError):
+        settle.main([wave(tmp_path, first=20e-6), final_file(tmp_path), "--stop", "210e-6", "--check", "205e-6"])

@@ -25,7 +25,8 @@ def read_final(path):
 def settle_time(time, volts, final, band, stop):
     """Last moment before `stop` that the output is outside the band around `final`."""
     inside = time <= stop
-    if time[0] > 0 or time[-1] < stop:
+    # ngspice's first point after a uic start is a fraction of a nanosecond in
+    if time[0] > 1e-6 or time[-1] < stop:
         raise ValueError("waveform does not cover the settling window")
     tolerance = band * abs(final)
     outside = np.abs(volts[inside] - final) > tolerance
