@@ -3,20 +3,22 @@ IBADEX 33-level ramp through the whole circuit, selector in d_cosim
 .include spice/ibadex.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supplies through their wiring
-vvdda vdda_in 0 dc {vdd}
+* The run powers up from zero rather than from an operating point: where the operating
+* point needs ngspice's transient fallback, the XSPICE sources lose their first events.
+* Supplies ramp in 10 us, PGOOD rises at 10 us, and the clock starts at 40 us.
+vvdda vdda_in 0 dc {vdd} pwl(0 0 10u {vdd})
 rvdda vdda_in VDDA 0.5
-vvddd vddd_in 0 dc {vddd}
+vvddd vddd_in 0 dc {vddd} pwl(0 0 10u {vddd})
 rvddd vddd_in VDDD 0.5
 
 * reference and power-good
-vvref vref_in 0 dc 1.2
+vvref vref_in 0 dc 1.2 pwl(0 0 10u 1.2)
 rvref vref_in VREF 1k
-vpgood pgood_in 0 dc {vddd}
+vpgood pgood_in 0 dc {vddd} pwl(0 0 10u 0 10.001u {vddd})
 rpgood pgood_in PGOOD 1k
 
 * bench clock, 3.072 MHz, through a kit clock buffer
-vclk clk_src 0 pulse(0 {vddd} 99.5n 1n 1n 161.760417n 325.520833n)
+vclk clk_src 0 pulse(0 {vddd} 40.0995u 1n 1n 161.760417n 325.520833n)
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 VDDD VDDD CLK sky130_fd_sc_hd__clkbuf_4
 
@@ -65,7 +67,7 @@ xbufp15 posa15 0 0 VDDD VDDD POS15 sky130_fd_sc_hd__buf_2
 xbufn15 nega15 0 0 VDDD VDDD NEG15 sky130_fd_sc_hd__buf_2
 
 * next stage: 100 pF and 100 kOhm to its own mid-supply
-vload_cm load_cm 0 dc {vdd/2}
+vload_cm load_cm 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
 rloadp OUTP load_cm 100k
 rloadn OUTN load_cm 100k
 cloadp OUTP 0 100p
@@ -83,13 +85,13 @@ save v(OUTP) v(OUTN) i(vvdda) i(vvddd) v(vdda_in) v(vddd_in)
 
 * XSPICE drops trtol to 1, which triples the time points; the SPICE default is kept instead
 option trtol=7
-tran 5n 50.6u 0 50n
+tran 5n 90.6u 0 50n uic
 let vdiff = v(OUTP) - v(OUTN)
 wrdata ramp.txt vdiff
 
 * power over the ramp, both supplies
 let supply_power = -(v(vdda_in) * i(vvdda) + v(vddd_in) * i(vvddd))
-meas tran average_power avg supply_power from=4.66u to=50.5u
+meas tran average_power avg supply_power from=44.66u to=90.5u
 let power_mw = 1e3 * average_power
 echo "power_mw = $&power_mw"
 .endc

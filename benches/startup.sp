@@ -77,7 +77,7 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex
 
-.save v(OUTP) v(OUTN)
+.save v(OUTP) v(OUTN) v(vddd_in)
 .option klu
 
 .control
@@ -89,9 +89,18 @@ tran 10n 217.5u 0 100n uic
 let vdiff = v(OUTP) - v(OUTN)
 wrdata startup.txt vdiff
 
-* final value: operating point of this deck with PGOOD high at +16; the select lines
-* start in dump, the NEG bridge pulls them low, and the driver latches follow with CLK low
+* final value: operating point of this deck with PGOOD high at +16; the bridges hold the
+* select lines at +16 whatever the digital state (an operating point that needs ngspice's
+* transient fallback loses the XSPICE sources' first events), and with CLK low the driver
+* latches follow
+let logic_top = vecmax(v(vddd_in))
+set logic_level = "$&logic_top"
+altermod pos_bridge out_low=$logic_level
+altermod pos_bridge out_high=$logic_level
+altermod pos_bridge out_undef=$logic_level
+altermod neg_bridge out_low=0
 altermod neg_bridge out_high=0
+altermod neg_bridge out_undef=0
 op
 let final_dm = v(OUTP) - v(OUTN)
 echo "final = $&final_dm" > final.txt

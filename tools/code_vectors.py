@@ -7,7 +7,8 @@ import sys
 import dwa_model
 
 PERIOD = 1 / 3.072e6
-FIRST_RISE = 100e-9
+POWER_UP = 40e-6
+FIRST_RISE = POWER_UP + 100e-9
 RESET_CLOCKS = 2
 
 

@@ -67,3 +67,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Transient cost of the whole circuit.** About 2,300 MOSFETs cost about 70 ms a time point, so a clock period with its two bursts of edges costs about 7 s, and XSPICE lowers trtol to 1, which triples the time points. The conversion bench restores trtol 7, lets steps grow to 50 ns between edges, uses KLU, and plays 4 clocks a code instead of 8. Each level is averaged over the last clock before the next code reaches the switches, 2.95 to 3.95 periods after its own switching (2.4 to 3.2 time constants of the TIA), so every level lags by about 0.1 LSB, and the end codes are held longer so that full scale is taken settled.
 
 **Loop-breaking views hidden from the sign-off.** The stability bench instantiates bias_gen_core, tia_amplifier and tia_feedback, which live inside the listed cells' files, and the sign-off supplied only the cells it could trace. They are listed as their own cells with the same schematic files.
+
+**The co-simulated selector runs once.** Icarus through d_cosim cannot restart in the same ngspice process ("This VVP simulation has already run"), so a deck that needs an operating point after its transient cannot keep the selector in the loop. The start-up bench therefore plays the selector's outputs for its sequence from the selector's Python model (`tools/dwa_model.py`), and its final operating point holds the select lines with the bridges.
+
+**XSPICE sources lost after the transient fallback.** At fast_hot the whole-circuit operating point fails gmin and source stepping and ngspice falls back to a transient operating point. After that the code source of the conversion bench never produced an event, the selector stayed unknown, every cell dumped, and the ramp read 2 levels and 0 V of full scale (first full sign-off run). The conversion bench now powers up from zero (supplies ramp in 10 us, PGOOD at 10 us, clock from 40 us) and needs no operating point.
+
+**`altermod` takes one parameter at a time.** With three parameters on one line ngspice changed none of them and said nothing, so the start-up bench's final operating point at fast_hot still dumped every cell and read 0 V. Each parameter now has its own line.
+
+**Matching samples with a broken bias.** The matching bench first took 17 operating points per sample; with mismatch some of them met a numeric overflow in the res_xhigh_po body expression during gmin stepping ("out of range for ^"), which voids the run, and one (sample 7) settled into a wrong state. Powering up from zero instead removed the overflow, but in 4 of 10 samples at tt bias_gen came up wrong: in sample 8, 20 us into the run, VONP sat at 4 mV, VONN at 2.0 V, VGN at 4.07 V and VCP at -1.14 V, and the cells hardly steered. The other six samples give 0.15 to 0.23 % (same run). A start-up that holds under mismatch is still to be found, so the matching row stays open.
+
+**Stability run time.** Every `ac` in ngspice solves the operating point again, and the whole circuit needs 20 to 40 s of gmin stepping for each. The bench runs 20 loop-gain sweeps (8 for the TIA, 12 for bias_gen), about 10 minutes of CPU, far over the 1 minute planned. Its time-out is 30 minutes.
