@@ -17,6 +17,7 @@ deps:
 # main job: the 33-level ramp at the typical corner
 ramp: deps cosim
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+	cat build/signoff/ibadex.sim.conversion/spec/conversion/tt/post.log
 
 test: deps cosim check-probe
 	$(PYTHON) -m pytest -q tests

@@ -1,14 +1,34 @@
 # Design notes
 
+## Budgets reached
+
+The plan's budgets against what the first cut reached. Sign-off figures are from the full `.ci/run` of this revision; block figures marked scratch come from the block decks run while designing, at tt unless a corner is named.
+
+| Budget | Plan | Reached |
+|---|---|---|
+| Cell headroom margin at slow_cold, R_deg at silicon value | 0.31 V | 0.197 V smallest V_DS - V_DSAT of a conducting cell device (headroom bench) |
+| Zero-code noise, slow_hot | 8.5 uVrms | 5.41 uVrms (noise bench); TIA alone 2.88 uVrms (scratch, ideal bias) |
+| Bias line noise, VGP and VGN | 7 uVrms | 5.25 uVrms worst, with the filter resistor's noise added by hand (scratch) |
+| Unit-current sigma | 0.24 % | 0.15 to 0.23 % in 6 of 10 samples (matching bench); 4 samples start wrongly |
+| Power at 5.0 V, 27 C | 4.6 mW | 3.18 mW whole circuit (conversion bench); TIA 2.3 mW, bias_gen 0.60 mW, cells 0.25 mW, drivers about 0.02 mW (scratch) |
+| Full-scale accuracy | 2 % | 0.19 % worst, 1.9962 V at slow_cold (conversion bench) |
+| Gate-bulk | 5.5 V | 5.06 V at fast_hot (startup bench) |
+| TIA phase margin, differential and common mode | 55 and 45 deg | 69.5 and 75.8 deg at fast_hot (stability bench) |
+| bias_gen loop margins | 45 deg | 77.2 deg, V-to-I loop at slow_hot (stability bench) |
+| Shorted-line settling after VDDA reaches 4.5 V | 40 us | output within 1 % 22.8 us after the ramp starts at slow_cold (startup bench) |
+| CPU a run | conversion 8, startup 4, others 1 min | conversion 13 to 15, startup 3.5 to 3.8, stability 10.5 to 22.9, noise 0.9 to 1.8, matching 1.0 to 1.7 min |
+
+## Failures, causes and fixes
+
 Each entry is a failure met while designing, with its cause and the fix. Figures name the run that made them. Scratch runs were plain ngspice decks at the named corner; bench runs are `signoff sim signoff/ibadex.toml BENCH --corner CORNER`.
 
-## Unit cell and array
+### Unit cell and array
 
 **VGP short over its gate-bulk budget.** With the PMOS main device at W 100 / L 1, VGP sat at 3.73 V at fast_hot, above the 3.7 V the plan allows the released short. The main device is now W 50 / L 2 and VGP is 3.62 V (operating point of bias_gen with one cell, fast_hot).
 
 **Headroom at slow_cold.** ngspice drops the temperature coefficient of res_xhigh_po, so every bench underestimates R_deg at -40 C. The cell takes `rdeg_scale`, and the headroom run lengthens both degeneration resistors by 1.1817, the kit's coefficient from 25 C to -40 C. There every cell device keeps at least 0.19 V above its saturation voltage (main 0.275 V with V_dsat 0.077 V, cascode 0.475 V, switch 0.448 V).
 
-## Bias generator
+### Bias generator
 
 **False operating points.** The res_xhigh_po model has operating points with about 1 kV across a unit resistor, and ngspice's default gmin stepping settled on one at slow_cold (-1262 V and +1302 V on two nodes, sink current 3.69 uA instead of 2.85 uA) and gave a fake 27 degree margin at fast_hot. Every run now uses `gmin=1e-10` (set for all simulations in `signoff/ibadex.toml`), with which 36 of 36 scratch operating points over process, temperature, supply and PGOOD came out right.
 
@@ -28,7 +48,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Shorted resistor.** A sense node first had the name of a unit stack's inner node, which shorted that resistor. It was renamed.
 
-## Switch driver
+### Switch driver
 
 **Static level shifter into the floating domain.** A PMOS-cascode latch and a PMOS-only shifter followed by a NAND stage both failed, because the switch-gate domains are only a little wider than two PMOS thresholds, so the cascode floor is no valid low. The first working driver held each of the six gates in a latch written in a short window after each falling clock edge.
 
@@ -44,7 +64,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Latches undefined at DC.** Written only in a window after the falling edge, the latches had no defined state in an operating point with the clock stopped, and the whole-circuit operating point put every switch gate at its metastable level (source gates at 4.40 V, sink gates at 0.29 V at tt), which made the static benches meaningless. A `.nodeset` from the bench cannot help because ngspice rejects a top-level `.nodeset` on a hierarchical node. The ring is now written for the whole low phase of CLK, so a clock held low sets every gate from POS and NEG. The switches still move on the falling edge, and the ring closes on the rising edge one inverter delay before the selector's new outputs arrive.
 
-## TIA
+### TIA
 
 **Flicker of the first-stage loads.** With loads at L 8 each load gave 2.54 uVrms at slow_hot and the TIA's own noise was 4.1 uVrms. At L 16 each gives 1.45 uVrms and the TIA 2.88 uVrms (scratch `.noise`, ideal bias).
 
@@ -56,15 +76,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Impact ionisation at fast_hot.** The PMOS devices pass about 20 % extra drain current from the well at 3 V of V_SD, differently in the input and CMFB pairs, so the output common mode sits 22 mV below VCM. This moves the virtual grounds 22 mV away from DUMP, which changes a cell's current negligibly, so it is left.
 
-## Benches and simulation
+### Benches and simulation
 
 **Noise of fully-on thick-oxide NMOS.** The whole-circuit `.noise` at code 0 (tt) listed 177 nfet_g5v0d10v5 devices with a NaN contribution, and ngspice's total of 4.44 uVrms silently left them out. The kit's thermal noise for this device goes negative in triode at high gate overdrive: at V_DS 50 mV and tt it is NaN for L 0.5 from V_GS 3.2 V (2.3 V for W 5) and for L 1 at 5.0 V, and at ss and -40 C from about 2.0 V at L 0.5, 2.5 V at L 1 and 3.3 V at L 2. The devices were the latch, buffer and output NMOS of every switch driver and a few switches in bias_gen, all on at DC with V_GS of 3 V or more. Every NMOS that is on at DC now has a length for which its gate drive stays inside the finite region at every corner (L 4 in bias_gen, L 2 or L 1 in the driver), and the bench at tt lists no bad contribution.
 
 **Noise analysis without an AC input.** ngspice aborts `.noise` with "Too many iterations without convergence" when its input source has no AC value, which looked like a convergence failure. The bench sets the AC value of the reference source just before the analysis, so that no loop-gain run sees it.
 
-**Latches at DC.** The switch-driver latches are written only in a window after a falling clock edge, so a static operating point can settle in either state or between them. The static benches set every latch with `.nodeset` lines generated from the cell state parameters (`tools/latch_states.py`) and drive the select lines from the same parameters.
-
-**Transient cost of the whole circuit.** About 2,300 MOSFETs cost about 70 ms a time point, so a clock period with its two bursts of edges costs about 7 s, and XSPICE lowers trtol to 1, which triples the time points. The conversion bench restores trtol 7, lets steps grow to 50 ns between edges, uses KLU, and plays 4 clocks a code instead of 8. Each level is averaged over the last clock before the next code reaches the switches, 2.95 to 3.95 periods after its own switching (2.4 to 3.2 time constants of the TIA), so every level lags by about 0.1 LSB, and the end codes are held longer so that full scale is taken settled.
+**Transient cost of the whole circuit.** About 2,300 MOSFETs cost about 70 ms a time point, so a clock period with its two bursts of edges costs about 7 s, and XSPICE lowers trtol to 1, which triples the time points. The conversion bench restores trtol 7, lets steps grow to 50 ns between edges, uses KLU, and plays 4 clocks a code instead of 8. Each level is averaged over the last clock before the next code reaches the switches, 2.95 to 3.95 periods after its own switching (2.4 to 3.2 time constants of the TIA), so every level lags by about 0.1 LSB, and the end codes are held longer so that full scale is taken settled. The worst INL of the sign-off run is 0.18 LSB.
 
 **Loop-breaking views hidden from the sign-off.** The stability bench instantiates bias_gen_core, tia_amplifier and tia_feedback, which live inside the listed cells' files, and the sign-off supplied only the cells it could trace. They are listed as their own cells with the same schematic files.
 
