@@ -6,7 +6,7 @@ IBADEX cell headroom with R_deg at its silicon value, code +16
 .include benches/static_selects.inc
 
 * ngspice drops res_xhigh_po's temperature coefficient; lengthen R_deg by the kit's
-* tc1 and tc2 (body, high sheet) from 25 C to the corner temperature
+* tc1 and tc2 (body, high sheet) from 25 C to -40 C, the slow_cold temperature
 .param rdeg_silicon=1.1817
 xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15

@@ -27,7 +27,7 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
    * - 3
      - A 400 us start-up run with the clock running cost about 14 minutes, and CI did not fit on two cores.
      - high on 2 cores
-     - The clock stops once +16 is registered and restarts for a 16-clock burst at 210 us; each bench sets ``minutes``; faults go to the short benches.
+     - The clock stops once +16 is registered and restarts for a 16-clock burst at 210 us; each bench sets ``minutes``; the planted faults, not built yet, are to be aimed at the short benches.
      - the CPU time of each bench, recorded in the README
    * - 4
      - ngspice drops res_xhigh_po's temperature coefficient, so at -40 C the degeneration drop is 18 % larger on silicon than in any bench.
@@ -52,7 +52,7 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
    * - 8
      - A fully-on nfet_g5v0d10v5 in triode reads negative or undefined noise, which would lower the noise figure unseen.
      - medium
-     - The noise bench fails on any negative or non-finite contribution and prints its five largest.
+     - The noise bench fails on any negative or non-finite contribution and prints its five largest. The case did occur (177 devices at tt), and every NMOS that is on at DC was lengthened until its noise reads finite at every corner.
      - ``noise`` at every corner; ``tests/test_noise_report.py``
    * - 9
      - With no DC path at the virtual grounds except R_fb, both TIA outputs can latch at VDDA with the input pair off, and the start-up bench hides it because +16 frees the pair.
@@ -63,7 +63,7 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
      - A rise/fall delay difference of the select lines changes every switching cell's on-time, and the number of switching cells is nonlinear in the code; 38 ps already gives -90 dB of HD3.
      - medium
      - Each switch driver holds its gates in a latch that follows the decode only while CLK is low, so the switches move on the falling clock edge, half a period after the selector's own edges, and the selector's rise/fall difference no longer reaches them.
-     - ``conversion``; the driver's remaining edge timing goes to the model bench (pending)
+     - not simulated yet: its effect on THD+N needs the model, and the driver's remaining edge timing stands in the pending list for it
    * - 11
      - PGOOD raised like an ordinary power-good about 10 us into the ramp releases the filters long before VGP and VGN settle, and they then settle through the filter RC for milliseconds.
      - high

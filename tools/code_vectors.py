@@ -42,23 +42,6 @@ def ramp(settle, per_code, tail):
     return [-16] * settle + [code for code in range(-16, 17) for _ in range(per_code)] + [16] * tail
 
 
-def burst(hold_clocks, burst_clocks):
-    """Code +16 for hold_clocks, then burst_clocks alternating -16 and +16."""
-    return [16] * hold_clocks + [(-16 if index % 2 == 0 else 16) for index in range(burst_clocks)]
-
-
-def events(schedule):
-    """Lines of a d_source file from (time, rst_n, code) events in time order."""
-    lines = ["* t rst_n c5 c4 c3 c2 c1 c0"]
-    last = -1.0
-    for time, reset_n, code in schedule:
-        if time <= last:
-            raise ValueError(f"event at {time} is not after {last}")
-        lines.append(f"{time:.6e} {int(reset_n)}s " + " ".join(f"{b}s" for b in bits(code)))
-        last = time
-    return lines
-
-
 # start-up: reset ends at 12 us on a falling clock edge, the clock runs from a few clocks before it
 # until +16 has reached the switches, and a 16-clock burst alternating -16 and +16 starts at 210 us
 RESET_END = 12.0e-6

@@ -75,14 +75,14 @@ Each ngspice run uses one thread. These are the wall times of the runs in the sa
 | Bench | Planned | Measured per run |
 |---|---|---|
 | noise | 1 min | 0.9 to 1.8 min |
-| conversion (whole circuit, 40 us power-up and 140 clocks) | 8 min | 13 to 15 min |
+| conversion (whole circuit, 40 us power-up and 154 clocks) | 8 min | 13 to 15 min |
 | matching (one sample) | 1 min | 1.0 to 1.7 min |
 | stability (20 loop-gain sweeps) | 1 min | 10.5 to 22.9 min |
 | startup | 4 min | 3.5 to 3.8 min |
 | latch | | 1.1 to 1.8 min |
 | headroom | | 1.0 min |
 
-The conversion and stability benches are over their plan. The conversion run (1,340 MOSFETs, 40 us of power-up and 145 clocks) costs about 6 s of CPU a clock, and every loop-gain sweep solves the operating point of the whole circuit again, which needs gmin stepping. The whole `.ci/run` took 33 minutes on 8 cores.
+The conversion and stability benches are over their plan. The conversion run (1,340 MOSFETs, 40 us of power-up and 154 clocks) costs about 5 s of CPU a clock, and every loop-gain sweep solves the operating point of the whole circuit again, which needs gmin stepping. The whole `.ci/run` took 33 minutes on 8 cores.
 
 ## What you need
 

@@ -95,3 +95,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Matching samples with a broken bias.** The matching bench first took 17 operating points per sample; with mismatch some of them met a numeric overflow in the res_xhigh_po body expression during gmin stepping ("out of range for ^"), which voids the run, and one (sample 7) settled into a wrong state. Powering up from zero instead removed the overflow, but in 4 of 10 samples at tt bias_gen came up wrong: in sample 8, 20 us into the run, VONP sat at 4 mV, VONN at 2.0 V, VGN at 4.07 V and VCP at -1.14 V, and the cells hardly steered. The other six samples give 0.15 to 0.23 % (same run). A start-up that holds under mismatch is still to be found, so the matching row stays open.
 
 **Stability run time.** Every `ac` in ngspice solves the operating point again, and the whole circuit needs 20 to 40 s of gmin stepping for each. The bench runs 20 loop-gain sweeps (8 for the TIA, 12 for bias_gen), about 10 minutes of CPU, far over the 1 minute planned. Its time-out is 30 minutes.
+
+**Gate-bulk probe ran before the transient.** The generated gate-bulk probe of the start-up bench carries its own `.control` block, and included above the bench's block it ran first, on no data. It is now included after the bench's block and selects the transient plot.
+
+**First time point after a `uic` start.** The settling script refused the start-up waveform because ngspice's first point after a `uic` start lies 0.1 ns in, not at 0. It now accepts a first point within the first microsecond and still refuses a waveform that starts later.
