@@ -82,7 +82,7 @@ Each ngspice run uses one thread. These are the wall times of the runs in the sa
 | latch | | 1.1 to 1.8 min |
 | headroom | | 1.0 min |
 
-The conversion and stability benches are over their plan. The conversion run (1,340 MOSFETs, 40 us of power-up and 154 clocks) costs about 5 s of CPU a clock, and every loop-gain sweep solves the operating point of the whole circuit again, which needs gmin stepping. The whole `.ci/run` took 33 minutes on 8 cores.
+The conversion and stability benches are over their plan. The conversion run (1,340 MOSFETs, 40 us of power-up and 154 clocks) costs about 5 s of CPU a clock, and every loop-gain sweep solves the operating point of the whole circuit again, which needs gmin stepping. The whole `.ci/run` took 30 to 33 minutes on 8 cores in the two runs made.
 
 ## What you need
 
