@@ -1,0 +1,79 @@
+IBADEX power-up at code +16: supplies from zero, PGOOD at the end of the ramp
+.include spice/dac_array.sp
+.include spice/ibadex.sp
+
+* Supplies ramp in 10 us and PGOOD rises with them, the earliest the port table allows.
+* Every select line is held at +16 and CLK stays low, so the driver latches follow.
+vvdda vdda_in 0 dc {vdd} pwl(0 0 10u {vdd})
+rvdda vdda_in VDDA 0.5
+vvddd vddd_in 0 dc {vddd} pwl(0 0 10u {vddd})
+rvddd vddd_in VDDD 0.5
+vvref vref_in 0 dc 1.2 pwl(0 0 10u 1.2)
+rvref vref_in VREF 1k
+vpgood pgood_in 0 dc {vddd} pwl(0 0 10u 0 10.001u {vddd})
+rpgood pgood_in PGOOD 1k
+vclk clk_in 0 dc 0
+rclk clk_in CLK 50
+
+* next stage: 100 pF and 100 kOhm to its own mid-supply
+vload_cm load_cm 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
+rloadp OUTP load_cm 100k
+rloadn OUTN load_cm 100k
+cloadp OUTP 0 100p
+cloadn OUTN 0 100p
+
+.include benches/plus16_selects.inc
+
+xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
++ POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
++ NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex
+
+* pairs that decide start-up, skewed by skew times 4 sigma of their threshold (0 leaves them)
+.param skew=0
+vskew skew_level 0 dc {skew}
+
+.save v(OUTP) v(OUTN) v(xdut.VCM) v(xdut.VONP) v(xdut.VONN) v(xdut.xbias.xcore.hold)
+
+.control
+set num_threads=1
+let skew = @vskew[dc]
+if skew != 0
+  * VCM buffer and VONN regulator pairs (NMOS W 10 L 2, 4 sigma 7.3 mV), VONP regulator pair
+  * (PMOS W 40 L 4, 3.8 mV): skew = +1 pulls VCM and VONP down and pushes VONN up, the
+  * directions of the first circuit's failures; -1 the other way
+  let d = @m.xdut.xbias.xcore.xv1.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+  alter @m.xdut.xbias.xcore.xv1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = d - 0.0073 * skew
+  let d = @m.xdut.xbias.xcore.xv2.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+  alter @m.xdut.xbias.xcore.xv2.msky130_fd_pr__nfet_g5v0d10v5[delvto] = d + 0.0073 * skew
+  let d = @m.xdut.xbias.xcore.xn1.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+  alter @m.xdut.xbias.xcore.xn1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = d + 0.0073 * skew
+  let d = @m.xdut.xbias.xcore.xn2.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+  alter @m.xdut.xbias.xcore.xn2.msky130_fd_pr__nfet_g5v0d10v5[delvto] = d - 0.0073 * skew
+  let d = @m.xdut.xbias.xcore.xp1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+  alter @m.xdut.xbias.xcore.xp1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = d - 0.0038 * skew
+  let d = @m.xdut.xbias.xcore.xp2.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+  alter @m.xdut.xbias.xcore.xp2.msky130_fd_pr__pfet_g5v0d10v5[delvto] = d + 0.0038 * skew
+  * source replica against sink replica (main devices, 4 sigma 4.8 and 5.2 mV): skew = +1
+  * makes the cells' sources weaker and their sinks stronger, so the dump node is pulled down
+  foreach unit 0 1 2 3
+    let d = @m.xdut.xbias.xcore.xrp{$unit}.xm.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+    alter @m.xdut.xbias.xcore.xrp{$unit}.xm.msky130_fd_pr__pfet_g5v0d10v5[delvto] = d + 0.0048 * skew
+    let d = @m.xdut.xbias.xcore.xrn{$unit}.xm.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+    alter @m.xdut.xbias.xcore.xrn{$unit}.xm.msky130_fd_pr__nfet_g5v0d10v5[delvto] = d + 0.0052 * skew
+  end
+end
+tran 20n 160u 0 200n uic
+let vdiff = v(OUTP) - v(OUTN)
+meas tran fullscale_v avg vdiff from=155u to=160u
+meas tran vcm_v avg v(xdut.VCM) from=155u to=160u
+meas tran hold_end find v(xdut.xbias.xcore.hold) at=160u
+let vcm_error_pct = 100 * (vcm_v - {vdd}/2) / ({vdd}/2)
+echo "vcm_error_pct = $&vcm_error_pct"
+* right: full scale within the specification's 2 %, VCM within 2 % and the shorts open
+let right = (abs(fullscale_v - 2) <= 0.04) * (abs(vcm_error_pct) <= 2) * (hold_end < 0.5)
+echo "powerup_ok = $&right"
+.endc
+
+* every res_xhigh_po net stays between the rails over the whole run
+.include benches/rail_nodes.inc
+.end
