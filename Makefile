@@ -7,7 +7,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 include tb/Makefile.cosim
 
-.PHONY: all deps ramp test signoff tables probe check-probe headroom clean
+.PHONY: all deps ramp test signoff tables probe check-probe rails check-rails headroom powerup-sweep clean
 
 all: cosim
 
@@ -19,7 +19,7 @@ ramp: deps cosim
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 	cat build/signoff/ibadex.sim.conversion/spec/conversion/tt/post.log
 
-test: deps cosim check-probe
+test: deps cosim check-probe check-rails
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim
@@ -41,6 +41,24 @@ check-probe:
 	mkdir -p build
 	$(PYTHON) tools/vgb_pairs.py benches/startup.sp spice/*.sp $(KIT_CELLS) --out build/startup_vgb.inc
 	diff -u benches/startup_vgb.inc build/startup_vgb.inc
+
+# rail check of every bench that instantiates the top as xdut
+TOP_PORTS := VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,POS$(i)) \
+	$(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,NEG$(i))
+
+rails:
+	$(PYTHON) tools/rail_nodes.py spice/*.sp --ports "$(TOP_PORTS)" --out benches/rail_nodes.inc
+
+check-rails:
+	mkdir -p build
+	$(PYTHON) tools/rail_nodes.py spice/*.sp --ports "$(TOP_PORTS)" --out build/rail_nodes.inc
+	diff -u benches/rail_nodes.inc build/rail_nodes.inc
+
+# power-up of 40 mismatch samples at each corner, outside CI; one ngspice thread a run
+SWEEP_CORES ?= 6
+powerup-sweep: cosim
+	$(SIGNOFF) sim sweeps/powerup.toml powerup -j $(SWEEP_CORES) --out build/powerup_sweep
+	$(PYTHON) tools/sweep_count.py build/powerup_sweep/spec/values.csv --row powerup_every_sample --samples 40
 
 clean: clean-cosim
 	rm -rf build

@@ -6,14 +6,14 @@
 xr VDDA s VSSA sky130_fd_pr__res_xhigh_po w=1.41 l={184.1*rdeg_scale}
 xm d G s VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xc OUT C d VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd VSSA s sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+xg s VSSA VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends source_stack
 
 .subckt sink_stack VDDA VSSA G C OUT rdeg_scale=1
 xr VSSA s VSSA sky130_fd_pr__res_xhigh_po w=1.41 l={184.1*rdeg_scale}
 xm d G s VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc OUT C d VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xd s VDDA sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
+xg s VDDA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends sink_stack
 
 .subckt unit_string24 TOP VSSA
@@ -51,7 +51,7 @@ xr24 n23 VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=16.16
 * transient can reach, at a resistor-only node and also at a MOSFET source that
 * can conduct backwards. It is used only where R_deg must be tracked, and every
 * node it touches holds a junction that keeps it between the rails: a drain
-* diffusion, or a small diode to the substrate or to VDDA.
+* diffusion, or the drain of a small off MOSFET (xg...) on the rail.
 .subckt bias_gen_core VREF PGOOD VDDA VSSA VDDD VGP VCP VGN VCN VONP VONN VCM IBT
 + RSENSE RGATE VCMGATE PSENSE PGATE NSENSE NGATE rdeg_scale=1
 
@@ -59,8 +59,8 @@ xr24 n23 VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=16.16
 xbp nbp nbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb nbp nbn VSSA sky130_fd_pr__res_xhigh_po w=0.69 l=444
 xbn nbn nbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdbp VSSA nbp sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
-xdbn nbn VDDA sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
+xgbp nbp VSSA VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgbn nbn VDDA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 1.4 MOhm between two diodes, about 2 uA at 5.0 V and nothing taken from I_ref,
 * so no loop has to start itself
 
@@ -126,8 +126,8 @@ xrscp cpt cps VSSA sky130_fd_pr__res_high_po w=1.41 l=95.9
 * devices keep as V_DS while the unit resistors track R_deg
 xcpd VCP VCP cps VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * four cascodes at four times their current
-xdcpn VSSA cpt sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
-xdcpp cpt VDDA sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
+xgcpn cpt VSSA VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgcpp cpt VDDA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VCN
 xpc0 VDDA VSSA gpa VCP VCN source_stack rdeg_scale={rdeg_scale}
@@ -140,8 +140,8 @@ xrcn0 VSSA cnt VSSA sky130_fd_pr__res_xhigh_po w=1.41 l={184.1*rdeg_scale}
 xrcn1 VSSA cnt VSSA sky130_fd_pr__res_xhigh_po w=1.41 l={184.1*rdeg_scale}
 xrcn2 VSSA cnt VSSA sky130_fd_pr__res_xhigh_po w=1.41 l={184.1*rdeg_scale}
 xrcn3 VSSA cnt VSSA sky130_fd_pr__res_xhigh_po w=1.41 l={184.1*rdeg_scale}
-xdcnn VSSA cnt sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
-xdcnp cnt VDDA sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
+xgcnn cnt VSSA VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgcnp cnt VDDA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * noise filters
 * One straight device a side, so no inner node is joined only by res_xhigh_po.
@@ -348,7 +348,7 @@ xcdv2 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * TIA bias, 3.2 unit sinks
 xrt VSSA st VSSA sky130_fd_pr__res_xhigh_po w=1.41 l={57.53*rdeg_scale}
-xdt st VDDA sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
+xgt st VDDA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmt dt VGNR st VSSA sky130_fd_pr__nfet_g5v0d10v5 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
 xct IBT VCN dt VSSA sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
