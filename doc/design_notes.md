@@ -48,6 +48,30 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Shorted resistor.** A sense node first had the name of a unit stack's inner node, which shorted that resistor. It was renamed.
 
+### Power-up under mismatch
+
+**First circuit's failing samples, reproduced.** `signoff sim signoff/ibadex.toml matching --corner tt --samples 10` on the first circuit gave unit steps of 125.14, 106.81, 83.10, 124.81, 125.11, 89.03, 117.54 and 133.14 mV for samples 1 to 7 and 9, and sample 8 did not steer at all (mean step -5.5 mV). Samples 2, 3, 6, 7, 8 and 9 fail as the design review of the first circuit describes; sample 10 was not run.
+
+**Sensing through the dump node.** The VONP and VONN regulators sensed a switch that drained into VCM, so a VCM at 0.7 V or at 4 V railed them, and the release logic ran from VONN. The sensing switches now drain into VSSA and VDDA, and the release logic runs between VSSA and rail60 (0.6 VDDA) and between rail40 (0.4 VDDA) and VDDA, both from a res_high_po divider on VDDA.
+
+**Dump node driver.** The class-A VCM buffer (8 uA tail) could not take the source-to-sink imbalance of 16 cells while they come up. VCM now has the class-AB output stage of the VONN regulator, which idles at about 6.5 uA and drives tens of microamps either way, and 60 pF of decoupling.
+
+**Resistor-only nodes.** The VCM divider and the shorted filter chains were strings of res_xhigh_po. The divider is res_high_po now, each filter is one straight res_xhigh_po of 24,000 um, and cpt and cnt carry junction guards.
+
+**False branch at a cell's source node.** With all that in place, the new rail check of the matching bench still failed 3 of the first 4 samples at tt: xcell11.sp and xcell13.sp jumped in one time step, at 5.59 us into the ramp, from 2.79 V to -1,152 V and stayed near -1,545 V. The node is a MOSFET source, not a resistor-only node: on the false branch the main device conducts backwards and feeds the resistor's negative resistance. Every node on a res_xhigh_po now has a junction that keeps it between the rails, the drain of a small off MOSFET where nothing else is there (xgsp, xgsn in each cell).
+
+**Kit diodes as guards.** The first guards were kit diodes (diode_pw2nd_05v5, diode_pd2nw_05v5, 1 um^2). The first 15 us of a matching sample then took 167 s instead of 42 s, because the diode model's series resistance is about a nanohm. Off MOSFETs, whose drain junctions clamp the same way, took 25 s for the same run.
+
+**Hold-off against line settling.** Without the settling amplifiers the lines settle through the replicas, with a time constant of about 9.5 us at tt and 12 us at slow_cold after a slew of about 20 us. Three hold-off timers were tried in a bias_gen power-up deck (bias_gen alone, PGOOD at 10 us), each judged by the difference between the released line and its replica 10 us after the opening:
+
+| Timer | Release after the ramp starts | Frozen VGP and VGN error, worst corner |
+|---|---|---|
+| 3.3 MOhm, 20 pF | 68 us at tt | 5.7 mV at tt (the lines were still settling) |
+| 4.6 MOhm, 20 pF | 77 to 119 us | 1.7 mV at slow_cold |
+| 5.5 MOhm, 20 pF | 91 to 140 us | 0.73 mV at tt, 0.37 mV at slow_cold |
+
+The last one stays. With PGOOD at 60 us the shorts open at 190 us at slow_hot, still before the start-up bench's 205 us check. The opening itself kicks VGPR by about 47 mV through the short's gate-to-well capacitance, but VGPR is a fast node and VGP does not move.
+
 ### Switch driver
 
 **Static level shifter into the floating domain.** A PMOS-cascode latch and a PMOS-only shifter followed by a NAND stage both failed, because the switch-gate domains are only a little wider than two PMOS thresholds, so the cascode floor is no valid low. The first working driver held each of the six gates in a latch written in a short window after each falling clock edge.
