@@ -4,11 +4,11 @@ set out [lindex $argv end]
 if {![file isdirectory $out]} { file mkdir $out }
 
 set devices {
-    pm  sky130_fd_pr__pfet_g5v0d10v5 {w 25 l 2 nf 2 botc 0 viagl 100}
-    pc  sky130_fd_pr__pfet_g5v0d10v5 {w 5 l 1 nf 4 botc 0 viagl 100}
+    pm  sky130_fd_pr__pfet_g5v0d10v5 {w 25 l 2 nf 2 viasrc 20 viadrn 20 botc 0 viagl 100}
+    pc  sky130_fd_pr__pfet_g5v0d10v5 {w 5 l 1 nf 4 viasrc 40 viadrn 40 botc 0 viagl 100}
     ps  sky130_fd_pr__pfet_g5v0d10v5 {w 4 l 0.5 nf 1 botc 0 viagl 100}
-    nm  sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 1 nf 4 botc 0 viagr 100}
-    nc  sky130_fd_pr__nfet_g5v0d10v5 {w 5 l 1 nf 2 botc 0 viagr 100}
+    nm  sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 1 nf 4 viasrc 20 viadrn 20 botc 0 viagr 100}
+    nc  sky130_fd_pr__nfet_g5v0d10v5 {w 5 l 1 nf 2 viasrc 40 viadrn 40 botc 0 viagr 100}
     ns  sky130_fd_pr__nfet_g5v0d10v5 {w 2 l 0.5 nf 1 botc 0 viagr 100}
     rd  sky130_fd_pr__res_xhigh_po_1p41 {l 184.1 nx 1 guard 0}
 }
@@ -16,7 +16,6 @@ set devices {
 foreach {name generator params} $devices {
     load gen_$name -force
     box 0 0 0 0
-    set before [cellname list children gen_$name]
     eval magic::gencell sky130::$generator $name $params
     set cell [lindex [cellname list children gen_$name] 0]
     load $cell

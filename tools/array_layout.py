@@ -22,35 +22,35 @@ LABEL_TYPE = 5
 DEVICES = ("pm", "pc", "ps", "nm", "nc", "ns", "rd")
 
 # cell frame, um
-PITCH = 18.0
-X_VDDA = 1.0
+PITCH = 17.0
+X_VDDA = 1.05
 X_VSSA = 16.5
 X_RP = 4.5
-X_RN = 13.5
+X_RN = 13.0
 
 # rails and rows, um from the bottom edge
 VDDA_RAIL = (1.0, 3.0)
 VSSA_RAIL = (4.0, 6.0)
 RES_BOTTOM = 7.5
 MAIN_TOP = 226.62
-CASCODE_TOP = 239.24
-SWITCH_TOP = 257.66
-SELECT_VIA = 258.66
-TOP_EDGE = 261.0
+CASCODE_TOP = MAIN_TOP + 7.0 + 7.62
+SWITCH_TOP = CASCODE_TOP + 16.0 + 6.62
+SELECT_VIA = SWITCH_TOP + 1.0
+TOP_EDGE = SWITCH_TOP + 3.34
 
 # horizontal met3 lines: name, centre, width
 LINES = (
-    ("VGP", 228.22, 0.5),
-    ("VGN", 229.82, 0.5),
-    ("VCP", 240.84, 0.5),
-    ("VCN", 242.44, 0.5),
-    ("VSSA", 244.24, 1.0),
-    ("INP", 246.04, 0.5),
-    ("INN", 247.64, 0.5),
-    ("DUMP", 249.24, 0.5),
+    ("VGP", MAIN_TOP + 1.6, 0.4),
+    ("VGN", MAIN_TOP + 4.6, 0.4),
+    ("VCP", CASCODE_TOP + 1.6, 0.4),
+    ("VCN", CASCODE_TOP + 4.1, 0.4),
+    ("VSSA", CASCODE_TOP + 6.6, 1.0),
+    ("INP", CASCODE_TOP + 9.1, 0.4),
+    ("INN", CASCODE_TOP + 11.6, 0.4),
+    ("DUMP", CASCODE_TOP + 14.1, 0.4),
 )
 LINE_Y = {name: y for name, y, _ in LINES if name != "VSSA"}
-SHIELD_Y = 244.24
+SHIELD_Y = CASCODE_TOP + 6.6
 
 # switch order in each trio, left to right, and the bus each drain reaches
 P_SWITCHES = (("SPP", "INP"), ("SPN", "INN"), ("SPD", "DUMP"))
@@ -366,7 +366,7 @@ def draw_array(devices):
     width = len(columns) * PITCH
 
     for name, y, line_width in LINES:
-        wire(top, MET3, 0, y, width, y, width=line_width)
+        box(top, MET3, 0, y - line_width / 2, width, y + line_width / 2)
     box(top, MET2, 0, VDDA_RAIL[0], width, VDDA_RAIL[1])
     box(top, MET1, 0, VSSA_RAIL[0], width, VSSA_RAIL[1])
 
