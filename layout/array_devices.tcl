@@ -1,8 +1,14 @@
 # Unit-cell devices from the kit's own generators, one GDS per device
 
-set out [lindex $argv end]
-if {![file isdirectory $out]} { file mkdir $out }
+if {![info exists env(ARRAY_DEVICES)]} {
+    puts stderr "ARRAY_DEVICES names no output folder"
+    exit 1
+}
+set out $env(ARRAY_DEVICES)
+file mkdir $out
 
+# The long fingers carry met1 over a fifth of each contact strip (two fifths on the
+# 5 um ones). Full-length met1 beside the gates put about 60 fF more on VGP and VGN.
 set devices {
     pm  sky130_fd_pr__pfet_g5v0d10v5 {w 25 l 2 nf 2 viasrc 20 viadrn 20 botc 0 viagl 100}
     pc  sky130_fd_pr__pfet_g5v0d10v5 {w 5 l 1 nf 4 viasrc 40 viadrn 40 botc 0 viagl 100}
