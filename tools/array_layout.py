@@ -9,7 +9,6 @@ import gdstk
 
 GRID = 0.005
 
-LI = (67, 20)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
@@ -23,6 +22,7 @@ DEVICES = ("pm", "pc", "ps", "nm", "nc", "ns", "rd")
 
 # cell frame, um
 PITCH = 17.0
+# At 1.0 the PMOS half's HVI came 5 nm short of the 0.7 um spacing to the previous column.
 X_VDDA = 1.05
 X_VSSA = 16.5
 X_RP = 4.5
@@ -110,7 +110,7 @@ def rectangles(cell, layer):
             continue
         (x0, y0), (x1, y1) = polygon.bounding_box()
         if len(polygon.points) != 4 or abs(polygon.area() - (x1 - x0) * (y1 - y0)) > 1e-6:
-            raise ValueError(f"{cell.name}: met1 shape at ({x0}, {y0}) is not a rectangle")
+            raise ValueError(f"{cell.name}: shape on {layer} at ({x0}, {y0}) is not a rectangle")
         found.append((x0, y0, x1, y1))
     return found
 
@@ -317,11 +317,11 @@ def gate_tap(cell, device, pad, line_y):
 
 def switches(cell, trio, order, source_x, source_y, selects):
     """Sources joined to the cascode drain, drains down to their buses, gates up to the top edge."""
-    y = None
-    for device in trio:
-        x, y = device.strip(0, 1)
+    sources = [device.strip(0, 1) for device in trio]
+    for x, y in sources:
         via1(cell, x, y)
-    wire(cell, MET2, trio[0].strip(0, 1)[0], y, trio[-1].strip(0, 1)[0], y, width=0.32)
+    y = sources[0][1]
+    wire(cell, MET2, sources[0][0], y, sources[-1][0], y, width=0.32)
     wire(cell, MET2, source_x, source_y, source_x, y)
 
     for device, (select, bus) in zip(trio, order):
