@@ -9,6 +9,8 @@ import gdstk
 
 GRID = 0.005
 
+TAP = (65, 44)
+MCON = (67, 44)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
@@ -18,7 +20,8 @@ PSDM = (94, 20)
 HVI = (75, 20)
 LABEL_TYPE = 5
 
-DEVICES = ("pm", "pc", "ps", "nm", "nc", "ns", "rd")
+DEVICES = ("pm", "pc", "ps", "nm", "nc", "ns", "rd", "dsp", "dsn")
+DIODES = ("dsp", "dsn")
 
 # cell frame, um
 PITCH = 17.0
@@ -27,6 +30,10 @@ X_VDDA = 1.05
 X_VSSA = 16.5
 X_RP = 4.5
 X_RN = 13.0
+# xdsp centre, halfway between the resistors' 0.48 um poly.9 limits once xdsn shares its ring side
+X_DSP = 7.135
+# VDDA to the xdsn well, clear of the main devices' rings
+DIODE_VDDA_RISE = 2.7
 
 # rails and rows, um from the bottom edge
 VDDA_RAIL = (1.0, 3.0)
@@ -145,6 +152,34 @@ def resistor_ends(cell):
     return [((p[0] + p[2]) / 2, (p[1] + p[3]) / 2, p[1], p[3]) for p in pads]
 
 
+def diode_terminals(cell):
+    """Centre contact and tap rings of a generated diode, innermost ring first."""
+    pads = rectangles(cell, MET1)
+    if len(pads) != 1:
+        raise ValueError(f"{cell.name}: expected one met1 contact, found {len(pads)}")
+    taps = rectangles(cell, TAP)
+    across = sorted((r for r in taps if r[2] - r[0] > r[3] - r[1]), key=lambda r: r[1])
+    upright = [r for r in taps if r[2] - r[0] <= r[3] - r[1]]
+    count = len(across) // 2
+    if count == 0 or len(across) != 2 * count or len(upright) != 2 * count:
+        raise ValueError(f"{cell.name}: {len(taps)} tap shapes do not make closed rings")
+
+    rings = []
+    for bottom, top in zip(across[:count], across[count:][::-1]):
+        ring = (min(bottom[0], top[0]), bottom[1], max(bottom[2], top[2]), top[3])
+        sides = [r for r in upright if r[0] == ring[0] or r[2] == ring[2]]
+        if len(sides) != 2 or any(r[1] < ring[1] or r[3] > ring[3] for r in sides):
+            raise ValueError(f"{cell.name}: tap ring at ({ring[0]}, {ring[1]}) is not closed")
+        rings.append(ring)
+    rings.reverse()
+
+    x0, y0, x1, y1 = pads[0]
+    inner = rings[0]
+    if not (inner[0] < x0 and x1 < inner[2] and inner[1] < y0 and y1 < inner[3]):
+        raise ValueError(f"{cell.name}: the contact lies outside the innermost ring")
+    return {"centre": ((x0 + x1) / 2, (y0 + y1) / 2), "rings": rings, "side": across[0][3] - across[0][1]}
+
+
 class Placed:
     """A device placed in a cell, with its terminals moved to the cell's frame."""
 
@@ -192,6 +227,8 @@ def load_devices(folder):
         device = {"cell": cell, "library": library}
         if name == "rd":
             device["ends"] = resistor_ends(cell)
+        elif name in DIODES:
+            device["diode"] = diode_terminals(cell)
         else:
             device["fet"] = fet_terminals(cell)
         devices[name] = device
@@ -236,6 +273,55 @@ def place_resistor(cell, devices, x):
     return [(snap(x), snap(y + end[1])) for end in resistor["ends"]]
 
 
+def place_diode(cell, devices, name, x, y):
+    """A diode centred on (x, y); returns its centre and rings in the cell's frame."""
+    x, y = snap(x), snap(y)
+    cell.add(gdstk.Reference(devices[name]["cell"], (x, y)))
+    diode = devices[name]["diode"]
+    rings = [(x + r[0], y + r[1], x + r[2], y + r[3]) for r in diode["rings"]]
+    return (x + diode["centre"][0], y + diode["centre"][1]), rings
+
+
+def mcon_row(cell, x0, x1, y):
+    """mcons along a horizontal li side from x0 to x1, under one met1 bar."""
+    count = int((x1 - x0 - 0.29) // 0.36) + 1
+    if count < 1:
+        raise ValueError(f"no room for an mcon between {x0} and {x1}")
+    start = (x0 + x1) / 2 - (count - 1) * 0.18
+    for index in range(count):
+        x = start + index * 0.36
+        box(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, MET1, start - 0.145, y - 0.115, start + (count - 1) * 0.36 + 0.145, y + 0.115)
+
+
+def guard_diodes(cell, devices, resistor_top, dummy):
+    """xdsp beside the source resistor's top and xdsn sharing its substrate ring side."""
+    y = resistor_top[1]
+    sp, (sp_ring,) = place_diode(cell, devices, "dsp", X_DSP, y)
+    side = devices["dsn"]["diode"]["side"]
+    outer = devices["dsn"]["diode"]["rings"][-1]
+    x = sp_ring[2] - side - outer[0]
+    sn, (well, substrate) = place_diode(cell, devices, "dsn", x, y)
+
+    # substrate ring to the VSSA strap, well ring up and across to the VDDA strap
+    substrate_y = substrate[1] + side / 2
+    mcon_row(cell, substrate[0] + side, substrate[2] - side, substrate_y)
+    well_y = well[3] - side / 2
+    mcon_row(cell, well[0] + side, well[2] - side, well_y)
+    rise = y + DIODE_VDDA_RISE
+    wire(cell, MET1, sn[0], well_y, sn[0], rise)
+    wire(cell, MET1, X_VDDA, rise, sn[0], rise)
+
+    if dummy:
+        wire(cell, MET1, sp[0], sp[1], sp[0], substrate_y)
+        wire(cell, MET1, sp[0], substrate_y, X_VSSA, substrate_y, width=0.23)
+        wire(cell, MET1, sn[0], sn[1], sn[0], well_y)
+        return
+    wire(cell, MET1, substrate[0], substrate_y, X_VSSA, substrate_y, width=0.23)
+    wire(cell, MET1, X_RP, y, sp[0], sp[1], width=0.4)
+    wire(cell, MET1, sn[0], sn[1], X_RN, y, width=0.4)
+
+
 def draw_column(name, devices, dummy=False):
     """One column of the row; returns the cell and the x of each select line."""
     cell = gdstk.Cell(name)
@@ -269,6 +355,8 @@ def draw_column(name, devices, dummy=False):
     via1(cell, X_RP, rp[0][1])
     wire(cell, MET2, X_RP, rp[0][1], X_RP, sum(VDDA_RAIL) / 2)
     wire(cell, MET1, X_RN, rn[0][1], X_RN, sum(VSSA_RAIL) / 2)
+
+    guard_diodes(cell, devices, rp[1], dummy)
 
     if dummy:
         tie_dummy(cell, pm, pc, ps, X_VDDA, rp)
