@@ -294,9 +294,9 @@ def mcon_row(cell, x0, x1, y):
     box(cell, MET1, start - 0.145, y - 0.115, start + (count - 1) * 0.36 + 0.145, y + 0.115)
 
 
-def guard_diodes(cell, devices, resistor_top, dummy):
+def guard_diodes(cell, devices, source_top, sink_top, dummy):
     """xdsp beside the source resistor's top and xdsn sharing its substrate ring side."""
-    y = resistor_top[1]
+    y = source_top[1]
     sp, (sp_ring,) = place_diode(cell, devices, "dsp", X_DSP, y)
     side = devices["dsn"]["diode"]["side"]
     outer = devices["dsn"]["diode"]["rings"][-1]
@@ -318,8 +318,8 @@ def guard_diodes(cell, devices, resistor_top, dummy):
         wire(cell, MET1, sn[0], sn[1], sn[0], well_y)
         return
     wire(cell, MET1, substrate[0], substrate_y, X_VSSA, substrate_y, width=0.23)
-    wire(cell, MET1, X_RP, y, sp[0], sp[1], width=0.4)
-    wire(cell, MET1, sn[0], sn[1], X_RN, y, width=0.4)
+    wire(cell, MET1, *source_top, *sp, width=0.4)
+    wire(cell, MET1, *sn, *sink_top, width=0.4)
 
 
 def draw_column(name, devices, dummy=False):
@@ -356,7 +356,7 @@ def draw_column(name, devices, dummy=False):
     wire(cell, MET2, X_RP, rp[0][1], X_RP, sum(VDDA_RAIL) / 2)
     wire(cell, MET1, X_RN, rn[0][1], X_RN, sum(VSSA_RAIL) / 2)
 
-    guard_diodes(cell, devices, rp[1], dummy)
+    guard_diodes(cell, devices, rp[1], rn[1], dummy)
 
     if dummy:
         tie_dummy(cell, pm, pc, ps, X_VDDA, rp)
