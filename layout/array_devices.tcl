@@ -17,8 +17,8 @@ set devices {
     nc  sky130_fd_pr__nfet_g5v0d10v5 {w 5 l 1 nf 2 viasrc 40 viadrn 40 botc 0 viagr 100}
     ns  sky130_fd_pr__nfet_g5v0d10v5 {w 2 l 0.5 nf 1 botc 0 viagr 100}
     rd  sky130_fd_pr__res_xhigh_po_1p41 {l 184.1 nx 1 guard 0}
-    dsp sky130_fd_pr__diode_pw2nd_05v5 {w 1 l 1}
-    dsn sky130_fd_pr__diode_pd2nw_05v5 {w 1 l 1}
+    gsp sky130_fd_pr__nfet_g5v0d10v5 {w 0.42 l 1 nf 1 botc 0 viagr 100}
+    gsn sky130_fd_pr__pfet_g5v0d10v5 {w 0.42 l 1 nf 1 botc 0 viagl 100}
 }
 
 foreach {name generator params} $devices {

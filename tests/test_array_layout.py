@@ -72,63 +72,19 @@ def test_resistor_ends():
         array_layout.resistor_ends(fet_cell([upper]))
 
 
-def tap_cell(rings, contact=(-0.5, -0.47, 0.5, 0.47), name="diode"):
-    cell = fet_cell([contact] if contact else [], name)
-    for half, side in rings:
-        for x0, y0, x1, y1 in (
-            (-half, half - side, half, half),
-            (-half, -half, half, -half + side),
-            (-half, -half + side, -half + side, half - side),
-            (half - side, -half + side, half, half - side),
-        ):
-            cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=65, datatype=44))
-    return cell
+def test_guard_x_halfway():
+    assert array_layout.guard_x(5.205, 12.295, 1.79) == pytest.approx(8.75)
+    assert array_layout.guard_x(0.0, 10.0, 1.0) == pytest.approx(5.0)
+    assert array_layout.guard_x(-4.0, 2.0, 1.0) == pytest.approx(-1.0)
 
 
-def test_diode_terminals_known_answer():
-    diode = array_layout.diode_terminals(tap_cell([(1.7, 0.17), (1.01, 0.17)]))
-    assert diode["centre"] == pytest.approx((0.0, 0.0))
-    assert diode["side"] == pytest.approx(0.17)
-    assert diode["rings"][0] == pytest.approx((-1.01, -1.01, 1.01, 1.01))
-    assert diode["rings"][1] == pytest.approx((-1.7, -1.7, 1.7, 1.7))
-
-
-def test_diode_rings_innermost_first_in_any_order():
-    forward = array_layout.diode_terminals(tap_cell([(1.01, 0.17), (1.7, 0.17)]))
-    backward = array_layout.diode_terminals(tap_cell([(1.7, 0.17), (1.01, 0.17)]))
-    assert forward["rings"] == backward["rings"]
-    assert forward["rings"][0][2] < forward["rings"][1][2]
-    single = array_layout.diode_terminals(tap_cell([(1.01, 0.17)], contact=(0.1, -0.47, 0.7, 0.47)))
-    assert single["centre"] == pytest.approx((0.4, 0.0))
-    assert len(single["rings"]) == 1
-
-
-def test_diode_terminals_garbled():
+def test_guard_x_keeps_poly_clearance():
+    # 2 x (1.0 + 0.48) = 2.96 um is the least that fits
+    assert array_layout.guard_x(0.0, 2.96, 1.0) == pytest.approx(1.48)
     with pytest.raises(ValueError):
-        array_layout.diode_terminals(tap_cell([(1.01, 0.17)], contact=None))
+        array_layout.guard_x(0.0, 2.95, 1.0)
     with pytest.raises(ValueError):
-        array_layout.diode_terminals(tap_cell([]))
-    with pytest.raises(ValueError):
-        array_layout.diode_terminals(tap_cell([(1.01, 0.17)], contact=(0.8, -0.47, 1.5, 0.47)))
-    open_ring = tap_cell([(1.01, 0.17)])
-    open_ring.remove(open_ring.polygons[-1])
-    with pytest.raises(ValueError):
-        array_layout.diode_terminals(open_ring)
-    doubled = tap_cell([(1.01, 0.17)])
-    doubled.add(gdstk.rectangle((-0.3, -0.3), (0.3, 0.3), layer=68, datatype=20))
-    with pytest.raises(ValueError):
-        array_layout.diode_terminals(doubled)
-
-
-def test_mcon_row_fits_the_side():
-    cell = gdstk.Cell("row")
-    array_layout.mcon_row(cell, 0.0, 2.02, 0.0)
-    contacts = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == array_layout.MCON]
-    assert len(contacts) == 5
-    assert min(c[0][0] for c in contacts) >= 0.0
-    assert max(c[1][0] for c in contacts) <= 2.02
-    with pytest.raises(ValueError):
-        array_layout.mcon_row(gdstk.Cell("short"), 0.0, 0.1, 0.0)
+        array_layout.guard_x(12.295, 5.205, 1.0)
 
 
 def test_box_snaps_and_refuses_empty():

@@ -9,8 +9,7 @@ import gdstk
 
 GRID = 0.005
 
-TAP = (65, 44)
-MCON = (67, 44)
+POLY = (66, 20)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
@@ -20,8 +19,7 @@ PSDM = (94, 20)
 HVI = (75, 20)
 LABEL_TYPE = 5
 
-DEVICES = ("pm", "pc", "ps", "nm", "nc", "ns", "rd", "dsp", "dsn")
-DIODES = ("dsp", "dsn")
+DEVICES = ("pm", "pc", "ps", "nm", "nc", "ns", "rd", "gsp", "gsn")
 
 # cell frame, um
 PITCH = 17.0
@@ -30,10 +28,13 @@ X_VDDA = 1.05
 X_VSSA = 16.5
 X_RP = 4.5
 X_RN = 13.0
-# xdsp centre, halfway between the resistors' 0.48 um poly.9 limits once xdsn shares its ring side
-X_DSP = 7.135
-# VDDA to the xdsn well, clear of the main devices' rings
-DIODE_VDDA_RISE = 2.7
+# guard FETs, stacked halfway between the resistors
+X_GUARD = (X_RP + X_RN) / 2
+# xgsp's VSSA tie below the sink resistor's upper pad, and the gap between the two HVI boxes
+GUARD_TIE_DROP = 0.45
+GUARD_GAP = 1.0
+# res_xhigh_po poly to diffusion or tap (poly.9)
+POLY_RES_CLEARANCE = 0.48
 
 # rails and rows, um from the bottom edge
 VDDA_RAIL = (1.0, 3.0)
@@ -152,34 +153,6 @@ def resistor_ends(cell):
     return [((p[0] + p[2]) / 2, (p[1] + p[3]) / 2, p[1], p[3]) for p in pads]
 
 
-def diode_terminals(cell):
-    """Centre contact and tap rings of a generated diode, innermost ring first."""
-    pads = rectangles(cell, MET1)
-    if len(pads) != 1:
-        raise ValueError(f"{cell.name}: expected one met1 contact, found {len(pads)}")
-    taps = rectangles(cell, TAP)
-    across = sorted((r for r in taps if r[2] - r[0] > r[3] - r[1]), key=lambda r: r[1])
-    upright = [r for r in taps if r[2] - r[0] <= r[3] - r[1]]
-    count = len(across) // 2
-    if count == 0 or len(across) != 2 * count or len(upright) != 2 * count:
-        raise ValueError(f"{cell.name}: {len(taps)} tap shapes do not make closed rings")
-
-    rings = []
-    for bottom, top in zip(across[:count], across[count:][::-1]):
-        ring = (min(bottom[0], top[0]), bottom[1], max(bottom[2], top[2]), top[3])
-        sides = [r for r in upright if r[0] == ring[0] or r[2] == ring[2]]
-        if len(sides) != 2 or any(r[1] < ring[1] or r[3] > ring[3] for r in sides):
-            raise ValueError(f"{cell.name}: tap ring at ({ring[0]}, {ring[1]}) is not closed")
-        rings.append(ring)
-    rings.reverse()
-
-    x0, y0, x1, y1 = pads[0]
-    inner = rings[0]
-    if not (inner[0] < x0 and x1 < inner[2] and inner[1] < y0 and y1 < inner[3]):
-        raise ValueError(f"{cell.name}: the contact lies outside the innermost ring")
-    return {"centre": ((x0 + x1) / 2, (y0 + y1) / 2), "rings": rings, "side": across[0][3] - across[0][1]}
-
-
 class Placed:
     """A device placed in a cell, with its terminals moved to the cell's frame."""
 
@@ -187,6 +160,7 @@ class Placed:
         self.x, self.y = snap(origin[0]), snap(origin[1])
         cell.add(gdstk.Reference(device["cell"], (self.x, self.y)))
         fet = device["fet"]
+        self.ring_x = self.x + fet["ring_x"]
         self.strips = [(self.x + x, self.y + y0, self.y + y1) for x, y0, y1 in fet["strips"]]
         self.gates = [(self.x + g[0], self.y + g[1], self.x + g[2], self.y + g[3]) for g in fet["gates"]]
 
@@ -227,8 +201,6 @@ def load_devices(folder):
         device = {"cell": cell, "library": library}
         if name == "rd":
             device["ends"] = resistor_ends(cell)
-        elif name in DIODES:
-            device["diode"] = diode_terminals(cell)
         else:
             device["fet"] = fet_terminals(cell)
         devices[name] = device
@@ -273,53 +245,67 @@ def place_resistor(cell, devices, x):
     return [(snap(x), snap(y + end[1])) for end in resistor["ends"]]
 
 
-def place_diode(cell, devices, name, x, y):
-    """A diode centred on (x, y); returns its centre and rings in the cell's frame."""
-    x, y = snap(x), snap(y)
-    cell.add(gdstk.Reference(devices[name]["cell"], (x, y)))
-    diode = devices[name]["diode"]
-    rings = [(x + r[0], y + r[1], x + r[2], y + r[3]) for r in diode["rings"]]
-    return (x + diode["centre"][0], y + diode["centre"][1]), rings
+def guard_x(left_poly, right_poly, half_width):
+    """Centre of a device reaching half_width either side, halfway between two resistor bodies."""
+    if right_poly - left_poly < 2 * (half_width + POLY_RES_CLEARANCE):
+        raise ValueError(f"{2 * half_width:.3f} um of device does not fit between {left_poly} and {right_poly}")
+    return (left_poly + right_poly) / 2
 
 
-def mcon_row(cell, x0, x1, y):
-    """mcons along a horizontal li side from x0 to x1, under one met1 bar."""
-    count = int((x1 - x0 - 0.29) // 0.36) + 1
-    if count < 1:
-        raise ValueError(f"no room for an mcon between {x0} and {x1}")
-    start = (x0 + x1) / 2 - (count - 1) * 0.18
-    for index in range(count):
-        x = start + index * 0.36
-        box(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    box(cell, MET1, start - 0.145, y - 0.115, start + (count - 1) * 0.36 + 0.145, y + 0.115)
+def tie_to_ring(cell, device, indices):
+    """Strips and the gate pad joined to the device's own guard-ring metal."""
+    for index in indices:
+        x, y0, y1 = device.strips[index]
+        box(cell, MET1, x, y0, device.ring_x, y1)
+    gate = device.gates[0]
+    box(cell, MET1, (gate[0] + gate[2]) / 2, gate[1], device.ring_x, gate[3])
 
 
-def guard_diodes(cell, devices, source_top, sink_top, dummy):
-    """xdsp beside the source resistor's top and xdsn sharing its substrate ring side."""
-    y = source_top[1]
-    sp, (sp_ring,) = place_diode(cell, devices, "dsp", X_DSP, y)
-    side = devices["dsn"]["diode"]["side"]
-    outer = devices["dsn"]["diode"]["rings"][-1]
-    x = sp_ring[2] - side - outer[0]
-    sn, (well, substrate) = place_diode(cell, devices, "dsn", x, y)
+def guard_fets(cell, devices, source_top, sink_top, dummy):
+    """xgsp just below the resistors' upper pads, xgsn below it, each tied to its own rail."""
+    pad_bottom = source_top[1] - (devices["rd"]["ends"][1][3] - devices["rd"]["ends"][1][2]) / 2
+    poly = rectangles(devices["rd"]["cell"], POLY)
+    if len(poly) != 1:
+        raise ValueError(f"expected one resistor poly shape, found {len(poly)}")
+    poly_half = (poly[0][2] - poly[0][0]) / 2
 
-    # substrate ring to the VSSA strap, well ring up and across to the VDDA strap
-    substrate_y = substrate[1] + side / 2
-    mcon_row(cell, substrate[0] + side, substrate[2] - side, substrate_y)
-    well_y = well[3] - side / 2
-    mcon_row(cell, well[0] + side, well[2] - side, well_y)
-    rise = y + DIODE_VDDA_RISE
-    wire(cell, MET1, sn[0], well_y, sn[0], rise)
-    wire(cell, MET1, X_VDDA, rise, sn[0], rise)
+    placed = []
+    top = pad_bottom - GUARD_TIE_DROP
+    for name in ("gsp", "gsn"):
+        fet = devices[name]["fet"]
+        bx0, by0, bx1, by1 = fet["box"]
+        x = guard_x(X_RP + poly_half, X_RN - poly_half, (bx1 - bx0) / 2) - (bx0 + bx1) / 2
+        if not placed:
+            # drain strips level with the VSSA tie
+            _, y0, y1 = fet["strips"][0]
+            y = top - (y0 + y1) / 2
+        else:
+            y = placed[-1].y + devices["gsp"]["fet"]["box"][1] - GUARD_GAP - by1
+        placed.append(Placed(cell, devices[name], (x, y)))
+    gsp, gsn = placed
+    if not gsp.strips[-1][0] < gsp.ring_x or not gsn.ring_x < gsn.strips[0][0]:
+        raise ValueError("guard FETs need xgsp's ring metal on the right and xgsn's on the left")
 
+    # drains: xgsp's left strip, xgsn's right one
+    sp_x, sp_y0, sp_y1 = gsp.strips[0]
+    sn_x, sn_y0, sn_y1 = gsn.strips[-1]
+    sp_y = (sp_y0 + sp_y1) / 2
+    sn_y = (sn_y0 + sn_y1) / 2
+
+    wire(cell, MET1, gsp.ring_x, sp_y, X_VSSA, sp_y)
+    wire(cell, MET1, gsn.ring_x, sn_y, X_VDDA, sn_y)
     if dummy:
-        wire(cell, MET1, sp[0], sp[1], sp[0], substrate_y)
-        wire(cell, MET1, sp[0], substrate_y, X_VSSA, substrate_y, width=0.23)
-        wire(cell, MET1, sn[0], sn[1], sn[0], well_y)
+        tie_to_ring(cell, gsp, [0, 1])
+        tie_to_ring(cell, gsn, [0, 1])
         return
-    wire(cell, MET1, substrate[0], substrate_y, X_VSSA, substrate_y, width=0.23)
-    wire(cell, MET1, *source_top, *sp, width=0.4)
-    wire(cell, MET1, *sn, *sink_top, width=0.4)
+    tie_to_ring(cell, gsp, [1])
+    tie_to_ring(cell, gsn, [0])
+
+    wire(cell, MET1, sp_x, sp_y, X_RP, sp_y)
+    wire(cell, MET1, X_RP, sp_y, *source_top, width=0.4)
+    wire(cell, MET1, sn_x, sn_y, X_RN, sn_y)
+    via1(cell, X_RN, sn_y)
+    wire(cell, MET2, X_RN, sn_y, *sink_top)
 
 
 def draw_column(name, devices, dummy=False):
@@ -356,7 +342,7 @@ def draw_column(name, devices, dummy=False):
     wire(cell, MET2, X_RP, rp[0][1], X_RP, sum(VDDA_RAIL) / 2)
     wire(cell, MET1, X_RN, rn[0][1], X_RN, sum(VSSA_RAIL) / 2)
 
-    guard_diodes(cell, devices, rp[1], rn[1], dummy)
+    guard_fets(cell, devices, rp[1], rn[1], dummy)
 
     if dummy:
         tie_dummy(cell, pm, pc, ps, X_VDDA, rp)
