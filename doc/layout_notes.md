@@ -13,8 +13,10 @@ From the bottom edge up, a column holds:
 | 1.0 to 3.0 | VDDA rail (met2) |
 | 4.0 to 6.0 | VSSA rail (met1) |
 | 7.5 to 196.2 | source and sink resistors, side by side, 8.5 um apart along the whole row |
-| 193.1 to 196.7 | guard diodes (xdsp, xdsn), between the resistors' upper ends |
-| 197.6 | VDDA to the xdsn well (met1) |
+| 188.1 to 191.2 | guard PMOS (xgsn), between the resistors |
+| 189.5 | xgsn's drain to the sink resistor and its ring to VDDA (met1) |
+| 192.2 to 194.9 | guard NMOS (xgsp), between the resistors |
+| 193.4 | xgsp's drain to the source resistor and its ring to VSSA (met1) |
 | 199.0 to 226.6 | main devices (xmp, xmn) |
 | 228.2, 231.2 | VGP and VGN (met3) |
 | 233.6 to 241.2 | cascodes (xcp, xcn) |
@@ -26,7 +28,11 @@ From the bottom edge up, a column holds:
 
 Each degeneration resistor is one straight res_xhigh_po_1p41 device, 184.1 um between its contacts. Its upper end is wired to the main device's source strap, so the extracted array has exactly the schematic's nodes and no node that only res_xhigh_po reaches. The seven signal lines and the shield run the full 306 um of the row, over the dummies too, so they all have the same length. The shield lies between the bias lines and the switches' gates, whose select lines leave upwards and cross no bias line.
 
-The two guard diodes sit side by side between the resistors' upper ends, level with their contact pads, and each is wired in met1 straight across to its own resistor's pad. xdsp is an n+ diffusion in the substrate on sp, and xdsn a p+ diffusion on sn in an n-well of its own. Neither lies under HVI, which Magic would extract as the 11v0 diodes. Both are the kit generator's 1 x 1 um devices, so they keep its tap rings. xdsn is shifted left until the left side of its outer substrate ring lies on the right side of the xdsp ring, and the two share that tap. That puts the pair halfway between the resistors, with 0.92 um from each tap ring to the nearer resistor poly where poly.9 asks for 0.48 um. The shared substrate ring is tied to the VSSA strap by a met1 bar along its lower side, which crosses the sink resistor's body just below its upper pad. The xdsn well ring is tied to the VDDA strap by a met1 line 2.7 um above the diodes, which crosses the source resistor's met2 and stays 1.3 um below the main devices' rings.
+The two degeneration nodes are guarded by off MOSFETs, whose drain junctions keep sp from going below VSSA and sn from going above VDDA during power-up. xgsp is an NMOS with its drain on sp and gate, source and body on VSSA. xgsn is a PMOS with its drain on sn and gate, source and body on VDDA, in its own n-well on VDDA. Both are the kit generator's single-finger w=0.42 l=1 devices with their own guard rings, centred halfway between the resistors and stacked one above the other. xgsp sits just below the upper pads, and xgsn 1 um further down, measured between their HVI boxes. Each tap ring is 2.085 um from the nearer resistor poly, where poly.9 asks for 0.48 um.
+
+Each device's source strip and gate pad are joined to its ring metal in met1. xgsp's drain runs left to the source resistor and up into its pad, and its ring is tied right to the VSSA strap by a met1 line 0.3 um below the sink resistor's pad. xgsn's drain runs right to the sink resistor and rises in met2 to that resistor's pad via, so it passes under xgsp's VSSA tie. Its ring is tied left to the VDDA strap in met1. Both ties cross the other resistor's body.
+
+The first layout had the kit's diodes here (diode_pw2nd_05v5 and diode_pd2nw_05v5, 1 x 1 um each), as the schematic did. The diode model's series resistance is a nanohm, and with it a whole-circuit power-up run of the schematic took four times the CPU time it takes with the MOSFETs. That comparison was made on the schematic, and no layout run repeats it. The MOSFET drain junctions clamp the two nodes in the same way, so the schematic and the layout both use them now.
 
 | Device | Generator settings | Total W/L (um) |
 |---|---|---|
@@ -37,14 +43,14 @@ The two guard diodes sit side by side between the resistors' upper ends, level w
 | xcn | nfet_g5v0d10v5, 2 fingers of 5 | 10 / 1 |
 | xsnp, xsnn, xsnd | nfet_g5v0d10v5, 1 finger each, own guard rings | 2 / 0.5 |
 | xrp, xrn | res_xhigh_po_1p41 | 1.41 / 184.1 |
-| xdsp | diode_pw2nd_05v5, one device | 1 / 1 |
-| xdsn | diode_pd2nw_05v5, one device | 1 / 1 |
+| xgsp | nfet_g5v0d10v5, 1 finger | 0.42 / 1 |
+| xgsn | pfet_g5v0d10v5, 1 finger | 0.42 / 1 |
 
 Every PMOS guard ring is tied to a met1 VDDA strap on the column's left edge and every NMOS ring to a VSSA strap on its right edge. The straps run down to the rails, and the VSSA strap also feeds the shield. The substrate has one ground, VSSA.
 
 ## Dummy columns
 
-A dummy column has the same devices as a unit cell, with every terminal of each device on one rail: the PMOS devices on VDDA, the NMOS devices on VSSA, the source resistor with both ends on VDDA and the sink resistor with both ends on VSSA. xdsp's cathode is taken down to the VSSA bar and xdsn's anode up to its own well ring. The LVS drops devices whose terminals are all on one net, so the schematic stays as it is and no simulation of the array carries the dummies' 28 devices. The extracted netlist keeps the dummies, shorted on the rails, where they only add junction capacitance between rails.
+A dummy column has the same devices as a unit cell, with every terminal of each device on one rail: the PMOS devices on VDDA, the NMOS devices on VSSA, the source resistor with both ends on VDDA and the sink resistor with both ends on VSSA. The drains of xgsp and xgsn are joined to their own rings too. The LVS drops devices whose terminals are all on one net, so the schematic stays as it is and no simulation of the array carries the dummies' 28 devices. The extracted netlist keeps the dummies, shorted on the rails, where they only add junction capacitance between rails.
 
 ## Nets of the extracted array
 
@@ -59,21 +65,21 @@ The extracted netlist is flat and takes the schematic's names, so the inner node
 | xcell0.dn | xcell0_dn | xmn drain, xcn source |
 | xcell0.cn | xcell0_cn | xcn drain, NMOS switch sources |
 
-Magic extracts the guard diodes as `sky130_fd_pr__diode_pw2nd_05v5` from VSSA to xcellk_sp and `sky130_fd_pr__diode_pd2nw_05v5` from xcellk_sn to VDDA, each with area=1 and perim=4, the schematic's values. The dummies' four diodes come out as VSSA to VSSA and VDDA to VDDA. Note that signoff's netgen input names a diode's class by its model and area alone, so as far as we can see a perimeter that drifted would not fail the LVS. A change to the diodes' drawing must be checked against perim=4 in the extracted netlist.
+Magic extracts xgsp as a `sky130_fd_pr__nfet_g5v0d10v5` on xcellk_sp with its gate, body and other terminal on VSSA, and xgsn as a `sky130_fd_pr__pfet_g5v0d10v5` with its drain on xcellk_sn and the rest on VDDA. Note that Magic lists xgsp's drain on VSSA and its source on xcellk_sp, which is the same symmetric device. All 32 have w=0.42 and l=1, with ad and as of 0.1218 um2 and pd and ps of 1.42 um, against the schematic's 0.122 um2 and 1.42 um. Their drains are not on a rail, so the LVS keeps and matches every one of them. The dummies' four come out with every terminal on one rail and are dropped.
 
 Cell k sits in column k + 1 from the left, between x = 17(k + 1) and 17(k + 2) um.
 
 ## Results
 
-These come from `signoff run signoff/dac_array.toml` on the revision that drew the guard diodes, which took 28 s. `make layout` took 2 s from an empty build folder, and doc/dac_array.png was drawn from the same GDS.
+These come from `signoff run signoff/dac_array.toml` on the revision that drew the guard MOSFETs, which took 38 s. `make layout` took 2 s from an empty build folder, and doc/dac_array.png was drawn from the same GDS.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no errors |
-| LVS | unique match of 224 devices, the dummies' 36 MOSFET fingers, 4 resistors and 4 diodes dropped |
+| LVS | unique match of 224 devices, the dummies' 40 MOSFET fingers and 4 resistors dropped |
 | Area | 306.0 x 266.2 um, 81,457 um2 |
-| Capacitance on INP, INN, DUMP, VGP, VCP, VGN and VCN | 666 fF, against 680 fF of estimated wire load |
-| All extracted capacitance (dac_array.wiring_fF) | 2,361 fF |
+| Capacitance on INP, INN, DUMP, VGP, VCP, VGN and VCN | 665 fF, against 680 fF of estimated wire load |
+| All extracted capacitance (dac_array.wiring_fF) | 2,369 fF |
 | Planted fault (PMOS drains swapped between INP and INN) | caught by the LVS |
 
 Per net, the capacitance is 94 fF on INP, 84 fF on INN, 76 fF on DUMP, 164 fF on VGP, 98 fF on VCP, 130 fF on VGN and 76 fF on VCN. Each output bus stays under the 120 fF that the schematic assumed. VGP, VCP and VGN carry more than their 80 fF, mostly through the main devices' own contact strips beside the gates, so they see a larger filter capacitance than the schematic gave them.
