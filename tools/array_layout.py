@@ -28,8 +28,6 @@ X_VDDA = 1.05
 X_VSSA = 16.5
 X_RP = 4.5
 X_RN = 13.0
-# guard FETs, stacked halfway between the resistors
-X_GUARD = (X_RP + X_RN) / 2
 # xgsp's VSSA tie below the sink resistor's upper pad, and the gap between the two HVI boxes
 GUARD_TIE_DROP = 0.45
 GUARD_GAP = 1.0
