@@ -71,7 +71,7 @@ Cell k sits in column k + 1 from the left, between x = 17(k + 1) and 17(k + 2) u
 
 ## Results
 
-These come from `signoff run signoff/dac_array.toml` on the revision that drew the guard MOSFETs, which took 38 s. `make layout` took 2 s from an empty build folder, and doc/dac_array.png was drawn from the same GDS.
+These come from `signoff run signoff/dac_array.toml` on the revision that drew the guard MOSFETs, which took 40 s on two cores. `make layout` took 2 s from an empty build folder, and doc/dac_array.png was drawn from the same GDS.
 
 | Check | Result |
 |---|---|
