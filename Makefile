@@ -6,6 +6,7 @@ CONFIG  := signoff/ibadex.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 include tb/Makefile.cosim
+include layout/Makefile.layout
 
 .PHONY: all deps ramp test signoff tables probe check-probe rails check-rails headroom powerup-sweep clean
 

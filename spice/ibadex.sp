@@ -45,7 +45,7 @@ xarray INP INN VCM VDDA VSSA VGP VCP VGN VCN
 + SPP12 SPN12 SPD12 SNP12 SNN12 SND12
 + SPP13 SPN13 SPD13 SNP13 SNN13 SND13
 + SPP14 SPN14 SPD14 SNP14 SNN14 SND14
-+ SPP15 SPN15 SPD15 SNP15 SNN15 SND15 dac_array rdeg_scale={rdeg_scale}
++ SPP15 SPN15 SPD15 SNP15 SNN15 SND15 dac_array
 .ends ibadex_core
 
 .subckt ibadex VDDA VSSA VDDD VREF PGOOD CLK OUTP OUTN
