@@ -43,23 +43,24 @@ check-probe:
 	$(PYTHON) tools/vgb_pairs.py benches/startup.sp spice/*.sp $(KIT_CELLS) --out build/startup_vgb.inc
 	diff -u benches/startup_vgb.inc build/startup_vgb.inc
 
-# rail check of every bench that instantiates the top as xdut
+# rail check of every bench that instantiates the top as xdut; the drawn array is simulated flat
 TOP_PORTS := VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,POS$(i)) \
 	$(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,NEG$(i))
 
 rails:
-	$(PYTHON) tools/rail_nodes.py spice/*.sp --ports "$(TOP_PORTS)" --out benches/rail_nodes.inc
+	$(PYTHON) tools/rail_nodes.py spice/*.sp --ports "$(TOP_PORTS)" --drawn dac_array --out benches/rail_nodes.inc
 
 check-rails:
 	mkdir -p build
-	$(PYTHON) tools/rail_nodes.py spice/*.sp --ports "$(TOP_PORTS)" --out build/rail_nodes.inc
+	$(PYTHON) tools/rail_nodes.py spice/*.sp --ports "$(TOP_PORTS)" --drawn dac_array --out build/rail_nodes.inc
 	diff -u benches/rail_nodes.inc build/rail_nodes.inc
 
 # power-up of 40 mismatch samples at each corner, outside CI; one ngspice thread a run
 SWEEP_CORES ?= 6
-powerup-sweep: cosim
+powerup-sweep: cosim layout
 	$(SIGNOFF) sim sweeps/powerup.toml powerup -j $(SWEEP_CORES) --out build/powerup_sweep
-	$(PYTHON) tools/sweep_count.py build/powerup_sweep/spec/values.csv --row powerup_every_sample --samples 40
+	$(PYTHON) tools/sweep_count.py build/powerup_sweep/spec/values.csv --row powerup_every_sample --samples 40 \
+		--corners tt slow_cold slow_hot fast_hot
 
 clean: clean-cosim
 	rm -rf build

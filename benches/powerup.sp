@@ -32,7 +32,7 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 .param skew=0
 vskew skew_level 0 dc {skew}
 
-.save v(OUTP) v(OUTN) v(xdut.VCM) v(xdut.VONP) v(xdut.VONN) v(xdut.xbias.xcore.hold)
+.save v(OUTP) v(OUTN) v(load_cm) v(xdut.VCM) v(xdut.VONP) v(xdut.VONN) v(xdut.xbias.xcore.hold)
 
 .control
 set num_threads=1
@@ -67,7 +67,8 @@ let vdiff = v(OUTP) - v(OUTN)
 meas tran fullscale_v avg vdiff from=155u to=160u
 meas tran vcm_v avg v(xdut.VCM) from=155u to=160u
 meas tran hold_end find v(xdut.xbias.xcore.hold) at=160u
-let vcm_error_pct = 100 * (vcm_v - {vdd}/2) / ({vdd}/2)
+meas tran vcm_target avg v(load_cm) from=155u to=160u
+let vcm_error_pct = 100 * (vcm_v - vcm_target) / vcm_target
 echo "vcm_error_pct = $&vcm_error_pct"
 * right: full scale within the specification's 2 %, VCM within 2 % and the shorts open
 let right = (abs(fullscale_v - 2) <= 0.04) * (abs(vcm_error_pct) <= 2) * (hold_end < 0.5)

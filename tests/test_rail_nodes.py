@@ -31,6 +31,14 @@ def test_every_xhigh_net_is_found_flattened():
     assert nets() == {"vdda", "xdut.xa.s", "xdut.xb.s", "out", "filt"}
 
 
+def test_below_a_drawn_subcircuit_the_names_are_flat():
+    found = rail_nodes.xhigh_nets(["xdut vdda 0 gate out filt top"], read_subcircuits([CELLS]), drawn={"top"})
+    assert found == {"vdda", "xdut.xa_s", "xdut.xb_s", "out", "filt"}
+    deeper = CELLS + ".subckt outer vdd vss g out f\nxin vdd vss g out f top\n.ends\n"
+    found = rail_nodes.xhigh_nets(["xdut vdda 0 gate out filt outer"], read_subcircuits([deeper]), drawn={"outer"})
+    assert "xdut.xin_xa_s" in found
+
+
 def test_the_ground_rail_is_left_out_and_high_po_nets_are_not_listed():
     found = nets()
     assert "0" not in found

@@ -11,8 +11,11 @@ RAILS = ("0", "gnd")
 LIMIT_V = 0.5
 
 
-def xhigh_nets(lines, subcircuits, prefix="", nets=None, found=None, depth=0):
-    """Flat names of the nets on either end of every res_xhigh_po below the given instance lines."""
+def xhigh_nets(lines, subcircuits, prefix="", nets=None, found=None, depth=0, drawn=(), separator="."):
+    """Flat names of the nets on either end of every res_xhigh_po below the given instance lines.
+
+    Below a drawn subcircuit the extraction is flat, so x1.n is named x1_n there.
+    """
     if depth > 20:
         raise ValueError("hierarchy too deep (recursive subcircuit?)")
     nets = nets or {}
@@ -32,7 +35,11 @@ def xhigh_nets(lines, subcircuits, prefix="", nets=None, found=None, depth=0):
         ports, body = subcircuits[model]
         if len(ports) != len(flat):
             raise ValueError(f"{prefix}{name}: {len(flat)} nets for {len(ports)} ports of {model}")
-        xhigh_nets(body, subcircuits, prefix + name + ".", dict(zip(ports, flat)), found, depth + 1)
+        if model in drawn:
+            child, inner = prefix + name + ".", "_"
+        else:
+            child, inner = prefix + name + separator, separator
+        xhigh_nets(body, subcircuits, child, dict(zip(ports, flat)), found, depth + 1, drawn, inner)
     return found
 
 
@@ -65,6 +72,7 @@ def main(argv=None):
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--ports", required=True, help="the bench's nets on the top's ports, in order")
     parser.add_argument("--supply", default="vdda")
+    parser.add_argument("--drawn", nargs="*", default=[], help="subcircuits simulated from their flat extraction")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     texts = []
@@ -76,7 +84,7 @@ def main(argv=None):
     if top not in subcircuits:
         raise ValueError(f"no subcircuit {args.top}")
     line = f"{args.instance} {args.ports} {args.top}".lower()
-    nets = xhigh_nets([line], subcircuits)
+    nets = xhigh_nets([line], subcircuits, drawn={name.lower() for name in args.drawn})
     with open(args.out, "w") as handle:
         handle.write(check(args.instance.lower(), top, nets, args.supply.lower()))
     return 0
