@@ -2,27 +2,7 @@ IBADEX power-up at code +16: supplies from zero, PGOOD at the end of the ramp
 .include spice/dac_array.sp
 .include spice/ibadex.sp
 
-* Supplies ramp in 10 us and PGOOD rises with them, the earliest the port table allows.
-* Every select line is held at +16 and CLK stays low, so the driver latches follow.
-vvdda vdda_in 0 dc {vdd} pwl(0 0 10u {vdd})
-rvdda vdda_in VDDA 0.5
-vvddd vddd_in 0 dc {vddd} pwl(0 0 10u {vddd})
-rvddd vddd_in VDDD 0.5
-vvref vref_in 0 dc 1.2 pwl(0 0 10u 1.2)
-rvref vref_in VREF 1k
-vpgood pgood_in 0 dc {vddd} pwl(0 0 10u 0 10.001u {vddd})
-rpgood pgood_in PGOOD 1k
-vclk clk_in 0 dc 0
-rclk clk_in CLK 50
-
-* next stage: 100 pF and 100 kOhm to its own mid-supply
-vload_cm load_cm 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
-rloadp OUTP load_cm 100k
-rloadn OUTN load_cm 100k
-cloadp OUTP 0 100p
-cloadn OUTN 0 100p
-
-.include benches/plus16_selects.inc
+.include benches/powerup_fixture.inc
 
 xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
@@ -37,7 +17,7 @@ vskew skew_level 0 dc {skew}
 .control
 set num_threads=1
 let skew = @vskew[dc]
-if skew != 0
+if skew <> 0
   * VCM buffer and VONN regulator pairs (NMOS W 10 L 2, 4 sigma 7.3 mV), VONP regulator pair
   * (PMOS W 40 L 4, 3.8 mV): skew = +1 pulls VCM and VONP down and pushes VONN up, the
   * directions of the first circuit's failures; -1 the other way
@@ -71,7 +51,16 @@ meas tran vcm_target avg v(load_cm) from=155u to=160u
 let vcm_error_pct = 100 * (vcm_v - vcm_target) / vcm_target
 echo "vcm_error_pct = $&vcm_error_pct"
 * right: full scale within the specification's 2 %, VCM within 2 % and the shorts open
-let right = (abs(fullscale_v - 2) <= 0.04) * (abs(vcm_error_pct) <= 2) * (hold_end < 0.5)
+let right = 1
+if abs(fullscale_v - 2) > 0.04
+  let right = 0
+end
+if abs(vcm_error_pct) > 2
+  let right = 0
+end
+if hold_end > 0.5
+  let right = 0
+end
 echo "powerup_ok = $&right"
 .endc
 
