@@ -4,13 +4,27 @@ IBADEX zero-code output noise, 20 Hz to 20 kHz
 .param clk_level=0
 .include benches/static_fixture.inc
 .include benches/static_selects.inc
+
+* The noise analysis solves the operating point again. From these nodesets it
+* takes about ten Newton steps, against 3,000 steps of gmin stepping without them.
+.include benches/noise_nodesets.inc
+.option keepopinfo
+
 xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex
 
 .control
 set num_threads=1
+
+* code 0, also the start of the next nodeset file
 op
+wrnodev opstate_dump.ic
+echo "state dump" > state_op.txt
+print vdda xdut.vgp xdut.vcp xdut.vgn xdut.vcn xdut.vonp xdut.vonn xdut.vcm xdut.inp xdut.inn outp outn >> state_op.txt
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  print v(xdut.xcore.spp{$cell}) v(xdut.xcore.spn{$cell}) v(xdut.xcore.spd{$cell}) v(xdut.xcore.snp{$cell}) v(xdut.xcore.snn{$cell}) v(xdut.xcore.snd{$cell}) >> state_op.txt
+end
 let out_dm_mv = 1e3 * (v(OUTP) - v(OUTN))
 let out_cm_v = (v(OUTP) + v(OUTN)) / 2
 echo "out_dm_mv = $&out_dm_mv"
@@ -20,7 +34,15 @@ echo "out_cm_v = $&out_cm_v"
 * argument lists every device's contribution
 alter vvref acmag=1
 noise v(OUTP,OUTN) vvref dec 25 20 20k 1
-setplot noise2
 print all > noise2.txt
+
+* the analysis's own operating point, two plots back from the integrated noise
+setplot previous
+setplot previous
+echo "state dump" > state_noise.txt
+print vdda xdut.vgp xdut.vcp xdut.vgn xdut.vcn xdut.vonp xdut.vonn xdut.vcm xdut.inp xdut.inn outp outn >> state_noise.txt
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  print v(xdut.xcore.spp{$cell}) v(xdut.xcore.spn{$cell}) v(xdut.xcore.spd{$cell}) v(xdut.xcore.snp{$cell}) v(xdut.xcore.snn{$cell}) v(xdut.xcore.snd{$cell}) >> state_noise.txt
+end
 .endc
 .end

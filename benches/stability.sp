@@ -5,10 +5,16 @@ IBADEX loop gains: TIA differential and common mode, every bias generator loop
 .include benches/static_fixture.inc
 .include benches/static_selects.inc
 
-* the whole circuit, each loop closed through a Tian probe pair (series source, shunt current)
+* Every sweep solves the operating point again. From these nodesets it takes
+* about ten Newton steps, against 3,000 steps of gmin stepping without them.
+.include benches/stability_nodesets.inc
+.option klu keepopinfo
+
+* the whole circuit, each loop closed through a probe: a series voltage source
+* from the load side (x) to the driving side (y) and a current source into x
 xbias VREF PGOOD VDDA 0 VDDD VGP VCP VGN VCN VONP VONN VCM IBT
-+ ly1 lx1 lx2 ly3 lx3 ly4 lx4 lx5 ly5 lx6 ly6 bias_gen_core
-vcm_tap ly2 VCM dc 0
++ vtoi_y vtoi_x vcm_x vonp_y vonp_x vonn_y vonn_x
++ gp_x gp_y gn_x gn_y bias_gen_core
 xcore VDDA 0 VDDD CLK INP INN VCM VGP VCP VGN VCN VONP VONN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex_core
@@ -21,132 +27,117 @@ vproben OUTN DRVN dc 0 ac 0
 iprobep 0 OUTP dc 0 ac 0
 iproben 0 OUTN dc 0 ac 0
 
-* bias loops: V-to-I, VCM buffer, VONP, VONN, VGP and VGN settling amplifiers
-vloop1 lx1 ly1 dc 0 ac 0
-iloop1 0 lx1 dc 0 ac 0
-vloop2 lx2 ly2 dc 0 ac 0
-iloop2 0 lx2 dc 0 ac 0
-vloop3 lx3 ly3 dc 0 ac 0
-iloop3 0 lx3 dc 0 ac 0
-vloop4 lx4 ly4 dc 0 ac 0
-iloop4 0 lx4 dc 0 ac 0
-vloop5 lx5 ly5 dc 0 ac 0
-iloop5 0 lx5 dc 0 ac 0
-vloop6 lx6 ly6 dc 0 ac 0
-iloop6 0 lx6 dc 0 ac 0
+* bias loops: V-to-I, VCM buffer, VONP and VONN regulators, VGP and VGN settling amplifiers
+vloop_vtoi vtoi_x vtoi_y dc 0 ac 0
+iloop_vtoi 0 vtoi_x dc 0 ac 0
+vloop_vcm vcm_x VCM dc 0 ac 0
+iloop_vcm 0 vcm_x dc 0 ac 0
+vloop_vonp vonp_x vonp_y dc 0 ac 0
+iloop_vonp 0 vonp_x dc 0 ac 0
+vloop_vonn vonn_x vonn_y dc 0 ac 0
+iloop_vonn 0 vonn_x dc 0 ac 0
+vloop_gp gp_x gp_y dc 0 ac 0
+iloop_gp 0 gp_x dc 0 ac 0
+vloop_gn gn_x gn_y dc 0 ac 0
+iloop_gn 0 gn_x dc 0 ac 0
 
 .control
 set num_threads=1
-set pm_min = 1000
-set cm_pm_min = 1000
-set bias_pm_min = 1000
+set wr_singlescale
+set wr_vecnames
 
-* TIA loops at code 0 and +16
-foreach code 0 16
-  if $code = 16
+* Each state is measured on a fresh copy of the circuit whose nodesets are
+* switched to it, which also restores every source.
+set states = ( dump pgood_low positive )
+set loops_dump = ( tia vtoi vcm vonp vonn )
+* the settling amplifiers run only while PGOOD is low
+set loops_pgood_low = ( gp gn )
+set loops_positive = ( tia )
+
+echo "# loops measured by this run" > loops.txt
+
+foreach state $states
+  set code = 0
+  set cells = dump
+  set loops = ( $loops_dump )
+  strcmp differs $state pgood_low
+  if $differs = 0
+    alterparam nodeset_pgood_low = 1
+    reset
+    alter vpgood dc = 0
+    set loops = ( $loops_pgood_low )
+  end
+  strcmp differs $state positive
+  if $differs = 0
+    alterparam nodeset_pgood_low = 0
+    alterparam nodeset_positive = 1
+    reset
     foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       alter vneg$cell dc = 0
     end
+    set code = 16
+    set cells = positive
+    set loops = ( $loops_positive )
   end
+
+  * the operating point of this state, also the start of the next nodeset file
   op
-  if $code = 0
-    let logic_high = v(vddd_in)
-    set high = "$&logic_high"
+  wrnodev opstate_{$state}.ic
+  echo "state $cells" > state_op_{$state}.txt
+  print vdda vgp vcp vgn vcn vonp vonn vcm inp inn outp outn >> state_op_{$state}.txt
+  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    print v(xcore.spp{$cell}) v(xcore.spn{$cell}) v(xcore.spd{$cell}) v(xcore.snp{$cell}) v(xcore.snn{$cell}) v(xcore.snd{$cell}) >> state_op_{$state}.txt
   end
 
-  * differential then common-mode voltage injection
-  alter vprobep acmag=1
-  alter vproben acmag=1
-  alter vproben acphase=180
-  ac dec 40 10 1g
-  set vdm = $curplot
-  alter vproben acphase=0
-  ac dec 40 10 1g
-  set vcm = $curplot
-  alter vprobep acmag=0
-  alter vproben acmag=0
+  foreach loop $loops
+    strcmp tia_differs $loop tia
+    set modes = ( dm cm )
+    if $tia_differs <> 0
+      set modes = ( single )
+    end
 
-  * differential then common-mode current injection
-  alter iprobep acmag=1
-  alter iproben acmag=1
-  alter iproben acphase=180
-  ac dec 40 10 1g
-  set idm = $curplot
-  alter iproben acphase=0
-  ac dec 40 10 1g
-  set icm = $curplot
-  alter iprobep acmag=0
-  alter iproben acmag=0
+    * Voltage then current injection, for the TIA in differential and common
+    * mode. Crossovers lie between 100 kHz and 2 MHz at every corner, and loop_gain.py
+    * fails when one leaves its sweep.
+    foreach kind v i
+      foreach mode $modes
+        if $tia_differs = 0
+          set label = tia{$code}_{$kind}{$mode}
+          alter {$kind}probep acmag = 1
+          alter {$kind}proben acmag = 1
+          strcmp differs $mode cm
+          if $differs <> 0
+            alter {$kind}proben acphase = 180
+          end
+          ac dec 20 10k 100meg
+          wrdata {$label}.txt v(drvp) v(drvn) v(outp) v(outn) i(vprobep) i(vproben)
+          alter {$kind}probep acmag = 0
+          alter {$kind}proben acmag = 0
+          alter {$kind}proben acphase = 0
+        else
+          set label = bias_{$loop}_{$kind}
+          alter {$kind}loop_{$loop} acmag = 1
+          ac dec 20 1k 100meg
+          wrdata {$label}.txt v({$loop}_x) i(vloop_{$loop})
+          alter {$kind}loop_{$loop} acmag = 0
+        end
 
-  * T = (Tv Ti - 1)/(Tv + Ti + 2)
-  let tv_dm = -({$vdm}.v(drvp)-{$vdm}.v(drvn))/({$vdm}.v(outp)-{$vdm}.v(outn))
-  let tv_cm = -({$vcm}.v(drvp)+{$vcm}.v(drvn))/({$vcm}.v(outp)+{$vcm}.v(outn))
-  let ix_dm = {$idm}.i(vprobep)-{$idm}.i(vproben)
-  let ix_cm = {$icm}.i(vprobep)+{$icm}.i(vproben)
-  let ti_dm = ix_dm/(2-ix_dm)
-  let ti_cm = ix_cm/(2-ix_cm)
-  let t_dm = (tv_dm*ti_dm-1)/(tv_dm+ti_dm+2)
-  let t_cm = (tv_cm*ti_cm-1)/(tv_cm+ti_cm+2)
-  let tdb_dm = db(t_dm)
-  let tdb_cm = db(t_cm)
-  let tph_dm = 180/pi*cph(t_dm)
-  let tph_cm = 180/pi*cph(t_cm)
+        * the sweep's own operating point
+        setplot previous
+        echo "state $cells" > state_{$label}.txt
+        print vdda vgp vcp vgn vcn vonp vonn vcm inp inn outp outn >> state_{$label}.txt
+        foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+          print v(xcore.spp{$cell}) v(xcore.spn{$cell}) v(xcore.spd{$cell}) v(xcore.snp{$cell}) v(xcore.snn{$cell}) v(xcore.snd{$cell}) >> state_{$label}.txt
+        end
+      end
+    end
 
-  * a failed measure leaves these, so the figure fails instead of keeping an old value
-  let ugf = 0
-  let cm_ugf = 0
-  let ph_ugf = -180
-  let cm_ph_ugf = -180
-  meas ac ugf when tdb_dm=0 cross=last
-  meas ac cm_ugf when tdb_cm=0 cross=last
-  meas ac ph_ugf find tph_dm at=ugf
-  meas ac cm_ph_ugf find tph_cm at=cm_ugf
-  let pm = 180+ph_ugf
-  let cm_pm = 180+cm_ph_ugf
-  echo "code $code: pm $&pm deg at $&ugf Hz, cm_pm $&cm_pm deg at $&cm_ugf Hz"
-  if pm < $pm_min
-    set pm_min = "$&pm"
-  end
-  if cm_pm < $cm_pm_min
-    set cm_pm_min = "$&cm_pm"
+    if $tia_differs = 0
+      echo "tia $code" >> loops.txt
+    else
+      echo "bias $loop" >> loops.txt
+    end
   end
 end
-
-* bias loops at code 0; the settling amplifiers run only while PGOOD is low
-foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vneg$cell dc = $high
-end
-foreach loop 1 2 3 4 5 6
-  if $loop = 5
-    alter vpgood dc = 0
-  end
-  op
-  alter vloop$loop acmag=1
-  ac dec 20 10 200meg
-  set vrun = $curplot
-  alter vloop$loop acmag=0
-  alter iloop$loop acmag=1
-  ac dec 20 10 200meg
-  set irun = $curplot
-  alter iloop$loop acmag=0
-  let tv = -{$vrun}.v(ly$loop)/{$vrun}.v(lx$loop)
-  let ti = {$irun}.i(vloop$loop)/(1-{$irun}.i(vloop$loop))
-  let t_bias = (tv*ti-1)/(tv+ti+2)
-  let tdb_bias = db(t_bias)
-  let tph_bias = 180/pi*cph(t_bias)
-  let bias_ugf = 0
-  let bias_ph = -180
-  meas ac bias_ugf when tdb_bias=0 cross=last
-  meas ac bias_ph find tph_bias at=bias_ugf
-  let bias_pm = 180+bias_ph
-  echo "bias loop $loop: pm $&bias_pm deg at $&bias_ugf Hz"
-  if bias_pm < $bias_pm_min
-    set bias_pm_min = "$&bias_pm"
-  end
-end
-
-echo "pm_deg = $pm_min"
-echo "cm_pm_deg = $cm_pm_min"
-echo "bias_pm_deg = $bias_pm_min"
 .endc
 .end

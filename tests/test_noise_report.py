@@ -46,3 +46,11 @@ def test_missing_or_garbled(tmp_path):
         noise_report.read_totals(write(tmp_path, "onoise_total = 1e-6\nonoise_total_r1 = abc\n"))
     with pytest.raises(OSError):
         noise_report.read_totals(str(tmp_path / "none.txt"))
+
+
+def test_component_needs_a_separator(tmp_path):
+    # r1 has no components of its own here; r10 and r1x only share its first letters
+    text = ("onoise_total = 1.0e-06\nonoise_total_r1 = 3.0e-07\nonoise_total_r10 = 5.0e-07\n"
+            "onoise_total_r10_thermal = 5.0e-07\nonoise_total_r1x = 2.0e-07\n")
+    ranked = noise_report.contributors(noise_report.read_totals(write(tmp_path, text)))
+    assert ranked == [("r10", 5.0e-07)]

@@ -2,6 +2,7 @@
 """Integrated output noise from ngspice's noise2 plot, with its largest contributors."""
 
 import argparse
+import bisect
 import math
 import re
 import sys
@@ -33,12 +34,19 @@ def check(values):
     return sorted(name for name, value in values.items() if not math.isfinite(value) or value < 0)
 
 
+def has_component(names, name):
+    """Whether a sorted list holds a name that extends this one by _ or a dot."""
+    for separator in ("_", "."):
+        index = bisect.bisect_left(names, name + separator)
+        if index < len(names) and names[index].startswith(name + separator):
+            return True
+    return False
+
+
 def contributors(values):
     """Per-device totals: the vectors that have component vectors under them."""
-    names = [name for name in values if name != "onoise_total"]
-    prefixes = {name: (name + "_", name + ".") for name in names}
-    devices = [name for name in names
-               if any(other.startswith(prefixes[name]) for other in names if other != name)]
+    names = sorted(name for name in values if name != "onoise_total")
+    devices = [name for name in names if has_component(names, name)]
     finite = [name for name in devices if math.isfinite(values[name])]
     ranked = sorted(finite, key=lambda name: values[name], reverse=True)
     return [(name[len("onoise_total") + 1:], values[name]) for name in ranked]
