@@ -17,14 +17,19 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 .control
 set num_threads=1
 
+* nodes of benches/state_windows.txt, written after every operating point
+set state_nodes = ( vdda xdut.vgp xdut.vcp xdut.vgn xdut.vcn xdut.vonp xdut.vonn xdut.vcm )
+set state_nodes = ( $state_nodes xdut.inp xdut.inn outp outn )
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set state_nodes = ( $state_nodes xdut.xcore.spp{$cell} xdut.xcore.spn{$cell} xdut.xcore.spd{$cell} )
+  set state_nodes = ( $state_nodes xdut.xcore.snp{$cell} xdut.xcore.snn{$cell} xdut.xcore.snd{$cell} )
+end
+
 * code 0, also the start of the next nodeset file
 op
 wrnodev opstate_dump.ic
 echo "state dump" > state_op.txt
-print vdda xdut.vgp xdut.vcp xdut.vgn xdut.vcn xdut.vonp xdut.vonn xdut.vcm xdut.inp xdut.inn outp outn >> state_op.txt
-foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  print v(xdut.xcore.spp{$cell}) v(xdut.xcore.spn{$cell}) v(xdut.xcore.spd{$cell}) v(xdut.xcore.snp{$cell}) v(xdut.xcore.snn{$cell}) v(xdut.xcore.snd{$cell}) >> state_op.txt
-end
+print $state_nodes >> state_op.txt
 let out_dm_mv = 1e3 * (v(OUTP) - v(OUTN))
 let out_cm_v = (v(OUTP) + v(OUTN)) / 2
 echo "out_dm_mv = $&out_dm_mv"
@@ -40,9 +45,6 @@ print all > noise2.txt
 setplot previous
 setplot previous
 echo "state dump" > state_noise.txt
-print vdda xdut.vgp xdut.vcp xdut.vgn xdut.vcn xdut.vonp xdut.vonn xdut.vcm xdut.inp xdut.inn outp outn >> state_noise.txt
-foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  print v(xdut.xcore.spp{$cell}) v(xdut.xcore.spn{$cell}) v(xdut.xcore.spd{$cell}) v(xdut.xcore.snp{$cell}) v(xdut.xcore.snn{$cell}) v(xdut.xcore.snd{$cell}) >> state_noise.txt
-end
+print $state_nodes >> state_noise.txt
 .endc
 .end

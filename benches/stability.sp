@@ -54,6 +54,12 @@ set loops_dump = ( tia vtoi vcm vonp vonn )
 set loops_pgood_low = ( gp gn )
 set loops_positive = ( tia )
 
+* nodes of benches/state_windows.txt, written after every operating point
+set state_nodes = ( vdda vgp vcp vgn vcn vonp vonn vcm inp inn outp outn )
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set state_nodes = ( $state_nodes xcore.spp{$cell} xcore.spn{$cell} xcore.spd{$cell} )
+  set state_nodes = ( $state_nodes xcore.snp{$cell} xcore.snn{$cell} xcore.snd{$cell} )
+end
 echo "# loops measured by this run" > loops.txt
 
 foreach state $states
@@ -84,10 +90,7 @@ foreach state $states
   op
   wrnodev opstate_{$state}.ic
   echo "state $cells" > state_op_{$state}.txt
-  print vdda vgp vcp vgn vcn vonp vonn vcm inp inn outp outn >> state_op_{$state}.txt
-  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    print v(xcore.spp{$cell}) v(xcore.spn{$cell}) v(xcore.spd{$cell}) v(xcore.snp{$cell}) v(xcore.snn{$cell}) v(xcore.snd{$cell}) >> state_op_{$state}.txt
-  end
+  print $state_nodes >> state_op_{$state}.txt
 
   foreach loop $loops
     strcmp tia_differs $loop tia
@@ -97,8 +100,8 @@ foreach state $states
     end
 
     * Voltage then current injection, for the TIA in differential and common
-    * mode. Crossovers lie between 100 kHz and 2 MHz at every corner, and loop_gain.py
-    * fails when one leaves its sweep.
+    * mode. The crossovers lie between 100 kHz and 2 MHz at every corner, and
+    * loop_gain.py fails when one leaves its sweep.
     foreach kind v i
       foreach mode $modes
         if $tia_differs = 0
@@ -125,10 +128,7 @@ foreach state $states
         * the sweep's own operating point
         setplot previous
         echo "state $cells" > state_{$label}.txt
-        print vdda vgp vcp vgn vcn vonp vonn vcm inp inn outp outn >> state_{$label}.txt
-        foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-          print v(xcore.spp{$cell}) v(xcore.spn{$cell}) v(xcore.spd{$cell}) v(xcore.snp{$cell}) v(xcore.snn{$cell}) v(xcore.snd{$cell}) >> state_{$label}.txt
-        end
+        print $state_nodes >> state_{$label}.txt
       end
     end
 

@@ -106,7 +106,8 @@ def test_transient_fallback_is_reported(tmp_path, capsys):
                    "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
     good = write_state(tmp_path / "good.txt", "dump", nodes("dump"))
     assert state_check.main([WINDOWS, good, "--log", str(log)]) == 0
-    assert "in the log: 3, 1 through gmin or source stepping, 1 through the transient fallback" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "in the log: 3, 1 through gmin or source stepping, 1 through the transient fallback" in out
     railed = nodes("dump")
     railed["vonp"] = 0.0
     bad = write_state(tmp_path / "bad.txt", "dump", railed)
