@@ -8,7 +8,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 include tb/Makefile.cosim
 include layout/Makefile.layout
 
-.PHONY: all deps ramp test signoff tables probe check-probe rails check-rails headroom powerup-sweep clean
+.PHONY: all deps ramp test signoff tables probe check-probe rails check-rails headroom nodesets powerup-sweep clean
 
 all: cosim
 
@@ -61,6 +61,20 @@ powerup-sweep: cosim layout
 	$(SIGNOFF) sim sweeps/powerup.toml powerup -j $(SWEEP_CORES) --out build/powerup_sweep
 	$(PYTHON) tools/sweep_count.py build/powerup_sweep/spec/values.csv --row powerup_every_sample --samples 40 \
 		--corners tt slow_cold slow_hot fast_hot
+
+# starting points of the static benches, from their own operating points at
+# slow_cold, from which every corner converges directly; rerun after a netlist change
+STABILITY_RUN := build/signoff/ibadex.sim.stability/spec/stability/slow_cold
+NOISE_RUN := build/signoff/ibadex.sim.noise/spec/noise/slow_cold
+nodesets:
+	$(SIGNOFF) sim $(CONFIG) stability --corner slow_cold
+	$(PYTHON) tools/nodesets.py $(STABILITY_RUN)/opstate_dump.ic \
+		--state positive=$(STABILITY_RUN)/opstate_positive.ic \
+		--out benches/stability_nodesets.inc \
+		--origin "the operating points of the stability bench at slow_cold"
+	$(SIGNOFF) sim $(CONFIG) noise --corner slow_cold
+	$(PYTHON) tools/nodesets.py $(NOISE_RUN)/opstate_dump.ic --out benches/noise_nodesets.inc \
+		--origin "the operating point of the noise bench at slow_cold"
 
 clean: clean-cosim
 	rm -rf build

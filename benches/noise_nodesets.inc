@@ -1,0 +1,1 @@
+* bootstrap: no nodesets yet
