@@ -22,13 +22,15 @@ vclk_burst clk_src clk_mid pulse(0 {vddd} 2.099995e-04 1n 1n 1.617604e-07 3.2552
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 VDDD VDDD CLK sky130_fd_sc_hd__clkbuf_4
 
-* selector outputs from its model: dump in reset, +16 from the first edge after 12 us,
-* then the burst. The co-simulated selector runs only once in an ngspice process, and this
-* deck needs a second operating point for its final value, so its outputs are played here.
-aselect [posd0 posd1 posd2 posd3 posd4 posd5 posd6 posd7 posd8 posd9 posd10 posd11 posd12 posd13 posd14 posd15 negd0 negd1 negd2 negd3 negd4 negd5 negd6 negd7 negd8 negd9 negd10 negd11 negd12 negd13 negd14 negd15] select_source
-.model select_source d_source(input_file="$ROOT/benches/startup_selects.txt")
+* selector, co-simulated in Icarus: reset until 12 us, then +16, then the burst
+aclk [CLK] [clk_d] clock_bridge
+.model clock_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
+acode [rst_n c5 c4 c3 c2 c1 c0] code_source
+.model code_source d_source(input_file="$ROOT/benches/startup_codes.txt")
+aselector [rst_n clk_d c5 c4 c3 c2 c1 c0] [negd15 negd14 negd13 negd12 negd11 negd10 negd9 negd8 negd7 negd6 negd5 negd4 negd3 negd2 negd1 negd0 posd15 posd14 posd13 posd12 posd11 posd10 posd9 posd8 posd7 posd6 posd5 posd4 posd3 posd2 posd1 posd0] selector
+.model selector d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/selector_cosim.vvp"])
 
-* select lines through kit buffers; the NEG bridge is separate so that the operating point can hold +16
+* select lines through kit buffers; the NEG bridge is separate so that the final operating point can hold +16
 abridge_pos [posd0 posd1 posd2 posd3 posd4 posd5 posd6 posd7 posd8 posd9 posd10 posd11 posd12 posd13 posd14 posd15] [posa0 posa1 posa2 posa3 posa4 posa5 posa6 posa7 posa8 posa9 posa10 posa11 posa12 posa13 posa14 posa15] pos_bridge
 abridge_neg [negd0 negd1 negd2 negd3 negd4 negd5 negd6 negd7 negd8 negd9 negd10 negd11 negd12 negd13 negd14 negd15] [nega0 nega1 nega2 nega3 nega4 nega5 nega6 nega7 nega8 nega9 nega10 nega11 nega12 nega13 nega14 nega15] neg_bridge
 .model pos_bridge dac_bridge(out_low=0 out_high={vddd} t_rise=150p t_fall=150p)
@@ -77,8 +79,13 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex
 
-.save v(OUTP) v(OUTN) v(vddd_in)
+.save v(OUTP) v(OUTN)
 .option klu
+
+* The final value is the operating point of this deck with PGOOD high at +16. d_cosim runs Icarus only
+* once in an ngspice process, so tools/final_value.py takes it from a second process, with the control
+* block of startup_final.ctl, after this run.
+.csparam logic_level={vddd}
 
 .control
 set num_threads=1
@@ -88,24 +95,6 @@ option trtol=7
 tran 10n 217.5u 0 100n uic
 let vdiff = v(OUTP) - v(OUTN)
 wrdata startup.txt vdiff
-
-* final value: operating point of this deck with PGOOD high at +16; the bridges hold the
-* select lines at +16 whatever the digital state (an operating point that needs ngspice's
-* transient fallback loses the XSPICE sources' first events), and with CLK low the driver
-* latches follow
-let logic_top = vecmax(v(vddd_in))
-set logic_level = "$&logic_top"
-altermod pos_bridge out_low=$logic_level
-altermod pos_bridge out_high=$logic_level
-altermod pos_bridge out_undef=$logic_level
-altermod neg_bridge out_low=0
-altermod neg_bridge out_high=0
-altermod neg_bridge out_undef=0
-op
-let final_dm = v(OUTP) - v(OUTN)
-echo "final = $&final_dm" > final.txt
-echo "final_v = $&final_dm"
-setplot tran1
 .endc
 
 * gate-bulk of every MOSFET over the run, after the transient

@@ -1,46 +1,22 @@
 #!/usr/bin/env python3
-"""d_source vector files for the benches: codes for the co-simulated selector, or its outputs."""
+"""d_source vector files of reset and codes for the co-simulated selector, and the bench times that go with them."""
 
 import argparse
 import sys
 
-import dwa_model
-
 PERIOD = 1 / 3.072e6
-POWER_UP = 40e-6
-FIRST_RISE = POWER_UP + 100e-9
-RESET_CLOCKS = 2
+CLOCK_RISE = 1e-9
 
-
-def bits(code):
-    """Six-bit two's complement, most significant first."""
-    if not -32 <= code <= 31:
-        raise ValueError(f"code {code} does not fit in six bits")
-    value = code & 0x3F
-    return [(value >> bit) & 1 for bit in range(5, -1, -1)]
-
-
-def rise(clock):
-    return FIRST_RISE + clock * PERIOD
-
-
-def vectors(codes):
-    """Lines of a d_source file: time, rst_n, code[5:0]; codes[k] is sampled at rising edge RESET_CLOCKS + k."""
-    lines = ["* t rst_n c5 c4 c3 c2 c1 c0", "0 0s " + " ".join(f"{b}s" for b in bits(0))]
-    previous = None
-    for index, code in enumerate(codes):
-        if code == previous:
-            continue
-        time = rise(RESET_CLOCKS + index) - PERIOD / 2
-        lines.append(f"{time:.6e} 1s " + " ".join(f"{b}s" for b in bits(code)))
-        previous = code
-    return lines
-
-
-def ramp(settle, per_code, tail):
-    """Code -16 for settle clocks, then -16 .. +16 for per_code clocks each, +16 for tail clocks more."""
-    return [-16] * settle + [code for code in range(-16, 17) for _ in range(per_code)] + [16] * tail
-
+# ramp: the first measured code is sampled at RAMP_START, which must stay clear of the bias filters' release
+RAMP_START = 90e-6
+RESET_CLOCKS = 1
+LEAD_IN_CODE = -15
+LEAD_IN_CLOCKS = 8
+RAMP_PER_CODE = 4
+RAMP_CODES = list(range(-16, 17))
+LATENCY_CLOCKS = 0.45
+STOP_MARGIN = 10e-9
+FIRST_RISE = RAMP_START - (RESET_CLOCKS + LEAD_IN_CLOCKS) * PERIOD
 
 # start-up: reset ends at 12 us on a falling clock edge, the clock runs from a few clocks before it
 # until +16 has reached the switches, and a 16-clock burst alternating -16 and +16 starts at 210 us
@@ -51,7 +27,51 @@ BURST_START = 210e-6
 BURST_CLOCKS = 16
 
 
-CLOCK_TO_OUTPUT = 0.3e-9
+def bits(code):
+    """Six-bit two's complement, most significant first."""
+    if not -32 <= code <= 31:
+        raise ValueError(f"code {code} does not fit in six bits")
+    value = code & 0x3F
+    return [(value >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def vector(time, reset_n, code):
+    return f"{time:.6e} {int(reset_n)}s " + " ".join(f"{bit}s" for bit in bits(code))
+
+
+def rise(clock):
+    return FIRST_RISE + clock * PERIOD
+
+
+def vectors(codes):
+    """Lines of a d_source file: time, rst_n, code[5:0]; codes[k] is sampled at rising edge RESET_CLOCKS + k."""
+    lines = ["* t rst_n c5 c4 c3 c2 c1 c0", vector(0, 0, 0)]
+    previous = None
+    for index, code in enumerate(codes):
+        if code == previous:
+            continue
+        lines.append(vector(rise(RESET_CLOCKS + index) - PERIOD / 2, 1, code))
+        previous = code
+    return lines
+
+
+def ramp():
+    """The lead-in code, then every code from -16 to +16 for the same number of clocks."""
+    return [LEAD_IN_CODE] * LEAD_IN_CLOCKS + [code for code in RAMP_CODES for _ in range(RAMP_PER_CODE)]
+
+
+def ramp_start():
+    """Rising edge that samples -16, the first measured code."""
+    return rise(RESET_CLOCKS + LEAD_IN_CLOCKS)
+
+
+def ramp_end():
+    """End of the last window of +16."""
+    return ramp_start() + (len(RAMP_CODES) * RAMP_PER_CODE + LATENCY_CLOCKS) * PERIOD
+
+
+def ramp_stop():
+    return ramp_end() + STOP_MARGIN
 
 
 def startup_edges():
@@ -66,54 +86,36 @@ def startup_edges():
 
 
 def startup():
-    """Select lines of the start-up run, POS0..POS15 then NEG0..NEG15, from the selector's model."""
-    edges = startup_edges()
-    sampled = [code for _, code in edges if code is not None]
-    outputs = iter(dwa_model.select(sampled))
-    lines = ["* t pos0..pos15 neg0..neg15", "0 " + " ".join(["1s"] * 32)]
-    previous = (dwa_model.ALL, dwa_model.ALL)
-    for time, code in edges:
-        if code is None:
+    """Reset and codes of the start-up run: +16 from the end of reset, then the burst, each code set half a
+    period ahead of its edge."""
+    lines = ["* t rst_n c5 c4 c3 c2 c1 c0", vector(0, 0, 16), vector(RESET_END, 1, 16)]
+    previous = 16
+    for time, code in startup_edges():
+        if code is None or code == previous:
             continue
-        pos, neg = next(outputs)
-        if (pos, neg) == previous:
-            continue
-        bits = [(pos >> cell) & 1 for cell in range(16)] + [(neg >> cell) & 1 for cell in range(16)]
-        lines.append(f"{time + CLOCK_TO_OUTPUT:.6e} " + " ".join(f"{bit}s" for bit in bits))
-        previous = (pos, neg)
+        lines.append(vector(time - PERIOD / 2, 1, code))
+        previous = code
     return lines
-
-
-RAMP_SETTLE = 12
-RAMP_PER_CODE = 4
-RAMP_TAIL = 8
-
-
-def ramp_start():
-    """Time of the rising edge that samples the first code of the ramp grid."""
-    return rise(RESET_CLOCKS + RAMP_SETTLE)
-
-
-def ramp_stop():
-    return rise(RESET_CLOCKS + RAMP_SETTLE + 33 * RAMP_PER_CODE + RAMP_TAIL) + PERIOD
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("kind", choices=["ramp", "startup", "times"],
-                        help="ramp: codes for the selector; startup: the selector's outputs from its model")
+                        help="ramp or startup: the vector file of that bench; times: the times its deck and post use")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     if args.kind == "times":
+        print(f"ramp_clock_delay = {FIRST_RISE - CLOCK_RISE / 2:.9e}")
         print(f"ramp_start = {ramp_start():.9e}")
+        print(f"ramp_end = {ramp_end():.9e}")
         print(f"ramp_stop = {ramp_stop():.9e}")
-        print(f"startup_first_rise = {STARTUP_FIRST_RISE:.9e}")
+        print(f"startup_clock_delay = {STARTUP_FIRST_RISE - CLOCK_RISE / 2:.9e}")
+        print(f"burst_clock_delay = {BURST_START - CLOCK_RISE / 2:.9e}")
         return 0
+    if not args.out:
+        parser.error("--out is needed for a vector file")
     lines = [f"* generated by tools/code_vectors.py {args.kind}; do not edit"]
-    if args.kind == "ramp":
-        lines += vectors(ramp(RAMP_SETTLE, RAMP_PER_CODE, RAMP_TAIL))
-    else:
-        lines += startup()
+    lines += vectors(ramp()) if args.kind == "ramp" else startup()
     with open(args.out, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return 0

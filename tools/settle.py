@@ -15,7 +15,10 @@ def read_final(path):
         for line in handle:
             name, _, value = line.partition("=")
             if name.strip() == "final":
-                final = float(value)
+                try:
+                    final = float(value)
+                except ValueError:
+                    raise ValueError(f"{path}: final value {value.strip()!r} is not a number") from None
                 if not np.isfinite(final) or final == 0:
                     raise ValueError(f"{path}: final value {final} is unusable")
                 return final
