@@ -83,8 +83,8 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 .option klu
 
 * The final value is the operating point of this deck with PGOOD high at +16. d_cosim runs Icarus only
-* once in an ngspice process, so tools/final_value.py takes it from a second process, with the control
-* block of startup_final.ctl, after this run.
+* once in an ngspice process, so tools/final_value.py takes it from a second process after this run,
+* with the control block of startup_final.ctl, whose bridges need the logic level.
 .csparam logic_level={vddd}
 
 .control

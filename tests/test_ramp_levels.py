@@ -128,6 +128,18 @@ def test_worst_level_in_both_orders(tmp_path, capsys):
     assert int(figures["levels_ok"]) == 33
 
 
+def test_largest_lag_in_both_orders(tmp_path, capsys):
+    # a three-code step into the first level, or into the last, gives that level three times the usual lag
+    lag = 1.5 * (np.exp(-2.95 / 1.5) - np.exp(-3.95 / 1.5))
+    _, first = run(staircase(tmp_path, taus=(1.5 * PERIOD,), lead_in=-13), capsys)
+    _, last = run(staircase(tmp_path, taus=(1.5 * PERIOD,), errors={16: 2.0}), capsys)
+    for figures in (first, last):
+        assert float(figures["worst_lag_lsb"]) == pytest.approx(3 * lag, rel=0.05)
+    # the last level two codes high: the line ends 34 codes above the first level
+    assert float(last["fullscale_v"]) == pytest.approx(34 * 0.125 / 2, abs=1e-3)
+    assert float(first["fullscale_v"]) == pytest.approx(2.0, abs=1e-3)
+
+
 def test_falling_ramp_fails(tmp_path, capsys):
     _, figures = run(staircase(tmp_path, sign=-1.0, taus=(1.5 * PERIOD,)), capsys)
     assert int(figures["levels_ok"]) == 0
