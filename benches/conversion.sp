@@ -5,9 +5,9 @@ IBADEX 33-level ramp through the whole circuit, selector in d_cosim
 
 * The run powers up from zero rather than from an operating point: where the operating
 * point needs ngspice's transient fallback, the XSPICE sources lose their first events.
-* Supplies ramp in 10 us and PGOOD rises at 10 us. bias_gen may hold its filter shorts for
-* up to 75 us after that, so the first measured code is sampled at 90 us. The clock starts
-* nine periods earlier, for the end of reset and a lead-in at -15.
+* Supplies ramp in 10 us and PGOOD rises at 10 us. bias_gen holds its filter shorts for
+* 80 to 130 us after that, so the first measured code is sampled at 150 us. The clock
+* starts nine periods earlier, for the end of reset and a lead-in at -15.
 vvdda vdda_in 0 dc {vdd} pwl(0 0 10u {vdd})
 rvdda vdda_in VDDA 0.5
 vvddd vddd_in 0 dc {vddd} pwl(0 0 10u {vddd})
@@ -20,7 +20,7 @@ vpgood pgood_in 0 dc {vddd} pwl(0 0 10u 0 10.001u {vddd})
 rpgood pgood_in PGOOD 1k
 
 * bench clock, 3.072 MHz, through a kit clock buffer
-vclk clk_src 0 pulse(0 {vddd} 8.706981250e-05 1n 1n 161.760417n 325.520833n)
+vclk clk_src 0 pulse(0 {vddd} 1.470698125e-04 1n 1n 161.760417n 325.520833n)
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 VDDD VDDD CLK sky130_fd_sc_hd__clkbuf_4
 
@@ -81,21 +81,25 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 
 .option klu
 
+.save v(OUTP) v(OUTN) i(vvdda) i(vvddd) v(vdda_in) v(vddd_in)
+
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) i(vvdda) i(vvddd) v(vdda_in) v(vddd_in)
 
 * XSPICE drops trtol to 1, which triples the time points; the SPICE default is kept instead.
 * Steps may grow to just under half a clock period, which shortens the quiet power-up.
 option trtol=7
-tran 5n 1.331252344e-04 0 160n uic
+tran 5n 1.931252344e-04 0 160n uic
 let vdiff = v(OUTP) - v(OUTN)
 wrdata ramp.txt vdiff
 
 * power over the ramp, both supplies
 let supply_power = -(v(vdda_in) * i(vvdda) + v(vddd_in) * i(vvddd))
-meas tran average_power avg supply_power from=9.000000000e-05 to=1.331152344e-04
+meas tran average_power avg supply_power from=1.500000000e-04 to=1.931152344e-04
 let power_mw = 1e3 * average_power
 echo "power_mw = $&power_mw"
 .endc
+
+* every res_xhigh_po net stays between the rails over the whole run
+.include benches/rail_nodes.inc
 .end

@@ -99,4 +99,7 @@ wrdata startup.txt vdiff
 
 * gate-bulk of every MOSFET over the run, after the transient
 .include benches/startup_vgb.inc
+
+* every res_xhigh_po net stays between the rails over the whole run
+.include benches/rail_nodes.inc
 .end

@@ -342,6 +342,10 @@ xvabn vfirst abn vdn VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 p
 xvabp vdn abp vfirst VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrzv vfirst vzero VSSA sky130_fd_pr__res_high_po w=1.41 l=246
 xccv vzero VCM sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xrzvn vdn vzeron VSSA sky130_fd_pr__res_high_po w=1.41 l=246
+xccvn vzeron VCM sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* A Miller capacitor on each output gate. With the first alone the sink path was
+* uncompensated, and the loop oscillated near 6 MHz once VCM sank 30 to 50 uA.
 xcdv0 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcdv1 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcdv2 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100

@@ -67,7 +67,7 @@ def test_every_measured_code_is_held_alike():
 
 def test_ramp_starts_after_the_filter_release():
     assert code_vectors.ramp_start() == pytest.approx(code_vectors.RAMP_START, abs=1e-15)
-    assert code_vectors.RAMP_START >= 90e-6
+    assert code_vectors.RAMP_START >= 150e-6
     edges = [code_vectors.rise(clock) for clock in range(len(code_vectors.ramp()) + code_vectors.RESET_CLOCKS)]
     states = sampled(read("benches", "ramp_codes.txt").splitlines(), edges)
     assert [state for state in states if not state[0]] == [(False, 0)] * code_vectors.RESET_CLOCKS

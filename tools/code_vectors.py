@@ -8,7 +8,7 @@ PERIOD = 1 / 3.072e6
 CLOCK_RISE = 1e-9
 
 # ramp: the first measured code is sampled at RAMP_START, which must stay clear of the bias filters' release
-RAMP_START = 90e-6
+RAMP_START = 150e-6
 RESET_CLOCKS = 1
 LEAD_IN_CODE = -15
 LEAD_IN_CLOCKS = 8
