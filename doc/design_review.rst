@@ -2,6 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit was drawn, and a second reading of the plan added three cases.
+The first circuit was then reviewed as built (R1 to R7), the changed plan once more (P1 to P5), and the
+changed bias generator once more, against the requirements alone (V1 to V3).
 Each row gives the failing case, its severity, what was done about it and the run that covers it.
 Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise.
 
@@ -69,3 +71,78 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
      - high
      - bias_gen releases the filters in two steps after PGOOD rises: its settling amplifiers run on for 8 to 14 us and the shorts open 16 to 28 us after PGOOD, so PGOOD may rise as soon as VDDA is up. The port table says so.
      - ``startup_early_pgood`` (PGOOD at 10 us, slow_cold) and ``startup`` (PGOOD at 60 us)
+   * - R1
+     - res_xhigh_po's false branch near 1 kV caught resistor-only nodes in power-up (cnt at -1,268 V, the VCM divider taps at -3 kV).
+     - high
+     - The VCM divider and the release rails are res_high_po, each noise filter is one straight device, and every node on a res_xhigh_po has a junction that keeps it between the rails. The same check then found a cell's source node at -1,545 V, so the cells and the bias stacks carry a small off MOSFET on each degeneration node.
+     - ``rail_nodes.inc`` in every power-up bench (``matching``, ``powerup``, ``startup``, ``conversion``) voids the run when a res_xhigh_po net leaves the rails by 0.5 V; ``tests/test_rail_nodes.py``
+   * - R2
+     - The dump node ran away in power-up (VCM at 0.7 V or 4 V), and the regulators and the release sequence hung on it.
+     - high
+     - VCM has a class-AB driver; the VONP and VONN sensing switches drain into the rails; the release logic runs from rail60 and rail40, made from VDDA alone.
+     - ``powerup_skew`` (slow_cold and fast_hot, start-up pairs 4 sigma either way), ``matching_fullscale`` in every sample, ``make powerup-sweep``
+   * - R3
+     - The filter release froze 6 % errors of VGP in two samples.
+     - high
+     - The settling amplifiers are gone; the lines settle through the replicas, and a hold-off of 80 to 130 us after PGOOD (res_high_po and MIM from rail60) opens the shorts once they are within 1 mV. A bias_gen deck read at most 0.73 mV between released line and replica.
+     - ``matching_fullscale`` (10 of 10 samples within 2 %), ``startup_early_pgood``, ``make powerup-sweep``
+   * - R4
+     - The conversion bench held the end codes longer than the others, so the middle levels lagged 0.1 to 0.17 LSB.
+     - medium
+     - Every code is held 4 clocks, the first reached by a one-code step like every other, and each level is extrapolated from three whole-period averages.
+     - ``conversion`` (worst INL 0.003 LSB at tt and 0.008 at slow_hot on the first circuit's bias); ``tests/test_ramp_levels.py``
+   * - R5
+     - CI did not fit two cores: stability 10.5 to 22.9 and conversion 13 to 15 minutes a run.
+     - high on 2 cores
+     - Stability and noise start every operating point from nodesets and converge directly (1.1 to 1.2 and 0.3 minutes a run). Conversion was not brought under its 15 minutes (23 to 25 on a busy machine).
+     - CPU table in the README; ``.ci/run`` timing on eight cores; the two-core time is estimated, not measured
+   * - R6
+     - Static benches accepted any operating point.
+     - medium
+     - Noise and stability write the state of every operating point and ``tools/state_check.py`` checks it against ``benches/state_windows.txt``, bias-line windows included; headroom now powers up and fails unless the shorts are open and the unit current is within 2 %.
+     - ``noise``, ``stability``, ``headroom``; ``tests/test_state_check.py``, ``tests/test_headroom.py``
+   * - R7
+     - The start-up bench played modelled selector outputs.
+     - low
+     - The start-up bench runs the selector in d_cosim and takes its final value from a second ngspice process of the same deck.
+     - ``startup``, ``startup_early_pgood``; ``tests/test_final_value.py``
+   * - P1
+     - No hold-off between PGOOD and the opening of the shorts.
+     - high
+     - The hold-off timer above, from rail60, which the bias does not set.
+     - ``startup_early_pgood``
+   * - P2
+     - Folded degeneration resistors would bring back resistor-only nodes.
+     - high
+     - Each R_deg is one straight device in the drawn array, with its guard MOSFET beside it.
+     - ``signoff/dac_array.toml`` (LVS); the rail check names the extracted array's nets
+   * - P3
+     - The short drivers ran from VONN, which the bias sets.
+     - medium
+     - The VGN short is driven from rail60, the VGP short by a split-rail stage between rail40 and VDDA.
+     - ``powerup``, ``gate_bulk``
+   * - P4
+     - The CPU column understated conversion, stability and noise.
+     - medium
+     - As R5.
+     - CPU table in the README
+   * - P5
+     - A count such as 38 of 40 stopped nothing.
+     - medium
+     - ``make powerup-sweep`` counts 40 samples at each corner and exits non-zero on a miss, and CI powers up with the start-up pairs skewed.
+     - ``make powerup-sweep`` (counts in ``doc/design_notes.md``), ``powerup_skew``
+   * - V1
+     - The class-AB VCM driver oscillated near 6 MHz once it sank 30 to 50 uA (phase margin -34 degrees at 50 uA, slow_cold).
+     - medium
+     - A second Miller capacitor with its zero resistor on the sink gate. The loop keeps 97 to 120 degrees from 0 to 50 uA of sink at tt and slow_cold in a loop-gain deck of bias_gen with 16 cells and a load current on VCM.
+     - that deck, not a bench; ``stability`` measures the VCM loop at the balanced load only
+   * - V2
+     - VCM runs to about 0.63 VDDA during the supply ramp (3.39 V peak at fast_hot) before the cells carry current.
+     - low
+     - None: the cells are off while it happens and VCM is within 25 mV 5 us after the ramp.
+     - ``powerup`` (VCM within 2 % at the end), ``startup``
+   * - V3
+     - The shorted lines reach 1 % 37 to 72 us after VDDA reaches 4.5 V, not within the plan's 40 us.
+     - low
+     - None in the circuit: the hold-off covers it. The plan's value for this settling is out of date.
+     - ``startup_early_pgood``

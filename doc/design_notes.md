@@ -62,6 +62,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Kit diodes as guards.** The first guards were kit diodes (diode_pw2nd_05v5, diode_pd2nw_05v5, 1 um^2). The first 15 us of a matching sample then took 167 s instead of 42 s, because the diode model's series resistance is about a nanohm. Off MOSFETs, whose drain junctions clamp the same way, took 25 s for the same run.
 
+**VCM driver oscillating while it sinks.** The class-AB VCM driver first had one Miller capacitor, on the source gate. With 16 cells on VCM and a load current drawn into it, its loop margin at slow_cold fell from 97 degrees at 0 uA to 23 degrees at 20 uA and below zero from 30 uA, and it oscillated near 6 MHz with 50 to 64 mV on VCM (a scratch loop-gain deck of bias_gen and 16 dac_cell instances). The sink path, from the first stage through the floating PMOS to the output NMOS gate, was uncompensated. A second Miller capacitor with its zero resistor on that gate gives 97 to 120 degrees from 0 to 50 uA either way at tt and slow_cold in the same deck.
+
 **Hold-off against line settling.** Without the settling amplifiers the lines settle through the replicas, with a time constant of about 9.5 us at tt and 12 us at slow_cold after a slew of about 20 us. Three hold-off timers were tried in a bias_gen power-up deck (bias_gen alone, PGOOD at 10 us), each judged by the difference between the released line and its replica 10 us after the opening:
 
 | Timer | Release after the ramp starts | Frozen VGP and VGN error, worst corner |
