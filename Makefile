@@ -8,7 +8,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 include tb/Makefile.cosim
 include layout/Makefile.layout
 
-.PHONY: all deps ramp test signoff tables probe check-probe rails check-rails headroom nodesets powerup-sweep clean
+.PHONY: all deps ramp test signoff tables probe check-probe rails check-rails headroom nodesets powerup-sweep crossed clean
 
 all: cosim
 
@@ -16,18 +16,18 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: the 33-level ramp at the typical corner
-ramp: deps cosim
+ramp: deps cosim layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 	cat build/signoff/ibadex.sim.conversion/spec/conversion/tt/post.log
 
 test: deps cosim check-probe check-rails
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
 
 # cell headroom with R_deg at its silicon value
-headroom:
+headroom: cosim layout
 	$(SIGNOFF) sim $(CONFIG) headroom --corner slow_cold
 
 # gm/ID and delay tables
@@ -62,11 +62,17 @@ powerup-sweep: cosim layout
 	$(PYTHON) tools/sweep_count.py build/powerup_sweep/spec/values.csv --row powerup_every_sample --samples 40 \
 		--corners tt slow_cold slow_hot fast_hot
 
+# each block's short benches once at the crossed corners, outside CI
+CROSSED := ss_cold_high,ff_hot_low,ss_hot_rc_low,ff_cold_rc_high
+crossed: cosim layout
+	$(SIGNOFF) sim sweeps/crossed.toml powerup latch noise stability headroom --corner $(CROSSED) \
+		--samples 0 -j $(SWEEP_CORES) --out build/crossed
+
 # starting points of the static benches, from their own operating points at
 # slow_cold, from which every corner converges directly; rerun after a netlist change
 STABILITY_RUN := build/signoff/ibadex.sim.stability/spec/stability/slow_cold
 NOISE_RUN := build/signoff/ibadex.sim.noise/spec/noise/slow_cold
-nodesets:
+nodesets: cosim layout
 	$(SIGNOFF) sim $(CONFIG) stability --corner slow_cold
 	$(PYTHON) tools/nodesets.py $(STABILITY_RUN)/opstate_dump.ic \
 		--state positive=$(STABILITY_RUN)/opstate_positive.ic \

@@ -8,12 +8,22 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex
 
+* starting points of the operating point, shared with the noise bench
+.include benches/noise_nodesets.inc
+
 * both outputs and virtual grounds start at the rail, the latched state
 .ic v(OUTP)={vdd} v(OUTN)={vdd} v(xdut.INP)={vdd} v(xdut.INN)={vdd}
 
+* nodes of benches/state_windows.txt, written at the end of the run
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) v(xdut.VCM)
+set state_nodes = ( vdda xdut.vgp xdut.vcp xdut.vgn xdut.vcn xdut.vonp xdut.vonn xdut.vcm )
+set state_nodes = ( $state_nodes xdut.inp xdut.inn outp outn )
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set state_nodes = ( $state_nodes xdut.xcore.spp{$cell} xdut.xcore.spn{$cell} xdut.xcore.spd{$cell} )
+  set state_nodes = ( $state_nodes xdut.xcore.snp{$cell} xdut.xcore.snn{$cell} xdut.xcore.snd{$cell} )
+end
+save $state_nodes
 tran 20n 30u
 let error_p = abs(v(OUTP) - v(xdut.VCM))
 let error_n = abs(v(OUTN) - v(xdut.VCM))
@@ -23,5 +33,11 @@ let out_error_mv = 1e3 * ((end_error_p + end_error_n + abs(end_error_p - end_err
 let start_v = v(OUTP)[0]
 echo "start_outp_v = $&start_v"
 echo "out_error_mv = $&out_error_mv"
+echo "state dump" > state_end.txt
+foreach node $state_nodes
+  let node_wave = v($node)
+  let node_end = node_wave[length(node_wave) - 1]
+  echo "$node = $&node_end" >> state_end.txt
+end
 .endc
 .end

@@ -2,7 +2,7 @@
 
 IBADEX is the digital-input front end of an automotive Class-D audio amplifier on SKY130. A 33-level code (−16 to +16) is spread by a data-weighted-averaging selector over 16 tri-level current cells, and a transimpedance amplifier (TIA) turns their current into a differential voltage of ±2.00 V at full scale for the amplifier's loop filter. Its headline target is 102 dB of dynamic range over 20 Hz to 20 kHz, referred to 2 V differential peak, at the worst corner.
 
-Analog runs on g5v0d10v5 devices from 4.5 to 5.5 V, the selector from 1.62 to 1.98 V, and the design covers −40 to 125 °C. This is a first cut: every block is at transistor level and simulated as a whole, nothing is drawn yet, and the corners are not closed. The results table says what is met and what is not.
+Analog runs on g5v0d10v5 devices from 4.5 to 5.5 V, the selector from 1.62 to 1.98 V, and the design covers −40 to 125 °C. Every block is at transistor level and simulated as a whole. The 16-cell array is drawn, checked in Magic and netgen and simulated from its extraction in every bench; the other blocks are schematics. The behavioural model, the selector's own bench and flow, and the datasheet are not built yet. The results table says what is met and what is not.
 
 ```
           VREF   PGOOD
@@ -20,7 +20,7 @@ Analog runs on g5v0d10v5 devices from 4.5 to 5.5 V, the selector from 1.62 to 1.
 
 Each unit cell has a PMOS source and an NMOS sink of I_u = 3.125 uA. Both are weak-inversion devices with a cascode and a res_xhigh_po degeneration resistor of about 272 kOhm, so the resistor sets the cell's noise and matching. Three PMOS and three NMOS switches, working as a second cascode, steer the source current to INP, INN or the dump node and the sink current from INN, INP or the dump node. A positive code connects |c| sources to INP and their sinks to INN, a negative code the other way round, and every other cell dumps into VCM. The differential output is 2·c·I_u·R_fb, so with R_fb = 20.0 kOhm one code step is 125 mV and +16 gives +2.00 V. At code 0 no cell touches the virtual grounds, so the output noise is that of the TIA and its two feedback resistors.
 
-bias_gen forces VREF across R_bias = 4.8·R_fb, built from the same 4.0 kOhm units as R_fb, and feeds the reference current into replica cells that set the cell gate lines. Full scale is therefore 8·VREF·R_fb/R_bias and does not depend on the resistor corner. The gate lines pass through RC noise filters that are shorted while PGOOD is low. The switch drivers decode POS and NEG and hold each switch gate in a latch of its own domain (VSSA to VONN for the NMOS switches, VONP to VDDA for the PMOS switches), so that the switches move on the falling clock edge and not with the selector's own edges. The TIA is a two-stage Miller amplifier with continuous-time common-mode feedback and a start-up path that frees it if both outputs ever reach VDDA.
+bias_gen forces VREF across R_bias = 4.8·R_fb, built from the same 4.0 kOhm units as R_fb, and feeds the reference current into replica cells that set the cell gate lines. Full scale is therefore 8·VREF·R_fb/R_bias and does not depend on the resistor corner. The gate lines pass through RC noise filters (177 MOhm and 100 pF a line) that are shorted while PGOOD is low and for a hold-off of 80 to 130 us after it rises, timed by res_high_po and a MIM capacitor, so that the lines have settled through the replicas before the shorts open. The release logic runs between VSSA and 0.6 VDDA and between 0.4 VDDA and VDDA, two rails made from VDDA by a divider, so the shorts are held from the first volt of the ramp whatever the bias is doing. VCM, the dump node, has a class-AB driver that takes the difference between 16 sources and 16 sinks while they come up. Every node on a res_xhigh_po resistor also holds a junction that keeps it between the rails, because the kit's model of that resistor has a false branch near 1 kV that a power-up simulation can fall into. The switch drivers decode POS and NEG and hold each switch gate in a latch of its own domain (VSSA to VONN for the NMOS switches, VONP to VDDA for the PMOS switches), so that the switches move on the falling clock edge and not with the selector's own edges. The TIA is a two-stage Miller amplifier with continuous-time common-mode feedback and a start-up path that frees it if both outputs ever reach VDDA.
 
 ## Ports
 
@@ -29,7 +29,7 @@ bias_gen forces VREF across R_bias = 4.8·R_fb, built from the same 4.0 kOhm uni
 | VDDA, VSSA | supply | 4.5 to 5.5 V | analog supply and ground |
 | VDDD | supply | 1.62 to 1.98 V | selector and switch-driver logic |
 | VREF | input | 1.200 V | reference from the bench, loaded by an amplifier input |
-| PGOOD | input | VDDD logic | low shorts the bias noise filters, high releases them; it may rise once VDDA has reached its final value, and bias_gen holds the shorts for a further 16 to 28 us while it settles |
+| PGOOD | input | VDDD logic | low shorts the bias noise filters, high releases them; it may rise once VDDA has reached its final value, and bias_gen holds the shorts for a further 80 to 130 us while the lines settle; a missing VDDD reads as low |
 | CLK, RST_N | input | VDDD logic | 3.072 MHz clock, asynchronous active-low reset |
 | CODE[5:0] | input | VDDD logic | two's complement, −16 to +16, clamped beyond |
 | OUTP, OUTN | output | VDDA | VCM ± 1.00 V at full scale, into 100 pF to ground and 100 kOhm to VCM on each side |
@@ -89,18 +89,20 @@ The conversion and stability benches are over their plan. The conversion run (1,
 The project needs, on the machine:
 
 - `signoff`, the sign-off tool installed on every machine of this workplace (`signoff help`). It runs the benches at every corner and judges each figure against the locked limits in `signoff/ibadex.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, GNU make, Python 3 with the packages in `requirements.txt`, and the sky130A PDK under `$PDK_ROOT`.
+- ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Magic, netgen and KLayout, GNU make, Python 3 with the packages in `requirements.txt` (gdstk draws the array), and the sky130A PDK under `$PDK_ROOT`.
 
 ## Commands
 
-Both commands do their own set-up (the Python packages and the selector's co-simulation build).
+Both commands do their own set-up (the Python packages, the selector's co-simulation build and the array's layout).
 
 | Command | What it does |
 |---|---|
 | `make ramp` | the main job: plays the 33-level ramp through the whole circuit at the typical corner and prints each level, its error in LSB, the full scale and the power |
 | `make test` | the tests of the measurement scripts and generators, and a check that the generated bench files are current |
 
-`make signoff` runs the whole sign-off, `make headroom` the cell headroom check at slow_cold with R_deg at its silicon value, and `make tables` regenerates the gm/ID and delay tables in `doc/tables/`.
+`make signoff` runs the whole sign-off of `signoff/ibadex.toml`, `make headroom` the cell headroom check at slow_cold with R_deg at its silicon value, and `make tables` regenerates the gm/ID and delay tables in `doc/tables/`. `make layout` draws the array into `build/layout/` and `make layout-png` renders `doc/dac_array.png`. After a change to any netlist, `make nodesets` renews the starting points of the static benches, `make probe` the start-up bench's gate-bulk probe and `make rails` the power-up benches' rail check; `make test` fails while the probe or the rail check is stale, and stale nodesets show as operating points that need gmin stepping in the static benches' logs.
+
+Two sweeps run outside CI, each with its own configuration in `sweeps/`. `make powerup-sweep` powers up 40 mismatch samples at each corner, prints how many came up right and fails on any miss. `make crossed` runs the short benches at four crossed corners (slow and cold at 5.5 V, fast and hot at 4.5 V, and transistors against passives both ways). Both take `SWEEP_CORES` (6 by default), one ngspice thread a run.
 
 ## Layout of the repository
 
@@ -112,5 +114,7 @@ Both commands do their own set-up (the Python packages and the selector's co-sim
 | `benches/` | ngspice benches, their fixtures and generated vector files |
 | `tools/` | measurement scripts (run after the benches) and generators |
 | `tests/` | tests of the tools, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the design review table and the sizing tables |
+| `signoff/` | the sign-off configurations (the whole IP, and the drawn array alone), the locked limits and the pending list |
+| `layout/` | the Magic script that generates the array's kit devices, and the layout make targets |
+| `sweeps/` | configurations of the sweeps outside CI |
+| `doc/` | design notes, bench, stability and layout notes, the design review table, the sizing tables and a picture of the array |
