@@ -2,7 +2,7 @@
 
 ## Conversion levels
 
-The conversion bench powers up from zero with PGOOD at 10 us. bias_gen may hold its filter shorts for up to 75 us after PGOOD, so the first measured code is sampled at 90 us (`RAMP_START` in `tools/code_vectors.py`, and `--start` in the bench's post line). The clock starts nine periods earlier. Reset ends after the first edge, a lead-in code of −15 is held for 8 clocks, and then every code from −16 to +16 is held for exactly 4 clocks. Each level is therefore reached by a one-code step and gets the same time to settle, the first one included.
+The conversion bench powers up from zero with PGOOD at 10 us. bias_gen holds its filter shorts for 80 to 130 us after PGOOD, so the first measured code is sampled at 150 us (`RAMP_START` in `tools/code_vectors.py`, and `--start` in the bench's post line). The clock starts nine periods earlier. Reset ends after the first edge, a lead-in code of −15 is held for 8 clocks, and then every code from −16 to +16 is held for exactly 4 clocks. Each level is therefore reached by a one-code step and gets the same time to settle, the first one included.
 
 Each level is taken from three averages over the last three whole clock periods of its code. The last window ends 0.45 period after the next code's sampling edge, just before that code reaches the switches on the falling edge. Every window holds one rising and one falling edge, so the switching glitch adds the same amount to all three. The settled level is then extrapolated with Aitken's delta-squared process. With A1, A2 and A3 the three averages and r = (A3 − A2)/(A2 − A1), the level is A3 + (A3 − A2)·r/(1 − r). A level whose last two averages differ by less than 10 uV counts as settled as it is. A level with |r| above 0.8 is not extrapolated and counts as failing, and `unsettled_levels` says how many there were.
 
@@ -15,7 +15,7 @@ The TIA settles with one dominant pole here, and r is the same for every code: 0
 | this bench, tt | 33 | 0.0034 | 1.99825 | 3.182 | 24.8 |
 | this bench, slow_hot | 33 | 0.0075 | 1.99676 | 2.476 | 23.3 |
 
-All four are `signoff sim signoff/ibadex.toml conversion --corner CORNER` on the same bias_gen, two at a time, with the other cores of the machine busy. The previous bench's figures come from its own post script, run by hand (see below). The post also prints `unextrapolated_inl_lsb`, the INL of the last-period averages alone (0.149 at tt and 0.323 at slow_hot). It is larger than the previous bench's INL (0.084 and 0.184) because the first level is now reached by a step down and all others by a step up, so their lags point opposite ways.
+All four are `signoff sim signoff/ibadex.toml conversion --corner CORNER` on the first circuit's bias_gen and a first sample time of 90 us, two at a time, with the other cores of the machine busy. The previous bench's figures come from its own post script, run by hand (see below). The post also prints `unextrapolated_inl_lsb`, the INL of the last-period averages alone (0.149 at tt and 0.323 at slow_hot). It is larger than the previous bench's INL (0.084 and 0.184) because the first level is now reached by a step down and all others by a step up, so their lags point opposite ways.
 
 The step from reset to the lead-in is 15 codes and is slew limited for five to six periods (about 400 mV a period at tt and 315 mV at slow_hot in the previous bench's power-up to −16). The lead-in is 8 clocks long so that the first measured level sees only the small exponential tail of that step.
 
@@ -38,7 +38,7 @@ d_cosim runs Icarus only once in an ngspice process, so the final value comes fr
 | slow_cold, PGOOD at 60 us | 22.779 | 4.409 | 1.9998 | 0 | 6.0 |
 | slow_cold, PGOOD at 10 us | 22.783 | 4.409 | 1.9998 | 0 | 6.0 |
 
-These are `signoff sim signoff/ibadex.toml startup --corner tt` and `--corner slow_cold`, each of which runs both rows. The CPU column includes the second process (35 to 60 s of it). settle_us and vgb_max_v agree with the project overview's results, which came from the bench that played the selector's modelled outputs.
+These are `signoff sim signoff/ibadex.toml startup --corner tt` and `--corner slow_cold` on the first circuit's bias_gen, each of which runs both rows. The CPU column includes the second process (35 to 60 s of it). settle_us and vgb_max_v agree with the project overview's results, which came from the bench that played the selector's modelled outputs.
 
 ## Failures and their fixes
 

@@ -32,15 +32,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **False operating points.** The res_xhigh_po model has operating points with about 1 kV across a unit resistor, and ngspice's default gmin stepping settled on one at slow_cold (-1262 V and +1302 V on two nodes, sink current 3.69 uA instead of 2.85 uA) and gave a fake 27 degree margin at fast_hot. Every run now uses `gmin=1e-10` (set for all simulations in `signoff/ibadex.toml`), with which 36 of 36 scratch operating points over process, temperature, supply and PGOOD came out right.
 
-**Slow filter settling.** Through the replica alone the shorted lines settled with a time constant of about 7.7 us, 42 us after the ramp at tt. Two settling amplifiers now force the filtered lines to fast copies of the replicas while PGOOD is low.
+**Slow filter settling.** Through the replica alone the shorted lines settled with a time constant of about 7.7 us, 42 us after the ramp at tt. Two settling amplifiers then forced the filtered lines to fast copies of the replicas while PGOOD was low. Their offset and their release froze errors under mismatch (see Power-up under mismatch), and they are gone again: the hold-off timer gives the replicas the time instead.
 
-**Settling amplifier offset.** Unequal drain voltages on L 1 mirrors gave 6 to 10 mV of offset, up to 0.9 % of the cell current. Narrow strong-inversion mirrors at L 2 and a PMOS input pair on the VGN side bring it to 0.46 % at most.
+**Settling amplifier offset.** Unequal drain voltages on L 1 mirrors gave 6 to 10 mV of offset, up to 0.9 % of the cell current. Narrow strong-inversion mirrors at L 2 and a PMOS input pair on the VGN side brought it to 0.46 % at most, before the amplifiers were removed.
 
-**Starved sink copy.** A PMOS enable switch driven from the clamped shifter pushed the copy's cascodes into triode (2.36 uA instead of 2.85 uA at slow_cold). The switch was removed and the copy made half size and always on.
+**Starved sink copy.** A PMOS enable switch driven from the clamped shifter pushed the copy's cascodes into triode (2.36 uA instead of 2.85 uA at slow_cold). The switch was removed and the copy made half size and always on; the copy went with the settling amplifiers.
 
-**PGOOD raised early.** With PGOOD at 10 us the assists switched off at once and the shorts opened too early, leaving the output 21 % low. The release is now two steps: the settling amplifiers stop first and the shorts open 16 to 28 us later.
+**PGOOD raised early.** With PGOOD at 10 us the assists switched off at once and the shorts opened too early, leaving the output 21 % low. The release became two steps, the settling amplifiers first and the shorts 16 to 28 us later; the hold-off timer of the present circuit replaces both.
 
-**VONN railing during the ramp.** VONN reached 4.99 V at tt because VCM slewed too slowly (4 uA into 20 pF). The VCM buffer tail is now 8 uA with 10 pF.
+**VONN railing during the ramp.** VONN reached 4.99 V at tt because VCM slewed too slowly (4 uA into 20 pF). The VCM buffer tail became 8 uA with 10 pF, and VCM now has a class-AB driver with 60 pF.
 
 **Flat loop gain in the V-to-I loop.** A 59 kOhm nulling resistor against 1/gm of 20 kOhm flattened the gain near crossover. It is now 30 kOhm with 7.5 pF.
 

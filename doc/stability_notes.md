@@ -8,11 +8,10 @@ The stability bench measures every loop on the whole circuit, because the TIA lo
 |---|---|---|---|
 | TIA differential and common mode | code 0 (dump) and +16 (positive) | 4 a code | 10 kHz to 100 MHz |
 | V-to-I, VCM buffer, VONP and VONN regulators | code 0 | 2 a loop | 1 kHz to 100 MHz |
-| VGP and VGN settling amplifiers | code 0, PGOOD low | 2 a loop | 1 kHz to 100 MHz |
 
 The crossovers lie between 110 kHz and 1.7 MHz at the four corners. `loop_gain.py` fails when a loop gain does not start above 0 dB and end below it, so a crossover that leaves the band cannot pass unseen.
 
-Every AC sweep in ngspice solves the operating point again. Without help the whole circuit needs about 3,100 Newton steps of gmin stepping (40 to 60 s of CPU), and at fast_hot both steppings fail and ngspice falls back to a transient operating point. Both benches therefore include a nodeset for every node except the inner nodes of the kit's poly resistors (`benches/stability_nodesets.inc`, `benches/noise_nodesets.inc`), and from these every operating point converges directly in 7 to 16 Newton steps at all four corners. `make nodesets` writes the files from the benches' own operating points at slow_cold, the one corner whose values start every other corner directly. Nodes that the +16 code or a low PGOOD moves follow the parameters `nodeset_positive` and `nodeset_pgood_low`. The stability bench measures those states after `alterparam` and `reset`, which rebuild the circuit with the switched nodesets and also restore every source.
+Every AC sweep in ngspice solves the operating point again. Without help the whole circuit needs about 3,100 Newton steps of gmin stepping (40 to 60 s of CPU), and at fast_hot both steppings fail and ngspice falls back to a transient operating point. Both benches therefore include a nodeset for every node except the inner nodes of the kit's poly resistors (`benches/stability_nodesets.inc`, `benches/noise_nodesets.inc`), and from these every operating point converges directly in 7 to 16 Newton steps at all four corners. `make nodesets` writes the files from the benches' own operating points at slow_cold, the one corner whose values start every other corner directly. Nodes that the +16 code moves follow the parameter `nodeset_positive`. The stability bench measures those states after `alterparam` and `reset`, which rebuild the circuit with the switched nodesets and also restore every source.
 
 After every operating point, both its own and that of each sweep (kept by the option `keepopinfo`), the benches write VDDA, the bias lines, the virtual grounds, the TIA outputs and the six switch gates of every cell to a `state_*.txt` file in the run folder. `tools/state_check.py` compares them with `benches/state_windows.txt` and fails on any value outside its window and on any missing or garbled line. It also counts the operating points in the ngspice log that needed gmin or source stepping or the transient fallback. The post of each bench runs the state check first, and a post that exits non-zero voids the run, so a wrong state leaves the rows without a figure.
 
@@ -20,9 +19,9 @@ After every operating point, both its own and that of each sweep (kept by the op
 
 Nodesets only choose where Newton starts. A stale file costs time, and a start that leads into another solution of the circuit is caught by the state check. After a change to any netlist, run `make nodesets`. With stale nodesets each operating point falls back to gmin stepping, and the stability bench would take 15 to 25 minutes, well over its limit of 8.
 
-When the settling amplifiers leave bias_gen, delete `pgood_low` from `states` and the list `loops_pgood_low` in `benches/stability.sp`, the probes of the loops gp and gn with their ports `gp_x gp_y gn_x gn_y` on `xbias`, and `--state pgood_low` in the Makefile's `nodesets` target. Then run `make nodesets`.
+The settling amplifiers have left bias_gen, and with them the PGOOD-low state and its two loops.
 
-The windows of VGP, VCP, VGN, VCN, VONP and VONN are placeholders until bias_gen has windows of its own. Each line must stay 0.5 V or more from either rail, which every corner meets with at least 0.6 V to spare and which a line railed at VDDA or at ground fails.
+The windows of VGP, VCP, VGN, VCN, VONP and VONN hold the values of the four corners (bias_gen power-up decks) with about 0.3 V to spare either side. A railed regulator or an unbiased replica falls outside them. They do not see the release sequence, whose wrong state (shorts held with PGOOD high) leaves the DC bias as it is; the static benches converge directly from their nodesets, so they never reach the transient fallback that left the timer short of its end.
 
 ## Results
 
