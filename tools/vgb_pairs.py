@@ -75,28 +75,43 @@ def is_mosfet(name):
     return name.startswith("sky130_fd_pr__") and "fet" in name
 
 
-def flatten(lines, subcircuits, prefix="", nets=None, pairs=None, depth=0):
-    """Set of (gate, bulk) flat net names below the given instance lines."""
+def walk(lines, subcircuits, visit, prefix="", nets=None, depth=0, drawn=(), separator="."):
+    """Call visit(model, flat nets, instance name) for every kit device below the given instance lines.
+
+    Below a drawn subcircuit the extraction is flat, so x1.n is named x1_n there.
+    """
     if depth > 20:
         raise ValueError("hierarchy too deep (recursive subcircuit?)")
     nets = nets or {}
-    pairs = set() if pairs is None else pairs
     for line in lines:
         name, connections, model = instance_fields(line)
         flat = [net if net in ("0", "gnd") else nets.get(net, prefix + net) for net in connections]
-        if is_mosfet(model):
-            if len(flat) != 4:
-                raise ValueError(f"MOSFET {prefix}{name} has {len(flat)} terminals")
-            pairs.add((flat[1], flat[3]))
-            continue
         if model.startswith("sky130_fd_pr__"):
+            visit(model, flat, prefix + name)
             continue
         if model not in subcircuits:
             raise ValueError(f"unknown subcircuit {model} in {prefix}{name}")
         ports, body = subcircuits[model]
         if len(ports) != len(flat):
             raise ValueError(f"{prefix}{name}: {len(flat)} nets for {len(ports)} ports of {model}")
-        flatten(body, subcircuits, prefix + name + ".", dict(zip(ports, flat)), pairs, depth + 1)
+        if model in drawn:
+            child, inner = prefix + name + ".", "_"
+        else:
+            child, inner = prefix + name + separator, separator
+        walk(body, subcircuits, visit, child, dict(zip(ports, flat)), depth + 1, drawn, inner)
+
+
+def flatten(lines, subcircuits):
+    """Set of (gate, bulk) flat net names below the given instance lines."""
+    pairs = set()
+
+    def visit(model, flat, name):
+        if is_mosfet(model):
+            if len(flat) != 4:
+                raise ValueError(f"MOSFET {name} has {len(flat)} terminals")
+            pairs.add((flat[1], flat[3]))
+
+    walk(lines, subcircuits, visit)
     return pairs
 
 
