@@ -74,6 +74,21 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 The last one stays. With PGOOD at 60 us the shorts open at 190 us at slow_hot, still before the start-up bench's 205 us check. The opening itself kicks VGPR by about 47 mV through the short's gate-to-well capacitance, but VGPR is a fast node and VGP does not move.
 
+### Crossed corners
+
+`make crossed` ran the power-up, latch, noise, stability and headroom benches once at four crossed corners (`sweeps/crossed.toml`, every row of the sign-off configuration; run `build/crossed` of this revision). VDDD sat at the end of its range that matches VDDA.
+
+| Corner | Power-up full scale (V), skew +1 / -1 | TIA release (mV) | Noise (uVrms) | PM / CM PM / bias PM (deg) | Headroom, R_deg x 1.18 (V) |
+|---|---|---|---|---|---|
+| ss, -40 C, 5.5 V, passives high | 1.9996 / 1.9990 | 6.25 | 4.02 | 83.0 / 81.0 / 95.6 | 0.219 |
+| ff, 125 C, 4.5 V, passives low | 2.0020 / 2.0016 | 4.64 | 4.86 | 69.3 / 75.7 / 72.9 | 0.175 |
+| ss, 125 C, 4.5 V, passives low | 1.9997 / 1.9994 | 13.9 | 4.75 | 69.1 / 76.1 / 71.8 | 0.170 |
+| ff, -40 C, 5.5 V, passives high | 2.0016 / 2.0010 | 1.70 | fails | 82.7 / 81.1 / 97.5 | 0.223 |
+
+Every power-up came up right with the start-up pairs skewed 4 sigma either way, VCM within 0.72 % and no res_xhigh_po net off the rails. The headroom bench lengthens R_deg by the -40 C coefficient at every corner, which is pessimistic at 125 C.
+
+**Noise bench at ff, -40 C, 5.5 V.** The kit's thermal noise of the write stack of every switch driver (xsnd_write and xsnd_data, L 0.5, fully on in triode with the gate at VDDD = 1.98 V) reads nan, 64 contributions in all, and the bench fails as it should. Without them the total is 4.15 uVrms. Lengthening the stack to L 1 at twice the width would keep the drive and should read finite, but it doubles the load on the write line and moves the driver's overlap timing, which the conversion bench would have to show again. It is listed in `signoff/pending` instead.
+
 ### Switch driver
 
 **Static level shifter into the floating domain.** A PMOS-cascode latch and a PMOS-only shifter followed by a NAND stage both failed, because the switch-gate domains are only a little wider than two PMOS thresholds, so the cascode floor is no valid low. The first working driver held each of the six gates in a latch written in a short window after each falling clock edge.
