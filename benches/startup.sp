@@ -95,6 +95,11 @@ option trtol=7
 tran 10n 217.5u 0 100n uic
 let vdiff = v(OUTP) - v(OUTN)
 wrdata startup.txt vdiff
+
+* The run ends at +16, the burst's last code, with PGOOD high and the filters released:
+* its node voltages start the final operating point, which at slow_hot and fast_hot
+* otherwise needs the transient fallback and loses the bridges' levels
+wrnodev end_state.ic
 .endc
 
 * gate-bulk of every MOSFET over the run, after the transient

@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from nodesets import nodeset_lines, read_nodes
 from settle import read_final
 
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|no such command|"
@@ -40,9 +41,13 @@ def netlist(text):
     return kept
 
 
-def write_deck(run_dir, control, name):
+def write_deck(run_dir, control, name, start=None):
+    """The run's netlist with the given control block, started from the node voltages in `start`."""
     deck = run_dir / name
     lines = netlist((run_dir / "run.sp").read_text())
+    if start is not None:
+        lines += ["", "* starting point: the node voltages at the end of the run"] + nodeset_lines(
+            read_nodes(run_dir / start, 10.0), {})
     deck.write_text("\n".join(lines + ["", control.rstrip(), ".end", ""]))
     return deck
 
@@ -57,13 +62,14 @@ def main(argv=None):
     parser.add_argument("control", help="file with the control block to run on the netlist")
     parser.add_argument("--deck", default="final.sp")
     parser.add_argument("--result", default="final.txt", help="file the control block writes, one line 'final = VALUE'")
+    parser.add_argument("--start", help="wrnodev file of the run, whose node voltages start the operating point")
     args = parser.parse_args(argv)
     run_dir = Path(args.run_dir)
     init_dir = os.environ.get("SPICE_USERINIT_DIR")
     if not init_dir or not (Path(init_dir) / ".spiceinit").is_file():
         raise ValueError("SPICE_USERINIT_DIR does not hold the run's .spiceinit; the second run would parse differently")
 
-    deck = write_deck(run_dir, Path(args.control).read_text(), args.deck)
+    deck = write_deck(run_dir, Path(args.control).read_text(), args.deck, args.start)
     result = run_dir / args.result
     result.unlink(missing_ok=True)
     log_path = deck.with_suffix(".log")
