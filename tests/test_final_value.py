@@ -93,10 +93,12 @@ def test_failing_or_silent_second_run_fails(tmp_path, run_dir):
 
 def test_the_run_end_state_starts_the_operating_point(tmp_path, run_dir):
     (run_dir / "end_state.ic").write_text(".ic v(in) = 5\n.ic v(out) = 1.9\n.ic v(xr.t1) = 3\n")
+    (run_dir / "run.sp").write_text(DECK.replace(".csparam", ".option klu\n.csparam"))
     assert final_value.main([str(run_dir), control(tmp_path), "--start", "end_state.ic"]) == 0
     deck = (run_dir / "final.sp").read_text()
     assert ".nodeset v(out) = 1.9" in deck
     assert "xr.t1" not in deck
+    assert ".option klu" not in deck
     # a starting point only chooses where Newton begins: the answer is the divider's
     assert final_value.read_final(run_dir / "final.txt") == pytest.approx(5.0, rel=1e-6)
 

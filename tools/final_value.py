@@ -46,6 +46,9 @@ def write_deck(run_dir, control, name, start=None):
     deck = run_dir / name
     lines = netlist((run_dir / "run.sp").read_text())
     if start is not None:
+        # KLU refuses a nodeset on a node whose matrix entry it did not allocate and aborts,
+        # so the operating point runs on ngspice's default solver
+        lines = [line for line in lines if line.strip().lower() not in (".option klu", ".options klu")]
         lines += ["", "* starting point: the node voltages at the end of the run"] + nodeset_lines(
             read_nodes(run_dir / start, 10.0), {})
     deck.write_text("\n".join(lines + ["", control.rstrip(), ".end", ""]))
