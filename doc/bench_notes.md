@@ -47,3 +47,6 @@ These are `signoff sim signoff/ibadex.toml startup --corner tt` and `--corner sl
 **Three simulations at once.** `signoff sim` runs a bench's rows in parallel by default, so the start-up bench at tt ran its two rows beside a conversion run. Use `-j 1` where the number of simulations is limited.
 
 **Singular matrix in the final operating point.** At slow_cold the second process reports a singular matrix at `xdut.xbias.xcore.fp6`, a node of the VGP filter chain. Dynamic gmin stepping fails and true gmin stepping converges, with no transient fallback, and the value agrees with the transient at 205 us within 0.2 %. The bench's check at 205 us would catch a wrong operating point there.
+
+**Final operating point at slow_hot and fast_hot.** With the present bias_gen the second process's operating point failed gmin and source stepping at slow_hot and fast_hot, fell back to a transient operating point and lost the bridges' levels, so every cell dumped and the final value read 0 V; the bench then failed its 205 us check although the output had settled at 2.0000 and 2.0022 V (sign-off run of this revision that was stopped once this showed). The run now writes its node voltages at its end (`wrnodev end_state.ic`), where the burst has left it at +16 with PGOOD high and the filters released, and `tools/final_value.py --start` turns them into nodesets of the final deck. KLU refuses a nodeset on a node whose matrix entry it did not allocate and aborts ("out of memory"), so the final deck drops `.option klu`. Repeated by hand in the run folders, the final values were 2.00239 V (fast_hot) and 2.00011 V (slow_hot) with no fallback, against 2.0022 and 2.0000 V in the transient at 205 us.
+
