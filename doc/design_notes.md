@@ -18,6 +18,18 @@ The plan's budgets against what the first cut reached. Sign-off figures are from
 | Shorted-line settling after VDDA reaches 4.5 V | 40 us | output within 1 % 22.8 us after the ramp starts at slow_cold (startup bench) |
 | CPU a run | conversion 8, startup 4, others 1 min | conversion 13 to 15, startup 3.5 to 3.8, stability 10.5 to 22.9, noise 0.9 to 1.8, matching 1.0 to 1.7 min |
 
+## Power-up sweep
+
+`make powerup-sweep` powers up 40 mismatch samples at each corner with every select line at +16 (`sweeps/powerup.toml`, bench `powerup`, seeds 1 to 40) and counts a sample as right when full scale is within 2 % of 2.00 V, VCM within 2 % of VDDA/2 and the shorts open at 160 us, and the run is not voided by the rail check.
+
+| Run | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| trapezoidal integration, full sweep | 38 of 40 | 38 of 40 | 40 of 40 | 38 of 40 |
+| Gear integration, the six voided samples repeated from their run folders | 2 of 2 | 2 of 2 | | 2 of 2 |
+| Gear integration, rerun of the full sweep (stopped) | 16 of 16 | not reached | not reached | not reached |
+
+In the first run all 160 samples came up right at the end; the six misses are runs voided by one-point excursions to several hundred volts during the ramp (see Power-up under mismatch). The full rerun under Gear integration is still to be made, so the sweep stands in `signoff/pending`.
+
 ## Failures, causes and fixes
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the run that made them. Scratch runs were plain ngspice decks at the named corner; bench runs are `signoff sim signoff/ibadex.toml BENCH --corner CORNER`.
