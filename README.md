@@ -38,35 +38,40 @@ A code sampled on a rising CLK edge reaches the switches on the following fallin
 
 ## Results
 
-All figures come from one full sign-off run (`.ci/run`, which calls `signoff run signoff/ibadex.toml`) of this revision, on the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the model does not exist yet, so every figure here is from the transistors. The worst corner is given, with the corner that set it.
+All figures come from one full sign-off run (`.ci/run` on a clean clone of this revision, which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`). The 16-cell array is simulated from its Magic extraction (capacitance only) in every bench; bias_gen, the switch drivers and the TIA are schematics. signoff labels a figure "schematic" while any block of its bench is one. The model does not exist yet, so every figure is from the transistors. The worst corner is given, with the corner that set it.
 
-| Row | Limit | Result | Bench, corner | Status |
-|---|---|---|---|---|
-| Zero-code noise, 20 Hz to 20 kHz | at most 11 uVrms (stretch 7) | 5.41 uVrms (4.07 to 5.41) | noise, slow_hot | met on the schematic; the extracted array is not drawn yet |
-| Ramp levels within 0.25 LSB | 33 | 33 at every corner, worst INL 0.18 LSB | conversion, slow_hot | met |
-| Full scale, untrimmed | 1.96 to 2.04 V | 1.9962 to 1.9992 V | conversion, slow_cold and fast_hot | met |
-| Power at 5.0 V, 27 C | at most 8 mW | 3.18 mW | conversion, tt | met |
-| Unit-current sigma, mean of 10 samples | at most 0.5 % | 0.15 to 0.23 % in 6 samples; 4 samples start with a wrong bias | matching, tt | open (see `signoff/pending`) |
-| TIA differential phase margin, 100 pF | at least 55 deg | 69.5 deg (code +16) | stability, fast_hot | met |
-| TIA common-mode phase margin | at least 45 deg | 75.8 deg (code +16) | stability, fast_hot | met |
-| Smallest bias_gen loop margin | at least 45 deg | 77.2 deg (V-to-I loop) | stability, slow_hot | met |
-| Start-up settling, PGOOD at 60 us | at most 200 us | 22.8 us | startup, slow_cold | met |
-| Start-up settling, PGOOD at 10 us | at most 200 us | 22.8 us | startup, slow_cold | met (own row) |
-| Largest gate-bulk voltage | at most 5.5 V | 5.06 V | startup, fast_hot | met |
-| TIA release from outputs at VDDA | at most 100 mV from VCM after 29 us | 10.6 mV | latch, slow_hot | met (own row) |
-| Cell V_DS margin, R_deg at silicon value | at least 0 V | 0.197 V | headroom, slow_cold | met (own row) |
-| THD+N, model noise agreement, selector bench, flow | | not built | | open |
+| Row | Limit | Result | Bench, corner | Netlist | Status |
+|---|---|---|---|---|---|
+| Zero-code noise, 20 Hz to 20 kHz | at most 11 uVrms (stretch 7) | 5.41 uVrms (4.07 to 5.41) | noise, slow_hot | extracted array | met |
+| Ramp levels within 0.25 LSB | 33 | 33 at every corner, worst INL 0.0089 LSB | conversion, slow_hot | extracted array | met |
+| Full scale, untrimmed | 1.96 to 2.04 V | 1.9990 to 2.0019 V | conversion, slow_hot | extracted array | met |
+| Power at 5.0 V, 27 C | at most 8 mW | 3.25 mW | conversion, tt | extracted array | met |
+| Unit-current sigma, mean of 10 samples | at most 0.5 % | 0.216 % (0.17 to 0.28 % a sample) | matching, tt | extracted array | met |
+| Unit output step, every sample (own row) | 122.5 to 127.5 mV | 124.26 to 125.46 mV | matching, tt | extracted array | met |
+| TIA differential phase margin, 100 pF | at least 55 deg | 69.5 deg | stability, fast_hot | extracted array | met |
+| TIA common-mode phase margin | at least 45 deg | 75.8 deg | stability, fast_hot | extracted array | met |
+| Smallest bias_gen loop margin | at least 45 deg | 77.3 deg (V-to-I loop) | stability, slow_hot | extracted array | met |
+| Start-up settling, PGOOD at 60 us | at most 200 us | 81.3 us | startup, slow_cold | extracted array | met |
+| Start-up settling, PGOOD at 10 us (own row) | at most 200 us | 81.3 us | startup, slow_cold | extracted array | met |
+| Largest gate-bulk voltage | at most 5.5 V | 5.09 V | startup, fast_hot | extracted array | met |
+| Power-up, start-up pairs skewed 4 sigma either way (own row) | right | right in 4 of 4 (full scale 1.9991 to 2.0023 V) | powerup, slow_cold and fast_hot | extracted array | met |
+| TIA release from outputs at VDDA (own row) | at most 100 mV from VCM after 29 us | 10.6 mV | latch, slow_hot | extracted array | met |
+| Cell V_DS margin, R_deg at silicon value (own row) | at least 0 V | 0.216 V | headroom, slow_cold | extracted array, R_deg lengthened | met |
+| Extracted capacitance of the seven buses (array's own row) | at most 680 fF | 665.16 fF | wiring | extracted array | met |
+| THD+N, model noise agreement, selector bench, flow | | not built | | | open (`signoff/pending`) |
 
 Per corner, from the same run:
 
 | Corner | Noise (uVrms) | Levels | Full scale (V) | Worst INL (LSB) | Power (mW) | PM / CM PM / bias PM (deg) | Settling (us) | Gate-bulk (V) | TIA release (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4.44 | 33 | 1.9985 | 0.084 | 3.18 | 76.1 / 78.7 / 83.7 | 16.9 | 4.32 | 2.5 |
-| slow_cold | 4.07 | 33 | 1.9962 | 0.141 | 2.64 | 82.4 / 81.0 / 84.7 | 22.8 | 4.41 | 5.5 |
-| slow_hot | 5.41 | 33 | 1.9971 | 0.184 | 2.48 | 74.9 / 78.7 / 77.2 | 20.9 | 4.04 | 10.6 |
-| fast_hot | 4.84 | 33 | 1.9992 | 0.044 | 3.98 | 69.5 / 75.8 / 78.1 | 13.8 | 5.06 | 4.2 |
+| tt | 4.44 | 33 | 2.0005 | 0.0035 | 3.25 | 76.1 / 78.7 / 83.8 | 63.1 | 4.88 | 2.5 |
+| slow_cold | 4.07 | 33 | 1.9992 | 0.0062 | | 82.4 / 81.0 / 86.6 | 81.3 | 4.46 | 5.5 |
+| slow_hot | 5.41 | 33 | 1.9990 | 0.0089 | | 75.0 / 78.7 / 77.3 | 79.6 | 4.42 | 10.6 |
+| fast_hot | 4.84 | 33 | 2.0019 | 0.0036 | | 69.5 / 75.8 / 78.1 | 48.1 | 5.09 | 4.2 |
 
-The noise bench prints the five largest contributors. At every corner they are the TIA's first-stage loads, its input pair and the feedback resistor units, and no device reads a negative or undefined contribution. The sign-off noted that some operating points of the noise and stability benches converged only through ngspice's transient fallback, so a node may be unsettled there. ngspice makes no thermal noise for res_xhigh_po, so the cells' degeneration resistors are missing from these figures, but at code 0 no cell reaches the virtual grounds. The conversion bench plays 4 clocks a code, and each level is averaged over the last clock before the next code reaches the switches, so every level lags by about 0.1 LSB of TIA settling.
+The noise bench prints the five largest contributors. At every corner they are the TIA's first-stage loads, its input pair and the feedback resistor units, and no device reads a negative or undefined contribution. ngspice makes no thermal noise for res_xhigh_po, so the cells' degeneration resistors are missing from these figures, but at code 0 no cell reaches the virtual grounds. Every static bench converges directly from its nodesets and checks its bias lines, virtual grounds, outputs and every switch gate against `benches/state_windows.txt`. Every bench that powers up fails when a net on a res_xhigh_po leaves the rails by 0.5 V. Start-up settles more slowly than in the first circuit (about 17 us at tt then) because the lines now settle through the replicas alone, but the shorts open only after they have.
+
+Outside CI, the crossed corners met every row of the benches run there except noise at ff, -40 C, 5.5 V, where the kit's thermal noise of the switch drivers' write stack reads nan, and the power-up sweep brought every sample up right but was voided six times by a one-point numerical excursion under the trapezoidal rule. Both stand in `signoff/pending`, and `doc/design_notes.md` has the figures.
 
 ### CPU time
 
@@ -74,15 +79,16 @@ Each ngspice run uses one thread. These are the wall times of the runs in the sa
 
 | Bench | Planned | Measured per run |
 |---|---|---|
-| noise | 1 min | 0.9 to 1.8 min |
-| conversion (whole circuit, 40 us power-up and 154 clocks) | 8 min | 13 to 15 min |
-| matching (one sample) | 1 min | 1.0 to 1.7 min |
-| stability (20 loop-gain sweeps) | 1 min | 10.5 to 22.9 min |
-| startup | 4 min | 3.5 to 3.8 min |
-| latch | | 1.1 to 1.8 min |
-| headroom | | 1.0 min |
+| noise | 2 min | 0.4 to 0.5 min |
+| conversion (whole circuit, 150 us power-up and 141 clocks) | 15 min | 36.2 to 41.4 min |
+| matching (one sample) | 2 min | 3.5 to 4.5 min |
+| stability (16 loop-gain sweeps) | 3 min | 1.1 min |
+| startup (with the final operating point's second process) | 4 min | 7.3 to 9.9 min |
+| powerup | | 1.6 to 2.0 min |
+| latch | | 1.8 to 2.8 min |
+| headroom | | 2.0 min |
 
-The conversion and stability benches are over their plan. The conversion run (1,340 MOSFETs, 40 us of power-up and 154 clocks) costs about 5 s of CPU a clock, and every loop-gain sweep solves the operating point of the whole circuit again, which needs gmin stepping. The whole `.ci/run` took 30 to 33 minutes on 8 cores in the two runs made.
+The whole `.ci/run` took 44 minutes (2,654 s) on 8 cores, against an aim of 30. It was not timed on two cores: the runs above add up to about 265 CPU minutes, so two cores would need about 130 minutes, over the 85-minute aim and the 120-minute limit of a CI run. Conversion is the largest share, about 5 s of CPU a clock on a loaded machine, and it runs over its plan of 15 minutes.
 
 ## What you need
 

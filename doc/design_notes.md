@@ -2,21 +2,21 @@
 
 ## Budgets reached
 
-The plan's budgets against what the first cut reached. Sign-off figures are from the full `.ci/run` of this revision; block figures marked scratch come from the block decks run while designing, at tt unless a corner is named.
+The plan's budgets against what the circuit reached. Sign-off figures are from the `.ci/run` of this revision on a clean clone (array extracted, other blocks schematic); block figures marked scratch come from block decks run while designing, at tt unless a corner is named.
 
 | Budget | Plan | Reached |
 |---|---|---|
-| Cell headroom margin at slow_cold, R_deg at silicon value | 0.31 V | 0.197 V smallest V_DS - V_DSAT of a conducting cell device (headroom bench) |
+| Cell headroom margin at slow_cold, R_deg at silicon value | 0.31 V | 0.216 V smallest V_DS - V_DSAT of a conducting cell device (headroom bench, powered up, extracted array) |
 | Zero-code noise, slow_hot | 8.5 uVrms | 5.41 uVrms (noise bench); TIA alone 2.88 uVrms (scratch, ideal bias) |
-| Bias line noise, VGP and VGN | 7 uVrms | 5.25 uVrms worst, with the filter resistor's noise added by hand (scratch) |
-| Unit-current sigma | 0.24 % | 0.15 to 0.23 % in 6 of 10 samples (matching bench); 4 samples start wrongly |
-| Power at 5.0 V, 27 C | 4.6 mW | 3.18 mW whole circuit (conversion bench); TIA 2.3 mW, bias_gen 0.60 mW, cells 0.25 mW, drivers about 0.02 mW (scratch) |
-| Full-scale accuracy | 2 % | 0.19 % worst, 1.9962 V at slow_cold (conversion bench) |
-| Gate-bulk | 5.5 V | 5.06 V at fast_hot (startup bench) |
+| Unit-current sigma | 0.24 % | 0.216 % mean of 10 samples, 0.17 to 0.28 % a sample (matching bench) |
+| Power at 5.0 V, 27 C | 4.6 mW | 3.25 mW whole circuit (conversion bench) |
+| Full-scale accuracy | 2 % | 0.05 % worst at a corner, 1.9990 V at slow_hot (conversion bench); 0.6 % worst sample (matching bench, 124.26 mV) |
+| Gate-bulk | 5.5 V | 5.09 V at fast_hot (startup bench), the VGP short held at the end of the ramp |
 | TIA phase margin, differential and common mode | 55 and 45 deg | 69.5 and 75.8 deg at fast_hot (stability bench) |
-| bias_gen loop margins | 45 deg | 77.2 deg, V-to-I loop at slow_hot (stability bench) |
-| Shorted-line settling after VDDA reaches 4.5 V | 40 us | output within 1 % 22.8 us after the ramp starts at slow_cold (startup bench) |
-| CPU a run | conversion 8, startup 4, others 1 min | conversion 13 to 15, startup 3.5 to 3.8, stability 10.5 to 22.9, noise 0.9 to 1.8, matching 1.0 to 1.7 min |
+| bias_gen loop margins | 45 deg | 77.3 deg, V-to-I loop at slow_hot; VCM driver 91 to 98 deg (stability bench) |
+| Lines within 1 % while shorted, after VDDA reaches 4.5 V | 40 us | 37 to 72 us (scratch bias_gen decks); the hold-off covers it |
+| Released line against its replica | 2 mV | 0.73 mV at most (scratch bias_gen decks, four corners) |
+| CPU a run | conversion 15, stability 3, noise 2 min | conversion 36 to 41, startup 7 to 10, matching 3.5 to 4.5, stability 1.1, noise 0.4 to 0.5 min; `.ci/run` 44 min on 8 cores |
 
 ## Power-up sweep
 
