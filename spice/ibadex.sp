@@ -4,7 +4,6 @@
 .subckt ibadex_core VDDA VSSA VDDD CLK INP INN VCM VGP VCP VGN VCN VONP VONN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15
-+ rdeg_scale=1
 
 * clock spine to the drivers, estimated
 rclk CLK CLKD 50
@@ -55,6 +54,6 @@ xarray INP INN VCM VDDA VSSA VGP VCP VGN VCN
 xbias VREF PGOOD VDDA VSSA VDDD VGP VCP VGN VCN VONP VONN VCM IBT bias_gen rdeg_scale={rdeg_scale}
 xcore VDDA VSSA VDDD CLK INP INN VCM VGP VCP VGN VCN VONP VONN
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 POS8 POS9 POS10 POS11 POS12 POS13 POS14 POS15
-+ NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex_core rdeg_scale={rdeg_scale}
++ NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex_core
 xtia INP INN OUTP OUTN VCM IBT VDDA VSSA tia
 .ends ibadex

@@ -76,6 +76,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **VCM driver oscillating while it sinks.** The class-AB VCM driver first had one Miller capacitor, on the source gate. With 16 cells on VCM and a load current drawn into it, its loop margin at slow_cold fell from 97 degrees at 0 uA to 23 degrees at 20 uA and below zero from 30 uA, and it oscillated near 6 MHz with 50 to 64 mV on VCM (a scratch loop-gain deck of bias_gen and 16 dac_cell instances). The sink path, from the first stage through the floating PMOS to the output NMOS gate, was uncompensated. A second Miller capacitor with its zero resistor on that gate gives 97 to 120 degrees from 0 to 50 uA either way at tt and slow_cold in the same deck.
 
+**Headroom from an operating point.** With the drawn array the cells no longer take `rdeg_scale`, so the headroom bench became a command that lengthens every R_deg of the extracted netlist. Its first form took two operating points, and at slow_cold the second (code +16) failed gmin and source stepping; the transient fallback ran 10 us, far short of the hold-off, and left the shorts held, VGPR at 2.51 V instead of 2.14 V and the unit current at 1.73 uA, while every cell device still showed margin. The bench now powers up from zero to 160 us like the power-up bench and fails unless the shorts are open and the unit current is within 2 % of 3.125 uA (0.216 V margin and 3.123 uA at slow_cold).
+
 **One-point excursions under the trapezoidal rule.** The first power-up sweep (`make powerup-sweep`, trapezoidal integration) brought every one of the 160 samples up right at its end, but the rail check voided 6 runs: tt samples 24 and 35, slow_cold 33 and 35, fast_hot 32 and 38. In tt sample 24, at 3.97 us into the ramp, one accepted time point put xcell12_sp at -644 V, VGP at 3.17 V and VDDA itself at 3.28 V while its source stood at 1.99 V; the next points were back near the rails. No junction can hold a node against a Newton step that lands on the resistor's false branch for the whole circuit at once. With Gear integration (`method=gear` in the sign-off options) the six runs repeated from their own run folders showed no excursion (below 0.1 mV) and the same full scale to five digits, at about 1.5 minutes of CPU each. The same run with a 20 ns step limit or reltol 1e-4 also stayed on the rails but took 2.8 and 4.8 times the time points.
 
 **Hold-off against line settling.** Without the settling amplifiers the lines settle through the replicas, with a time constant of about 9.5 us at tt and 12 us at slow_cold after a slew of about 20 us. Three hold-off timers were tried in a bias_gen power-up deck (bias_gen alone, PGOOD at 10 us), each judged by the difference between the released line and its replica 10 us after the opening:
