@@ -41,8 +41,9 @@ alter vvref acmag=1
 noise v(OUTP,OUTN) vvref dec 25 20 20k 1
 print all > noise2.txt
 
-* the analysis's own operating point, two plots back from the integrated noise
+* density for the datasheet, then the analysis's own operating point
 setplot previous
+wrdata noise_density.txt onoise_spectrum
 setplot previous
 echo "state dump" > state_noise.txt
 print $state_nodes >> state_noise.txt
