@@ -105,6 +105,8 @@ Every power-up came up right with the start-up pairs skewed 4 sigma either way, 
 
 **Noise bench at ff, -40 C, 5.5 V.** The kit's thermal noise of the write stack of every switch driver (xsnd_write and xsnd_data, L 0.5, fully on in triode with the gate at VDDD = 1.98 V) reads nan, 64 contributions in all, and the bench fails as it should. Without them the total is 4.15 uVrms. Lengthening the stack to L 1 at twice the width would keep the drive and should read finite, but it doubles the load on the write line and moves the driver's overlap timing, which the conversion bench would have to show again. It is listed in `signoff/pending` instead.
 
+A scratch run of the noise bench at that corner with CLK held high, so that the write devices are off, still read nan for the 32 contributions of xsnd_data, whose gate is the dump select at 1.98 V and whose drain sits at VSSA through it. The state of the clock cannot avoid the fault, so the bench keeps CLK low and the fix stays a change of device size.
+
 ### Switch driver
 
 **Static level shifter into the floating domain.** A PMOS-cascode latch and a PMOS-only shifter followed by a NAND stage both failed, because the switch-gate domains are only a little wider than two PMOS thresholds, so the cascode floor is no valid low. The first working driver held each of the six gates in a latch written in a short window after each falling clock edge.
