@@ -84,3 +84,8 @@ nodesets: cosim layout
 
 clean: clean-cosim
 	rm -rf build
+
+# selector RTL: the testbench against the model's vectors and the reset test, in Icarus
+.PHONY: selector
+selector:
+	$(SIGNOFF) sim $(CONFIG) selector --corner tt --out build/sim_selector
