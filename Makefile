@@ -89,3 +89,8 @@ clean: clean-cosim
 .PHONY: selector
 selector:
 	$(SIGNOFF) sim $(CONFIG) selector --corner tt --out build/sim_selector
+
+# selector through the OpenROAD flow on sky130hd, two cores
+.PHONY: flow
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/sim_flow
