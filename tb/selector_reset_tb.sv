@@ -140,7 +140,7 @@ module selector_reset_tb;
         #40ns assert_reset("low-phase pulse");
         #30ns release_with(16, 16, "low-phase pulse");
 
-        // short pulse in the high phase, after a code went in that it must drop
+        // short pulse in the high phase, which must dump the outputs of the +11 just registered
         scatter(9);
         play(11);
         @(posedge CLK);

@@ -105,6 +105,13 @@ def test_synchronous_reset_is_caught(tmp_path):
     assert result["reset_failures"] > 0
 
 
+def test_output_left_out_of_the_reset_is_caught(tmp_path):
+    rtl = slipped(tmp_path, "            NEG              <= 16'hffff;\n", "")
+    result = selector_bench.measure(str(tmp_path), rtl)
+    assert result["reset_failures"] > 0
+    assert result["unknown_outputs"] > 0
+
+
 def test_missing_rtl_fails(tmp_path, capsys):
     assert selector_bench.main(["--out", str(tmp_path), "--rtl", str(tmp_path / "none.sv")]) == 1
     assert "failures =" not in capsys.readouterr().out

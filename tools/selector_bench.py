@@ -15,7 +15,7 @@ VECTOR_BENCH = os.path.join(ROOT, "tb", "selector_tb.sv")
 RESET_BENCH = os.path.join(ROOT, "tb", "selector_reset_tb.sv")
 RTL = os.path.join(ROOT, "rtl", "selector.sv")
 
-# a whole run takes about a second; this only stops a hung simulator
+# a whole run takes about a second, so this only stops a hung simulator
 TIMEOUT_S = 300
 
 

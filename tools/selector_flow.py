@@ -20,7 +20,7 @@ CHECKS = ("setup", "hold")
 COUNTS = ("max_slew", "max_capacitance", "max_fanout", "setup_problems", "antenna_nets", "placement", "unrouted")
 NUM_CORES = 2
 
-# the whole flow takes about 7 minutes on two cores; these only stop a hung tool
+# the whole flow takes about 7 minutes on two cores, so these only stop a hung tool
 FLOW_TIMEOUT_S = 40 * 60
 REPORT_TIMEOUT_S = 10 * 60
 

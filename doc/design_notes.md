@@ -156,3 +156,73 @@ Every power-up came up right with the start-up pairs skewed 4 sigma either way, 
 **Gate-bulk probe ran before the transient.** The generated gate-bulk probe of the start-up bench carries its own `.control` block, and included above the bench's block it ran first, on no data. It is now included after the bench's block and selects the transient plot.
 
 **First time point after a `uic` start.** The settling script refused the start-up waveform because ngspice's first point after a `uic` start lies 0.1 ns in, not at 0. It now accepts a first point within the first microsecond and still refuses a waveform that starts later.
+
+## Selector testbench, reset test and flow
+
+### Testbench against the model's vectors
+
+The selector bench (`tools/selector_bench.py`, command bench `selector`) writes its vectors into the run folder, compiles `tb/selector_tb.sv` with the RTL in Icarus (`-g2012`), and plays one code a clock. A code goes in on the falling edge of CLK, the rising edge registers it, and POS and NEG are compared with the expected pair on the next falling edge, just before the next code goes in. The codes come from the model's modulator (`model/modulator.py`) and the expected outputs from the DWA reference (`tools/dwa_model.py`), which restarts both pointers at cell 0 like the reset. Every output of every clock is compared with `!==`, so an unknown bit counts as a mismatch.
+
+| Stretch | Clocks | Codes |
+|---|---|---|
+| zeros | 16 | 0, straight after reset |
+| sine, first half | 6,144 | modulator output for a 1 kHz sine at -1 dBFS, which reaches +16 and -16 |
+| clamp, high | 36 | +14 up to +31 and back |
+| zeros | 48 | 0 |
+| clamp, low | 38 | -14 down to -32 and back |
+| alternation | 144 | +16 and -16 (64 clocks), +31 and -32 (16), -16 and +16 (64) |
+| sine, second half | 6,144 | the rest of the same modulator run |
+| every code | 128 | -32 up to +31 and back |
+| zeros | 48 | 0 |
+| random | 1,024 | uniform over all 64 six-bit codes, seed 1 |
+
+That is 13,770 clocks. The bench prints `failures` (clocks with a wrong output, plus the reset test's wrong outputs) and `checked` (clocks compared). The script fails when a compile or a simulation fails, when a count is missing or garbled, or when fewer clocks were checked than vectors were written.
+
+### Reset test
+
+`tb/selector_reset_tb.sv` runs in the same bench. It samples POS and NEG every nanosecond from the first assertion of RST_N on, and 1 ps after every change, and prints `unknown_outputs`, the number of samples with an x or z bit. RST_N is driven low with a nonblocking assignment at time 0, so the register process sees the x-to-0 edge. The clock runs throughout. Each event checks that POS and NEG are all ones 1 ns after the assertion, at each rising edge inside the reset and 1 ns after the release, and that the first positive and the first negative code after the release both take cells from 0.
+
+| Event | Asserted | Held over | First codes |
+|---|---|---|---|
+| power-up | at time 0, CODE unknown | 4 rising edges, CODE unknown and then +20 | +3, -2 |
+| held reset | 60 ns into a high phase, CODE changing in the same step | 2 rising edges, CODE unknown and then -9 | +7, -4 |
+| low-phase pulse | 40 ns into a low phase | 30 ns, no edge | +16, -16 |
+| high-phase pulse | 20 ns into a high phase, after +11 was registered | 80 ns, no edge | +1, -15 |
+| pulse before the edge | 25 ns after -6 went in | 1 rising edge, so -6 is never registered | +9, -13 |
+
+Before each mid-stream event the bench plays random codes and, where needed, one more code, so that both pointers are away from cell 0. The first code is applied together with the release, so the next rising edge registers it. A synchronous reset, a pointer kept over reset and NEG left out of the reset are each caught, both as wrong outputs and as unknown outputs (`tests/test_selector_bench.py` runs these slips on copies of the RTL).
+
+### Logic fault
+
+`tests/faults/selector_clamp.patch` moves the positive clamp from `CODE > 16` to `CODE > 17`. Code +17 then passes unclamped, still turns on all 16 cells, and moves the positive pointer by one, so every later positive code lands one cell off. Applied to a copy and run through `tools/selector_bench.py` it gave 3,217 wrong clocks of 13,770, all in the vector testbench. The sine, zero and alternation stretches alone would not catch it, because none of them contains +17.
+
+### OpenROAD flow
+
+`tools/selector_flow.py` (command bench `flow`, `make flow`) runs the stock OpenROAD-flow-scripts on sky130hd with `flow/config.mk` and `flow/selector.sdc`, in a work folder inside the run folder, on two cores. It runs the flow to the final layout, then the flow's KLayout DRC, and then `flow/report.tcl` in OpenROAD on the final database with the extracted SPEF. The figures are the worst setup (and recovery) slack and the worst hold (and removal) slack over the two corners, with `set_timing_derate -early 0.95 -late 1.05`, and the sum of every violation the flow reports.
+
+The floorplan is sized by a core utilization of 40 %, which gives a die of 91.3 by 91.3 um. The flow repairs at both corners with a hold margin of 0.1 ns. The corners are the nearest libraries to the VDDD range of 1.62 to 1.98 V. At 1.60 V the cold ss library is slower than the 100 C one (setup slack 92.27 against 93.35 ns, scratch report on the first layout), so the slow corner is ss at -40 C and 1.60 V. For hold the cold ff library at 1.95 V is the faster one (0.106 against 0.180 ns on the same layout). Note that the fast library stops 30 mV short of 1.98 V and the slow libraries at 100 C, short of 125 C, and that both corners read the same SPEF from the platform's single nominal OpenRCX rule set, where a block sign-off would use maximum and minimum RC. None of these was checked further.
+
+| Port | Budget |
+|---|---|
+| CLK | driven by a clkbuf_4, 0.25 ns setup and 0.10 ns hold uncertainty |
+| CODE, RST_N | driven by a buf_2, from registers on the same rising edge, at most 225.5 ns and at least 0 ns after it |
+| POS, NEG | 50 fF each, settled 10 ns before the falling edge (output delay 172.76 ns) because the switch drivers move the switches on that edge, and unchanged for 0.5 ns after the rising edge, where the drivers' latches close |
+
+Results of `make flow` (`signoff sim signoff/ibadex.toml flow --corner tt --out build/sim_flow`) on this revision, run twice with the same figures:
+
+| Figure | slow (ss, -40 C, 1.60 V) | fast (ff, -40 C, 1.95 V) |
+|---|---|---|
+| setup slack | 92.572 ns | 97.899 ns |
+| hold slack | 0.745 ns | 0.106 ns |
+
+The worst setup path runs from CODE through the clamp and the pointer adder to `positive_pointer[2]`, about 7.5 ns of logic behind the 225.5 ns input budget. The worst hold path is the output `POS[10]` against the 0.5 ns the drivers need. Routing DRC, KLayout DRC, antenna, slew, capacitance, fanout, placement and unrouted nets all count 0. The cells cover 3,806 um^2 (52 % of the core) with 40 registers. A run takes about 7 minutes and 8.4 minutes of CPU, and the selector bench about 2 s.
+
+### Failures met
+
+**Unknown check on a wide concatenation.** Icarus 13 returns 1 for `$isunknown` of a concatenation wider than 32 bits even when every bit is known, so the testbench rejected a good vector after its first mismatch. Each field is now tested alone.
+
+**Garbled vector read as data.** A line `zz` in the vector file was read by `$fscanf` as code z, and the next line's fields were taken for its expected outputs, which shifted every later vector. The testbench now reads one line at a time and stops on a line with fewer than three fields or an unknown value.
+
+**Fanout count crashes OpenSTA.** In OpenROAD 26Q2, `sta::max_fanout_violation_count` crashed with a segmentation fault in `CheckFanouts::check` when it came before `report_check_types -max_fanout` in the session, or after the slack queries. The report runs `report_check_types` first and takes the counts before the slack.
+
+**Inverted constraint check.** `check_setup` returns 1 when nothing is missing, and the first report read that as one problem on a clean design. The report now inverts it, and a case with missing output delays (32 unconstrained outputs) was read as a problem.
