@@ -84,3 +84,13 @@ nodesets: cosim layout
 
 clean: clean-cosim
 	rm -rf build
+
+# selector RTL: the testbench against the model's vectors and the reset test, in Icarus
+.PHONY: selector
+selector:
+	$(SIGNOFF) sim $(CONFIG) selector --corner tt --out build/sim_selector
+
+# selector through the OpenROAD flow on sky130hd, two cores
+.PHONY: flow
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/sim_flow
