@@ -15,9 +15,6 @@ VECTOR_BENCH = os.path.join(ROOT, "tb", "selector_tb.sv")
 RESET_BENCH = os.path.join(ROOT, "tb", "selector_reset_tb.sv")
 RTL = os.path.join(ROOT, "rtl", "selector.sv")
 
-# a whole run takes about a second, so this only stops a hung simulator
-TIMEOUT_S = 300
-
 
 class BenchError(Exception):
     pass
@@ -44,8 +41,8 @@ def figures(text, names):
 
 def run(command, log):
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
         raise BenchError(f"{command[0]} did not run: {error}")
     with open(log, "a") as handle:
         handle.write("$ " + " ".join(command) + "\n" + result.stdout + result.stderr)

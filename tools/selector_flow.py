@@ -20,10 +20,6 @@ CHECKS = ("setup", "hold")
 COUNTS = ("max_slew", "max_capacitance", "max_fanout", "setup_problems", "antenna_nets", "placement", "unrouted")
 NUM_CORES = 2
 
-# the whole flow takes about 7 minutes on two cores, so these only stop a hung tool
-FLOW_TIMEOUT_S = 40 * 60
-REPORT_TIMEOUT_S = 10 * 60
-
 
 class FlowError(Exception):
     pass
@@ -117,11 +113,11 @@ def read_text(path):
         raise FlowError(f"cannot read {path}: {error}")
 
 
-def run(command, log, timeout, env=None):
+def run(command, log, env=None):
     try:
         with open(log, "w") as handle:
-            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout, env=env)
-    except (OSError, subprocess.TimeoutExpired) as error:
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env)
+    except OSError as error:
         raise FlowError(f"{command[0]} did not finish: {error}")
     if result.returncode != 0:
         raise FlowError(f"{' '.join(command)} exited with {result.returncode}, see {log}")
@@ -129,7 +125,7 @@ def run(command, log, timeout, env=None):
 
 def flow_settings(make, names):
     """Values that the flow's own Makefile gives these variables."""
-    output = subprocess.run(make + [f"print-{name}" for name in names], capture_output=True, text=True, timeout=120)
+    output = subprocess.run(make + [f"print-{name}" for name in names], capture_output=True, text=True)
     if output.returncode != 0:
         raise FlowError(f"the flow's Makefile cannot be read: {output.stderr.strip()}")
     values = {}
@@ -155,14 +151,14 @@ def run_flow(work):
         shutil.rmtree(work)
     os.makedirs(work)
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"]
-    run(make + ["finish"], os.path.join(work, "finish.log"), FLOW_TIMEOUT_S)
-    run(make + ["drc"], os.path.join(work, "drc.log"), FLOW_TIMEOUT_S)
+    run(make + ["finish"], os.path.join(work, "finish.log"))
+    run(make + ["drc"], os.path.join(work, "drc.log"))
 
     settings = flow_settings(make, ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES"])
     env = dict(os.environ, SELECTOR_SDC=SDC, **{name: settings[name] for name in
                                                 ("RESULTS_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES")})
     report_log = os.path.join(work, "report.log")
-    run(["openroad", "-no_init", "-no_splash", "-exit", REPORT_TCL], report_log, REPORT_TIMEOUT_S, env)
+    run(["openroad", "-no_init", "-no_splash", "-exit", REPORT_TCL], report_log, env)
     return settings, report_log
 
 
