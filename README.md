@@ -95,7 +95,7 @@ The whole `.ci/run` took 44 minutes (2,654 s) on 8 cores, against an aim of 30. 
 The project needs, on the machine:
 
 - `signoff`, the sign-off tool installed on every machine of this workplace (`signoff help`). It runs the benches at every corner and judges each figure against the locked limits in `signoff/ibadex.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Magic, netgen and KLayout, GNU make, Python 3 with the packages in `requirements.txt` (gdstk draws the array), and the sky130A PDK under `$PDK_ROOT`.
+- ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog 13, Magic, netgen and KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the selector's flow), GNU make, Python 3 with the packages in `requirements.txt` (gdstk draws the array, matplotlib the datasheet's curves), and the sky130A PDK under `$PDK_ROOT`.
 
 ## Commands
 
@@ -106,7 +106,7 @@ Both commands do their own set-up (the Python packages, the selector's co-simula
 | `make ramp` | the main job: plays the 33-level ramp through the whole circuit at the typical corner and prints each level, its error in LSB, the full scale and the power |
 | `make test` | the tests of the measurement scripts and generators, and a check that the generated bench files are current |
 
-`make signoff` runs the whole sign-off of `signoff/ibadex.toml`, `make headroom` the cell headroom check at slow_cold with R_deg at its silicon value, and `make tables` regenerates the gm/ID and delay tables in `doc/tables/`. `make layout` draws the array into `build/layout/` and `make layout-png` renders `doc/dac_array.png`. After a change to any netlist, `make nodesets` renews the starting points of the static benches, `make probe` the start-up bench's gate-bulk probe and `make rails` the power-up benches' rail check; `make test` fails while the probe or the rail check is stale, and stale nodesets show as operating points that need gmin stepping in the static benches' logs.
+`make selector` runs the selector's testbench and reset test in Icarus, `make flow` takes the selector through the OpenROAD flow on sky130hd, `make signoff` runs the whole sign-off of `signoff/ibadex.toml`, `make headroom` the cell headroom check at slow_cold with R_deg at its silicon value, and `make tables` regenerates the gm/ID and delay tables in `doc/tables/`. `make layout` draws the array into `build/layout/` and `make layout-png` renders `doc/dac_array.png`. After a change to any netlist, `make nodesets` renews the starting points of the static benches, `make probe` the start-up bench's gate-bulk probe and `make rails` the power-up benches' rail check; `make test` fails while the probe or the rail check is stale, and stale nodesets show as operating points that need gmin stepping in the static benches' logs.
 
 Two sweeps run outside CI, each with its own configuration in `sweeps/`. `make powerup-sweep` powers up 40 mismatch samples at each corner, prints how many came up right and fails on any miss. `make crossed` runs the short benches at four crossed corners (slow and cold at 5.5 V, fast and hot at 4.5 V, and transistors against passives both ways). Both take `SWEEP_CORES` (6 by default), one ngspice thread a run.
 
@@ -116,7 +116,9 @@ Two sweeps run outside CI, each with its own configuration in `sweeps/`. `make p
 |---|---|
 | `spice/` | one block a file: dac_cell, dac_array, switch_driver, bias_gen, tia, and the top ibadex |
 | `rtl/` | the selector in SystemVerilog |
-| `tb/` | the co-simulation wrapper of the selector and its build |
+| `tb/` | the selector's testbench and reset test, and its co-simulation wrapper and build |
+| `flow/` | the selector's OpenROAD flow settings, constraints and report script |
+| `model/` | the behavioural model |
 | `benches/` | ngspice benches, their fixtures and generated vector files |
 | `tools/` | measurement scripts (run after the benches) and generators |
 | `tests/` | tests of the tools, with their inputs in `tests/cases/` |
