@@ -59,12 +59,12 @@ xsnd_ring_nb snd_ring snn_on VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 a
 * ring writes
 * WRITE sits next to the ring node so that decode changes between windows
 * never reach the ring.
-xsnp_write snp_on write snp_write VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of two at 1.6 V, 200 uA (gm/ID table, ss -40 C, L 0.5, ID/W 6.8e-5)
-xsnp_data snp_write minus VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsnn_write snn_on write snn_write VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsnn_data snn_write plus VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsnd_write snd_on write snd_write VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsnd_data snd_write dump VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsnp_write snp_on write snp_write VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=0.6 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ stack of two at 1.6 V, 200 uA (gm/ID table, ss -40 C, ID/W 6.8e-5 at L 0.5, W/L kept); L 0.5 reads nan thermal noise fully on at ff -40 C
+xsnp_data snp_write minus VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=0.6 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xsnn_write snn_on write snn_write VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=0.6 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xsnn_data snn_write plus VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=0.6 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xsnd_write snd_on write snd_write VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=0.6 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xsnd_data snd_write dump VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=0.6 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * sink gates
 xsnp_out_p SNP snp_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wp 2.0 at 2.3 V: 177 ps into 10 fF (delay table, tt)
