@@ -71,7 +71,7 @@ Per corner, from the same run:
 
 The noise bench prints the five largest contributors. At every corner they are the TIA's first-stage loads, its input pair and the feedback resistor units, and no device reads a negative or undefined contribution. ngspice makes no thermal noise for res_xhigh_po, so the cells' degeneration resistors are missing from these figures, but at code 0 no cell reaches the virtual grounds. Every static bench converges directly from its nodesets and checks its bias lines, virtual grounds, outputs and every switch gate against `benches/state_windows.txt`. Every bench that powers up fails when a net on a res_xhigh_po leaves the rails by 0.5 V. Start-up settles more slowly than in the first circuit (about 17 us at tt then) because the lines now settle through the replicas alone, but the shorts open only after they have.
 
-Outside CI, the crossed corners met every row of the benches run there except noise at ff, -40 C, 5.5 V, where the kit's thermal noise of the switch drivers' write stack reads nan, and the power-up sweep brought every sample up right but was voided six times by a one-point numerical excursion under the trapezoidal rule. Both stand in `signoff/pending`, and `doc/design_notes.md` has the figures.
+Outside CI, the crossed corners met every row of the benches run there (noise at ff, -40 C, 5.5 V only after the switch drivers' write stacks went from L 0.5 to L 0.6, because the kit's thermal noise of the fully-on device read nan there), and the power-up sweep brought every sample up right but was voided six times by a one-point numerical excursion under the trapezoidal rule. Both stand in `signoff/pending`, and `doc/design_notes.md` has the figures.
 
 ### CPU time
 

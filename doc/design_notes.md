@@ -99,7 +99,7 @@ The last one stays. With PGOOD at 60 us the shorts open at 190 us at slow_hot, s
 | ss, -40 C, 5.5 V, passives high | 1.9996 / 1.9990 | 6.25 | 4.02 | 83.0 / 81.0 / 95.6 | 0.219 |
 | ff, 125 C, 4.5 V, passives low | 2.0020 / 2.0016 | 4.64 | 4.86 | 69.3 / 75.7 / 72.9 | 0.175 |
 | ss, 125 C, 4.5 V, passives low | 1.9997 / 1.9994 | 13.9 | 4.75 | 69.1 / 76.1 / 71.8 | 0.170 |
-| ff, -40 C, 5.5 V, passives high | 2.0016 / 2.0010 | 1.70 | fails | 82.7 / 81.1 / 97.5 | 0.223 |
+| ff, -40 C, 5.5 V, passives high | 2.0016 / 2.0010 | 1.70 | 4.15 (after the fix below; nan before) | 82.7 / 81.1 / 97.5 | 0.223 |
 
 Every power-up came up right with the start-up pairs skewed 4 sigma either way, VCM within 0.72 % and no res_xhigh_po net off the rails. The headroom bench lengthens R_deg by the -40 C coefficient at every corner, which is pessimistic at 125 C.
 
