@@ -2,6 +2,7 @@
 """Second-order 33-level delta-sigma modulator that drives the DAC."""
 
 import argparse
+import math
 import sys
 
 import numpy as np
@@ -18,16 +19,17 @@ def modulate(x):
     so y = x + (1 - z^-1)^2 q.
     """
     x = np.asarray(x, dtype=float)
-    codes = np.empty(len(x), dtype=int)
+    codes = [0] * len(x)
     q1 = q2 = 0.0
-    for n, sample in enumerate(x):
+    # plain floats in the loop: numpy scalars make it five times slower
+    for n, sample in enumerate(x.tolist()):
         v = sample - 2.0 * q1 + q2
-        y = int(np.floor(v + 0.5))
+        y = math.floor(v + 0.5)
         if abs(y) > FULL_SCALE:
             raise ValueError(f"modulator overload at sample {n}: quantizer input {v:.3f}")
         q2, q1 = q1, y - v
         codes[n] = y
-    return codes
+    return np.array(codes, dtype=int)
 
 
 def sine(level_dbfs, frequency_hz, samples, clock_hz=CLOCK_HZ):

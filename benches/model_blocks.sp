@@ -1,0 +1,84 @@
+* IBADEX model: bias generator, one switch driver, one unit cell and the TIA
+* (model/bench.py adds the title, header, netlist with its shadow resistors, the
+* nodesets, the clock and select sources and the stop time $edges_stop)
+
+* supplies, reference and power-good through their wiring
+vvdda vdda_in 0 dc {vdd}
+rvdda vdda_in VDDA 0.5
+vvddd vddd_in 0 dc {vddd}
+rvddd vddd_in VDDD 0.5
+vvref vref_in 0 dc 1.2
+rvref vref_in VREF 1k
+vpgood pgood_in 0 dc {vddd}
+rpgood pgood_in PGOOD 1k
+
+xbias VREF PGOOD VDDA 0 VDDD VGP VCP VGN VCN VONP VONN VCM IBT bias_gen
+
+* clock through a kit buffer and the clock spine of ibadex_core, from the source the script adds
+rclk clk_src clk_in 50
+xclkbuf clk_in 0 0 VDDD VDDD CLKB sky130_fd_sc_hd__clkbuf_4
+rspine CLKB CLKD 50
+cspine CLKD 0 150f
+* CLK inputs of the other 15 drivers, about 6 fF each from their gate areas
+cdrivers CLKD 0 90f
+
+* select lines through kit buffers, from the sources the script adds
+xbufp pos_src 0 0 VDDD VDDD POS sky130_fd_sc_hd__buf_2
+xbufn neg_src 0 0 VDDD VDDD NEG sky130_fd_sc_hd__buf_2
+
+xdrv POS NEG CLKD VDDD VDDA 0 VONP VONN SPP SPN SPD SNP SNN SND switch_driver
+
+* the cell, each output through an ammeter
+xcell cell_inp cell_inn cell_dump VDDA 0 VGP VCP VGN VCN SPP SPN SPD SNP SNN SND dac_cell
+vcell_inp cell_inp INP 0
+vcell_inn cell_inn INN 0
+vcell_dump cell_dump VCM 0
+
+xtia INP INN OUTP OUTN VCM IBT VDDA 0 tia
+
+* noise input and transimpedance probe, no current in the operating point or transient
+iin INP INN dc 0 ac 0
+
+* next stage: 100 pF and 100 kOhm to its own mid-supply
+vload_cm load_cm 0 dc {vdd/2}
+rloadp OUTP load_cm 100k
+rloadn OUTN load_cm 100k
+cloadp OUTP 0 100p
+cloadn OUTN 0 100p
+
+.option keepopinfo
+
+.control
+set num_threads=1
+set filetype=ascii
+set wr_singlescale
+set wr_vecnames
+set state_nodes = ( vdda vgp vcp vgn vcn vonp vonn vcm inp inn outp outn spp spn spd snp snn snd )
+set state_nodes = ( $state_nodes i(vcell_inp) i(vcell_inn) i(vcell_dump) )
+
+* transient first: its operating point is the dump state the select lines start in
+tran 10p $edges_stop 0 5n
+wrdata blocks_edges.txt v(clkd) v(spp) v(spn) v(spd) v(snp) v(snn) v(snd) i(vcell_inp) i(vcell_inn) i(vcell_dump)
+
+* the cell dumped, then at +1; each noise analysis solves its own operating point
+alter iin acmag=1
+noise v(OUTP,OUTN) iin dec 25 2 20k 1
+setplot previous
+write blocks_noise_dump.raw all
+setplot previous
+echo "state dump" > blocks_state_dump.txt
+print $state_nodes >> blocks_state_dump.txt
+
+alter vneg dc = 0
+noise v(OUTP,OUTN) iin dec 25 2 20k 1
+setplot previous
+write blocks_noise_plus.raw all
+setplot previous
+echo "state positive" > blocks_state_plus.txt
+print $state_nodes >> blocks_state_plus.txt
+
+* transimpedance and the TIA's pole, cell at +1
+ac dec 20 10k 100meg
+let transimpedance = mag(v(OUTP) - v(OUTN))
+wrdata blocks_ac.txt transimpedance
+.endc

@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+"""Command bench of the behavioural model: block decks at the corner, then THD+N and zero-code noise."""
+
+import json
+import math
+import os
+import re
+import resource
+import sys
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    __package__ = "model"
+
+from . import blocks, dac, ngspice, resistors, spectrum  # noqa: E402
+
+TOOLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools")
+sys.path.insert(0, TOOLS)
+import noise_report  # noqa: E402
+import state_check  # noqa: E402
+
+PERIOD_S = 1 / dac.CLOCK_HZ
+TOP = "spice/ibadex.sp"
+KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+WINDOWS = "benches/state_windows.txt"
+
+# unit deck: every cell dumps, goes to +16, back to dump and to -16, with 2 us for the
+# TIA to slew and settle after each step of 2 V
+UNITS_CHANGES = ((0.1e-6, 1), (2.1e-6, 0), (4.1e-6, -1))
+UNITS_STOP = 6.1e-6
+UNITS_WINDOWS = {0: (10e-9, 90e-9), 1: (1.5e-6, 2.08e-6), -1: (5.5e-6, 6.08e-6)}
+EDGE_S = 150e-12
+
+# edge deck: the cell's state after each falling clock edge, every pair of states once
+SEQUENCE = (0, 0, 1, 1, -1, -1, 0, -1, 1, 0)
+CLOCK_DELAY = 100e-9
+CLOCK_EDGE_S = 1e-9
+SELECT_DELAY = 2e-9
+GUIDE_STEP = 0.1e-9
+GUIDE_SPAN = 6e-9
+EDGES_STOP = CLOCK_DELAY + (len(SEQUENCE) + 1) * PERIOD_S
+
+
+def falling_edges(count):
+    """Middle of each falling edge of the edge deck's clock source."""
+    high = PERIOD_S / 2 - CLOCK_EDGE_S
+    return [CLOCK_DELAY + CLOCK_EDGE_S + high + CLOCK_EDGE_S / 2 + number * PERIOD_S for number in range(count)]
+
+
+def absolute_includes(body, root):
+    return re.sub(r"^\.include (?![/$])(\S+)", lambda match: f".include {os.path.join(root, match.group(1))}",
+                  body, flags=re.M)
+
+
+def pwl(points, low, high):
+    """PWL text of a logic line from (time, level) changes, with EDGE_S edges."""
+    text = [f"0 {{{high if points[0][1] else low}}}"]
+    for moment, level in points[1:]:
+        before = high if not level else low
+        text.append(f"{moment:.6g} {{{before}}} {moment + EDGE_S:.6g} {{{high if level else low}}}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def selects(state):
+    """(POS, NEG) levels of one cell in a state: +1 is POS high, -1 NEG high, dump both."""
+    return {1: (1, 0), -1: (0, 1), 0: (1, 1)}[state]
+
+
+def units_sources():
+    lines = ["* select lines: dump, every cell at +16, dump, -16; CLK stays low, so the driver latches follow"]
+    for cell in range(16):
+        for port, index in (("pos", 0), ("neg", 1)):
+            points = [(0, selects(0)[index])]
+            for moment, state in UNITS_CHANGES:
+                if selects(state)[index] != points[-1][1]:
+                    points.append((moment, selects(state)[index]))
+            lines.append(f"v{port}{cell} {port}{cell}_in 0 dc {{vddd}} {pwl(points, '0', 'vddd')}")
+            lines.append(f"r{port}{cell} {port}{cell}_in {port.upper()}{cell} 1k")
+    return lines
+
+
+def edge_sources():
+    """Clock, select and time-step guide sources of the edge deck.
+
+    The selects change just after each rising clock edge, as the selector's register does.
+    ngspice's own step control leaves the switching under-resolved by several percent of
+    the charge, so the guide's corners put a time point every 0.1 ns for 6 ns after each
+    falling edge that switches the cell.
+    """
+    high = PERIOD_S / 2 - CLOCK_EDGE_S
+    lines = ["* clock, 3.072 MHz, into a kit buffer",
+             f"vclk clk_src 0 dc 0 pulse(0 {{vddd}} {CLOCK_DELAY:.6g} {CLOCK_EDGE_S:.6g} {CLOCK_EDGE_S:.6g} "
+             f"{high:.9g} {PERIOD_S:.9g})",
+             "* select lines, changed just after each rising clock edge as the selector's register does"]
+    for port, index in (("pos", 0), ("neg", 1)):
+        points = [(0, selects(SEQUENCE[0])[index])]
+        for number, state in enumerate(SEQUENCE[1:], 1):
+            level = selects(state)[index]
+            if level != points[-1][1]:
+                points.append((CLOCK_DELAY + number * PERIOD_S + SELECT_DELAY, level))
+        lines.append(f"v{port} {port}_src 0 dc {{vddd}} {pwl(points, '0', 'vddd')}")
+
+    corners = ["0 0"]
+    edges = falling_edges(len(SEQUENCE))
+    for number in range(1, len(SEQUENCE)):
+        if SEQUENCE[number] == SEQUENCE[number - 1]:
+            continue
+        steps = int(round(GUIDE_SPAN / GUIDE_STEP))
+        corners += [f"{edges[number] + step * GUIDE_STEP:.10g} {step % 2}m" for step in range(steps + 1)]
+    lines += ["* time-step guide, loaded by a resistor and nothing else", f"vguide guide 0 pwl({' '.join(corners)})",
+              "rguide guide 0 1k"]
+    return lines
+
+
+def state_nodes():
+    nodes = ["vdda", "xdut.vgp", "xdut.vcp", "xdut.vgn", "xdut.vcn", "xdut.vonp", "xdut.vonn", "xdut.vcm",
+             "xdut.inp", "xdut.inn", "outp", "outn"]
+    for cell in range(16):
+        nodes += [f"xdut.xcore.{gate}{cell}" for gate in ("spp", "spn", "spd", "snp", "snn", "snd")]
+    return nodes
+
+
+def units_control(devices):
+    nodes = [f"v({node})" for node in state_nodes()]
+    currents = [vector.format(top="xdut.xcore.xarray") for vector, *_ in devices]
+    saves = [".save " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+    saves += [f".save {current}" for current in currents]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"tran 5n {UNITS_STOP:.6g} 0 100n"]
+    columns = nodes + currents
+    # wrdata takes a limited line, so the columns go out in several files
+    for part, start in enumerate(range(0, len(columns), 40)):
+        control.append(f"wrdata units_{part}.txt " + " ".join(columns[start:start + 40]))
+    return saves + control + [".endc"]
+
+
+def translated_nodesets(path):
+    """The noise bench's nodesets renamed for the block deck: bias_gen, the TIA, one driver's
+    cell and the shared lines keep their voltages, the driver none (its ring settles from
+    the select lines)."""
+    out = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^\.nodeset v\(([^)]+)\) = (\S+)$", line.strip())
+            if not match:
+                continue
+            node, value = match.groups()
+            if node.startswith(("xdut.xbias.", "xdut.xtia.")):
+                node = node[len("xdut."):]
+            elif node.startswith("xdut.xcore.xarray.xcell0_"):
+                node = "xcell." + node[len("xdut.xcore.xarray.xcell0_"):]
+            elif node.startswith("xdut.") and node.count(".") == 1:
+                node = node[len("xdut."):]
+            elif "." in node or re.match(r"^(pos|neg)\d+(_in)?$", node):
+                continue
+            out.append(f".nodeset v({node}) = {value}")
+    if len(out) < 50:
+        raise ValueError(f"only {len(out)} nodesets translated from {path}")
+    return out
+
+
+def write_deck(folder, name, lines):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n.end\n")
+    return path
+
+
+def state_values(path, rename=None):
+    state, values = state_check.read_state(path)
+    if rename:
+        values = {rename.get(name, name): value for name, value in values.items()}
+    return state, values
+
+
+def state_misses(windows, state, values, keep=lambda label: True):
+    return state_check.check([window for window in windows if keep(window[1])], state, values)
+
+
+def mirrored(name):
+    """A node of the -16 state under the name of its +16 counterpart."""
+    for a, b in (("outp", "outn"), ("inp", "inn"), ("spp", "spn"), ("snp", "snn")):
+        if re.search(rf"(^|\.){a}\d*$", name):
+            return re.sub(rf"(^|\.){a}(\d*)$", rf"\g<1>{b}\g<2>", name)
+        if re.search(rf"(^|\.){b}\d*$", name):
+            return re.sub(rf"(^|\.){b}(\d*)$", rf"\g<1>{a}\g<2>", name)
+    return name
+
+
+def table_state(table, moment, scope):
+    values = {}
+    for name, column in table.items():
+        if name == "time" or not name.startswith("v("):
+            continue
+        values[state_check.node_name(name, scope)] = float(np.interp(moment, table["time"], column))
+    return values
+
+
+def run_lone(folder, header, lines, temperature):
+    geometry_list = resistors.geometries(lines)
+    deck = os.path.join(folder, "lone.sp")
+    with open(deck, "w") as handle:
+        handle.write(resistors.lone_deck("IBADEX model: lone kit resistors", header, geometry_list))
+    readings = resistors.lone_readings(ngspice.printed(ngspice.run(deck, folder, "lone.log")),
+                                       len(geometry_list), temperature)
+    for geometry, (resistance, ratio), quiet in zip(geometry_list, readings, resistors.silent(readings)):
+        print(f"# lone {resistors.instance_text(geometry)}: {resistance:.5g} Ohm, "
+              f"noise {ratio:.4f} of 4kT/R{', 4kT/R added' if quiet else ''}")
+    return {geometry: resistance for geometry, (resistance, _), quiet
+            in zip(geometry_list, readings, resistors.silent(readings)) if quiet}
+
+
+def run_reference(folder, root, header, netlist, windows):
+    body = absolute_includes(open(os.path.join(root, "benches/model_reference.sp")).read(), root)
+    deck = write_deck(folder, "reference.sp", ["IBADEX model: zero-code noise of the transistors",
+                                                f".include {header}", f".include {netlist}",
+                                                f".include {os.path.join(root, TOP)}", body])
+    ngspice.run(deck, folder, "reference.log")
+    state, values = state_check.read_state(os.path.join(folder, "reference_state.txt"), "xdut.")
+    misses = state_misses(windows, state, values)
+    if misses:
+        raise RuntimeError("reference operating point outside its windows: " + "; ".join(misses[:3]))
+    totals = noise_report.read_totals(os.path.join(folder, "reference_noise.txt"))
+    bad = noise_report.check(totals)
+    if bad:
+        raise RuntimeError(f"{len(bad)} device noise contributions of the reference are negative or not "
+                           f"finite, first {bad[0]}")
+    return totals["onoise_total"]
+
+
+def run_units(folder, root, header, netlist, lines, windows):
+    devices = blocks.switch_devices(lines)
+    body = absolute_includes(open(os.path.join(root, "benches/model_units.sp")).read(), root)
+    deck = write_deck(folder, "units.sp", ["IBADEX model: unit currents at 0, +16 and -16",
+                                            f".include {header}", f".include {netlist}",
+                                            f".include {os.path.join(root, TOP)}", body]
+                      + units_sources() + units_control(devices))
+    ngspice.run(deck, folder, "units.log")
+    table = {}
+    for part in sorted(name for name in os.listdir(folder) if re.match(r"^units_\d+\.txt$", name)):
+        columns = ngspice.read_table(os.path.join(folder, part))
+        if table and not np.array_equal(columns["time"], table["time"]):
+            raise ValueError(f"{part} has other time points")
+        table.update(columns)
+
+    checks = {"dump": (UNITS_WINDOWS[0][1], None), "positive": (UNITS_WINDOWS[1][1], None),
+              "negative": (UNITS_WINDOWS[-1][1], mirrored)}
+    for state, (moment, rename) in checks.items():
+        values = table_state(table, moment, "xdut.")
+        if rename:
+            values = {rename(name): value for name, value in values.items()}
+        misses = state_misses(windows, "dump" if state == "dump" else "positive", values)
+        if misses:
+            raise RuntimeError(f"unit deck at {state}: " + "; ".join(misses[:3]))
+    return blocks.cell_levels(table, devices, UNITS_WINDOWS, "xdut.xcore.xarray")
+
+
+def run_blocks(folder, root, header, lines, shadows, windows):
+    shadowed, names = resistors.add_shadows(lines, shadows)
+    netlist = os.path.join(folder, "blocks_cells.spice")
+    with open(netlist, "w") as handle:
+        handle.write("\n".join(shadowed) + "\n")
+    body = absolute_includes(open(os.path.join(root, "benches/model_blocks.sp")).read(), root)
+    deck = write_deck(folder, "blocks.sp", ["IBADEX model: bias generator, driver, cell and TIA",
+                                             f".include {header}", f".include {netlist}",
+                                             f".include {os.path.expandvars(KIT_CELLS)}"]
+                      + translated_nodesets(os.path.join(root, "benches/noise_nodesets.inc"))
+                      + edge_sources() + [".control", f"set edges_stop = {EDGES_STOP:.6g}", ".endc", body])
+    ngspice.run(deck, folder, "blocks.log")
+
+    rename = {gate: f"xcore.{gate}0" for gate in ("spp", "spn", "spd", "snp", "snn", "snd")}
+    steps = {}
+    for state, file_name in (("dump", "blocks_state_dump.txt"), ("positive", "blocks_state_plus.txt")):
+        found, values = state_values(os.path.join(folder, file_name), rename)
+        if found != state:
+            raise ValueError(f"{file_name} holds the {found} state")
+        # one driver, and one cell at +1 is far from the +16 outputs of the positive windows
+        misses = state_misses(windows, state, values,
+                              lambda label: not re.search(r"xcore\.\w+([1-9]\d*)$", label)
+                              and not (state == "positive" and "outp" in label))
+        if misses:
+            raise RuntimeError(f"block deck, {state}: " + "; ".join(misses[:3]))
+        steps[state] = (values["outp"] - values["outn"],
+                        values["i(vcell_inp)"] - values["i(vcell_inn)"])
+
+    densities = {}
+    for state, file_name in (("dump", "blocks_noise_dump.raw"), ("positive", "blocks_noise_plus.raw")):
+        frequencies, devices, total, inputs = blocks.device_densities(*ngspice.read_raw(os.path.join(folder, file_name)))
+        densities[state] = (frequencies, blocks.grouped(devices), np.sqrt(total / inputs))
+
+    step_v = steps["positive"][0] - steps["dump"][0]
+    step_a = steps["positive"][1] - steps["dump"][1]
+    transimpedance = step_v / step_a
+    frequencies, zero, cell, gain = blocks.noise_densities(densities["dump"], densities["positive"], step_v)
+
+    ac = ngspice.read_table(os.path.join(folder, "blocks_ac.txt"))
+    response = ac["transimpedance"]
+    below = np.nonzero(response < response[0] / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise ValueError("the TIA's transimpedance never falls 3 dB in the AC sweep")
+    first = below[0]
+    pole = float(np.exp(np.interp(-response[0] / math.sqrt(2), -response[first - 1:first + 1],
+                                  np.log(ac["frequency"][first - 1:first + 1]))))
+
+    edges = ngspice.read_table(os.path.join(folder, "blocks_edges.txt"))
+    charges, _, timing = blocks.transitions(edges, SEQUENCE, falling_edges(len(SEQUENCE)), PERIOD_S)
+    return {"transimpedance": transimpedance, "pole": pole, "frequencies": frequencies, "zero": zero,
+            "cell": cell, "gain": gain, "charges": charges, "timing": timing, "shadows": len(names),
+            "step_a": step_a, "ac_low": response[0]}
+
+
+def main(argv=None):
+    folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    root = os.getcwd()
+    windows = state_check.read_windows(os.path.join(root, WINDOWS))
+    with open(netlist) as handle:
+        lines = handle.read().splitlines()
+
+    shadows = run_lone(folder, header, lines, temperature)
+    reference = run_reference(folder, root, header, netlist, windows)
+    levels = run_units(folder, root, header, netlist, lines, windows)
+    measured = run_blocks(folder, root, header, lines, shadows, windows)
+
+    frequencies = measured["frequencies"]
+    parameters = dac.Parameters(levels=levels, charges=measured["charges"],
+                                transimpedance_ohm=measured["transimpedance"], pole_hz=measured["pole"],
+                                zero_code_noise=dac.Density(frequencies, measured["zero"]),
+                                cell_noise=dac.Density(frequencies, measured["cell"]),
+                                gain_noise=dac.Density(frequencies, measured["gain"]))
+    model_noise = math.sqrt(parameters.zero_code_noise.band_power())
+    thdn = dac.thdn_db(parameters)
+    edges = blocks.edge_figures(measured["timing"])
+    delay, asymmetry = blocks.asymmetry(measured["charges"], dac.UNIT_A)
+
+    with open(os.path.join(folder, "parameters.json"), "w") as handle:
+        json.dump({"levels": levels.tolist(), "charges": measured["charges"].tolist(),
+                   "transimpedance_ohm": measured["transimpedance"], "pole_hz": measured["pole"],
+                   "frequencies": frequencies.tolist(), "zero_code_noise": measured["zero"].tolist(),
+                   "cell_noise": measured["cell"].tolist(), "gain_noise": measured["gain"].tolist()},
+                  handle, indent=1)
+
+    unit = levels[:, 2] / 2
+    print(f"reference_noise_uvrms = {reference * 1e6:.4f}")
+    print(f"model_noise_uvrms = {model_noise * 1e6:.4f}")
+    print(f"fullscale_v = {measured['transimpedance'] * levels[:, 2].sum():.5f}")
+    print(f"unit_sigma_pct = {100 * unit.std(ddof=1) / unit.mean():.4f}")
+    print(f"polarity_error_pct = {100 * np.max(np.abs(levels[:, 2] + levels[:, 0]) / levels[:, 2]):.4f}")
+    print(f"transimpedance_kohm = {measured['transimpedance'] / 1e3:.4f}")
+    print(f"tia_pole_khz = {measured['pole'] / 1e3:.2f}")
+    print(f"shadow_resistors = {measured['shadows']}")
+    print(f"driver_skew_ns = {edges['skew'] * 1e9:.4f}")
+    print(f"driver_overlap_min_ns = {edges['overlap_min'] * 1e9:.4f}")
+    print(f"driver_overlap_max_ns = {edges['overlap_max'] * 1e9:.4f}")
+    print(f"driver_turnoff_spread_ns = {edges['turnoff_spread'] * 1e9:.4f}")
+    print(f"edge_delay_ns = {delay * 1e9:.4f}")
+    print(f"edge_asymmetry_iu_ns = {asymmetry * 1e9:.5f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+    print(f"thdn_db = {thdn:.3f}")
+    print(f"noise_error_db = {abs(20 * math.log10(model_noise / reference)):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, KeyError, ValueError, RuntimeError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

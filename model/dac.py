@@ -1,0 +1,127 @@
+"""Behavioural model of the DAC, one sample a clock period.
+
+For period n the selector puts cell k in state s_k[n] (+1, -1 or 0). The differential
+current into the TIA is
+
+    i[n] = (1 + g[n]) sum_k D_k(s_k[n])  +  f_clk sum_k q(s_k[n-1], s_k[n])  +  sum_k s_k[n] w_k[n]
+
+with D_k the cell's measured differential current in each state, q the charge error of a
+clock period that takes a cell from one state to another (or keeps it, where only the clock
+edges act), g the relative gain noise of the bias lines and w_k the cell's own current
+noise. The output is R_t times i filtered by the TIA's pole, plus the zero-code noise n0:
+
+    v[n] = R_t H(i)[n] + n0[n]
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import signal
+
+from . import dwa, modulator, spectrum
+
+CLOCK_HZ = modulator.CLOCK_HZ
+UNIT_A = 3.125e-6
+FEEDBACK_OHM = 20e3
+
+
+@dataclass
+class Density:
+    """A one-sided noise density on a frequency grid."""
+    frequencies: np.ndarray
+    values: np.ndarray
+
+    def band_power(self, band_hz=spectrum.BAND_HZ):
+        return spectrum.band_power(self.frequencies, self.values, band_hz)
+
+
+@dataclass
+class Parameters:
+    levels: np.ndarray          # (cells, 3) amperes in states -1, 0, +1
+    charges: np.ndarray         # (3, 3) coulombs a period from state a (row) to state b (column)
+    transimpedance_ohm: float
+    pole_hz: float
+    zero_code_noise: Density    # V^2/Hz at the output
+    cell_noise: Density         # A^2/Hz of one cell in use
+    gain_noise: Density         # 1/Hz, relative
+
+    def check(self):
+        levels = np.asarray(self.levels)
+        charges = np.asarray(self.charges)
+        if levels.ndim != 2 or levels.shape[1] != 3 or levels.shape[0] < 1:
+            raise ValueError("levels must hold three states for every cell")
+        if charges.shape != (3, 3):
+            raise ValueError("charges must be 3 x 3")
+        if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(charges))):
+            raise ValueError("levels and charges must be finite")
+        if not self.transimpedance_ohm > 0 or not self.pole_hz > 0:
+            raise ValueError("transimpedance and pole must be positive")
+
+
+def ideal(cells=dwa.CELLS, unit_a=UNIT_A, feedback_ohm=FEEDBACK_OHM, pole_hz=400e3):
+    """Equal cells, no transition error and no noise: the modulator and the selector alone."""
+    silent = Density(np.array([1.0, 1e6]), np.zeros(2))
+    levels = np.tile([-2 * unit_a, 0.0, 2 * unit_a], (cells, 1))
+    return Parameters(levels, np.zeros((3, 3)), feedback_ohm, pole_hz, silent, silent, silent)
+
+
+def asymmetry_charges(unit_a, asymmetry_s):
+    """Charges of a half cell that turns on asymmetry/2 early and off asymmetry/2 late.
+
+    Each half then delivers I_u asymmetry/2 extra for every transition into or out of a
+    state, in that state's direction, so q(a, b) = I_u asymmetry (a + b) for a != b.
+    """
+    states = np.array([-1, 0, 1])
+    charges = unit_a * asymmetry_s * (states[:, None] + states[None, :]).astype(float)
+    np.fill_diagonal(charges, 0.0)
+    return charges
+
+
+def differential_current(states, parameters, rng):
+    """i[n] of the equation above for a (samples, cells) array of states."""
+    parameters.check()
+    states = np.asarray(states)
+    count, cells = states.shape
+    if cells != parameters.levels.shape[0]:
+        raise ValueError(f"{cells} cells in the states, {parameters.levels.shape[0]} in the levels")
+    noisy = {name: density.values.max() > 0 for name, density in
+             (("gain", parameters.gain_noise), ("cell", parameters.cell_noise))}
+
+    static = np.zeros(count)
+    charge = np.zeros(count)
+    own = np.zeros(count)
+    for cell in range(cells):
+        column = states[:, cell].astype(np.int64)
+        static += parameters.levels[cell][column + 1]
+        previous = np.concatenate(([column[0]], column[:-1]))
+        charge += parameters.charges[previous + 1, column + 1]
+        if noisy["cell"]:
+            own += column * spectrum.shaped_noise(parameters.cell_noise.frequencies,
+                                                  parameters.cell_noise.values, count, CLOCK_HZ, rng)
+    gain = (spectrum.shaped_noise(parameters.gain_noise.frequencies, parameters.gain_noise.values,
+                                  count, CLOCK_HZ, rng) if noisy["gain"] else 0.0)
+    return static * (1 + gain) + charge * CLOCK_HZ + own
+
+
+def output(codes, parameters, rng):
+    """v[n] for a record of codes."""
+    current = differential_current(dwa.cell_states(codes), parameters, rng)
+    # exact for a current held over each period: a first-order pole and one period of delay
+    decay = np.exp(-2 * np.pi * parameters.pole_hz / CLOCK_HZ)
+    volts = parameters.transimpedance_ohm * signal.lfilter([0.0, 1.0 - decay], [1.0, -decay], current)
+    noise = parameters.zero_code_noise
+    if noise.values.max() > 0:
+        volts = volts + spectrum.shaped_noise(noise.frequencies, noise.values, len(volts), CLOCK_HZ, rng)
+    return volts
+
+
+def thdn_db(parameters, level_dbfs=-1.0, frequency_hz=1000.0, periods=341, seed=1):
+    """THD+N of the model for a sine from the modulator, over a whole number of periods.
+
+    One period is played first and dropped, so the modulator and the pointers start mid-run.
+    """
+    lead = spectrum.coherent_length(frequency_hz, CLOCK_HZ, 1)
+    count = spectrum.coherent_length(frequency_hz, CLOCK_HZ, periods)
+    codes = modulator.modulate(modulator.sine(level_dbfs, frequency_hz, lead + count))
+    volts = output(codes, parameters, np.random.default_rng(seed))
+    return spectrum.thdn_db(volts[lead:], CLOCK_HZ, frequency_hz)

@@ -1,0 +1,115 @@
+"""THD+N of a sampled output, band integrals of noise densities, and noise with a given density."""
+
+import numpy as np
+
+BAND_HZ = (20.0, 20e3)
+
+# bins on each side of the fundamental that count as signal; a Hann window spreads a
+# coherent tone over one bin either side
+SIGNAL_BINS = 2
+
+
+def coherent_length(frequency_hz, clock_hz, periods):
+    """Samples in exactly `periods` periods of the tone; fails unless the clock divides evenly."""
+    per_period = clock_hz / frequency_hz
+    if abs(per_period - round(per_period)) > 1e-9 * per_period:
+        raise ValueError(f"{frequency_hz} Hz is not a whole number of clock periods at {clock_hz} Hz")
+    return int(round(per_period)) * periods
+
+
+def thdn_db(samples, clock_hz, frequency_hz, band_hz=BAND_HZ):
+    """Power in the band outside the fundamental against the fundamental, in dB.
+
+    The record must hold a whole number of periods of the tone. A Hann window keeps the
+    clock-rate noise of the modulator out of the band.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 64:
+        raise ValueError("THD+N needs a one-dimensional record of at least 64 samples")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("the record holds values that are not finite")
+    count = len(samples)
+    periods = count * frequency_hz / clock_hz
+    if abs(periods - round(periods)) > 1e-6:
+        raise ValueError(f"the record holds {periods:.4f} periods of the tone, not a whole number")
+    tone = int(round(periods))
+
+    window = np.hanning(count)
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    frequencies = np.fft.rfftfreq(count, 1.0 / clock_hz)
+    signal = power[tone - SIGNAL_BINS:tone + SIGNAL_BINS + 1].sum()
+    band = (frequencies >= band_hz[0]) & (frequencies <= band_hz[1])
+    band[tone - SIGNAL_BINS:tone + SIGNAL_BINS + 1] = False
+    rest = power[band].sum()
+    if signal <= 0:
+        raise ValueError("no fundamental in the record")
+    return 10 * np.log10(rest / signal)
+
+
+def band_power(frequencies, density, band_hz=BAND_HZ):
+    """Integral of a one-sided power density over the band, piecewise power law between points.
+
+    This is the rule ngspice's noise analysis integrates with, so the two agree on the same grid.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.shape != density.shape or frequencies.ndim != 1 or len(frequencies) < 2:
+        raise ValueError("frequencies and densities must be two equal vectors of two points or more")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise ValueError("frequencies must be positive and rising")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("a noise density is negative or not finite")
+    low, high = band_hz
+    if low < frequencies[0] * (1 - 1e-9) or high > frequencies[-1] * (1 + 1e-9):
+        raise ValueError(f"the band {low} to {high} Hz is not inside the sweep")
+
+    total = 0.0
+    for index in range(len(frequencies) - 1):
+        f1, f2 = frequencies[index], frequencies[index + 1]
+        a, b = max(f1, low), min(f2, high)
+        if b <= a:
+            continue
+        s1, s2 = density[index], density[index + 1]
+        if s1 == 0 or s2 == 0:
+            # a zero end: straight line in between
+            slope = (s2 - s1) / (f2 - f1)
+            total += (s1 - slope * f1) * (b - a) + slope * (b * b - a * a) / 2
+            continue
+        exponent = np.log(s2 / s1) / np.log(f2 / f1)
+        if abs(exponent + 1) < 1e-9:
+            total += s1 * f1 * np.log(b / a)
+        else:
+            total += s1 * f1 / (exponent + 1) * ((b / f1) ** (exponent + 1) - (a / f1) ** (exponent + 1))
+    return total
+
+
+def density_on_grid(frequencies, density, grid):
+    """A density given at `frequencies`, read at `grid` on straight lines in log-log.
+
+    Below the first point and above the last the end values hold, and 0 Hz gets nothing.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError("a noise density is negative or not finite")
+    if density.max() == 0:
+        return np.zeros_like(grid)
+    logs = np.log(np.maximum(density, density.max() * 1e-30))
+    inside = np.clip(grid, frequencies[0], frequencies[-1])
+    values = np.exp(np.interp(np.log(np.maximum(inside, frequencies[0])), np.log(frequencies), logs))
+    values[grid <= 0] = 0
+    return values
+
+
+def shaped_noise(frequencies, density, count, clock_hz, rng):
+    """Gaussian noise of `count` samples at `clock_hz` whose one-sided density follows `density`."""
+    if count < 2:
+        raise ValueError("noise needs two samples or more")
+    bins = np.fft.rfftfreq(count, 1.0 / clock_hz)
+    target = density_on_grid(frequencies, density, bins)
+    target[-1] = 0 if count % 2 == 0 else target[-1]
+    # E|X_k|^2 = N S_k fs / 2 gives the density S_k after the inverse transform
+    scale = np.sqrt(count * target * clock_hz / 2 / 2)
+    spectrum = scale * (rng.standard_normal(len(bins)) + 1j * rng.standard_normal(len(bins)))
+    return np.fft.irfft(spectrum, count)
