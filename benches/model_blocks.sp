@@ -63,6 +63,8 @@ wrdata blocks_edges.txt v(clkd) v(spp) v(spn) v(spd) v(snp) v(snn) v(snd) i(vcel
 * the cell dumped, then at +1; each noise analysis solves its own operating point
 alter iin acmag=1
 noise v(OUTP,OUTN) iin dec 25 2 20k 1
+let total_dump = onoise_total
+print total_dump
 setplot previous
 write blocks_noise_dump.raw all
 setplot previous
@@ -71,6 +73,8 @@ print $state_nodes >> blocks_state_dump.txt
 
 alter vneg dc = 0
 noise v(OUTP,OUTN) iin dec 25 2 20k 1
+let total_positive = onoise_total
+print total_positive
 setplot previous
 write blocks_noise_plus.raw all
 setplot previous

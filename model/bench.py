@@ -26,11 +26,12 @@ TOP = "spice/ibadex.sp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 WINDOWS = "benches/state_windows.txt"
 
-# unit deck: every cell dumps, goes to +16, back to dump and to -16, with 2 us for the
-# TIA to slew and settle after each step of 2 V
-UNITS_CHANGES = ((0.1e-6, 1), (2.1e-6, 0), (4.1e-6, -1))
-UNITS_STOP = 6.1e-6
-UNITS_WINDOWS = {0: (10e-9, 90e-9), 1: (1.5e-6, 2.08e-6), -1: (5.5e-6, 6.08e-6)}
+# unit deck: every cell dumps, goes to +16, back to dump and to -16. The TIA slews each
+# 2 V step for about 2 us, and its virtual grounds part by up to 0.9 V meanwhile, which
+# squeezes the switches; each state is held 3 us and read over its last 0.38 us.
+UNITS_CHANGES = ((0.1e-6, 1), (3.1e-6, 0), (6.1e-6, -1))
+UNITS_STOP = 9.1e-6
+UNITS_WINDOWS = {0: (10e-9, 90e-9), 1: (2.7e-6, 3.08e-6), -1: (8.7e-6, 9.08e-6)}
 EDGE_S = 150e-12
 
 # edge deck: the cell's state after each falling clock edge, every pair of states once
@@ -136,7 +137,7 @@ def units_control(devices):
     return saves + control + [".endc"]
 
 
-def translated_nodesets(path):
+def translated_nodesets(path, least=50):
     """The noise bench's nodesets renamed for the block deck: bias_gen, the TIA, one driver's
     cell and the shared lines keep their voltages, the driver none (its ring settles from
     the select lines)."""
@@ -156,7 +157,7 @@ def translated_nodesets(path):
             elif "." in node or re.match(r"^(pos|neg)\d+(_in)?$", node):
                 continue
             out.append(f".nodeset v({node}) = {value}")
-    if len(out) < 50:
+    if len(out) < least:
         raise ValueError(f"only {len(out)} nodesets translated from {path}")
     return out
 
@@ -268,7 +269,7 @@ def run_blocks(folder, root, header, lines, shadows, windows):
                                              f".include {os.path.expandvars(KIT_CELLS)}"]
                       + translated_nodesets(os.path.join(root, "benches/noise_nodesets.inc"))
                       + edge_sources() + [".control", f"set edges_stop = {EDGES_STOP:.6g}", ".endc", body])
-    ngspice.run(deck, folder, "blocks.log")
+    totals = ngspice.printed(ngspice.run(deck, folder, "blocks.log"))
 
     rename = {gate: f"xcore.{gate}0" for gate in ("spp", "spn", "spd", "snp", "snn", "snd")}
     steps = {}
@@ -288,7 +289,12 @@ def run_blocks(folder, root, header, lines, shadows, windows):
     densities = {}
     for state, file_name in (("dump", "blocks_noise_dump.raw"), ("positive", "blocks_noise_plus.raw")):
         frequencies, devices, total, inputs = blocks.device_densities(*ngspice.read_raw(os.path.join(folder, file_name)))
-        densities[state] = (frequencies, blocks.grouped(devices), np.sqrt(total / inputs))
+        # ngspice's own integral over the whole sweep checks the reading and the integration
+        own = ngspice.figure(totals, f"total_{state}") ** 2
+        ours = spectrum.band_power(frequencies, total, (frequencies[0], frequencies[-1]))
+        if abs(ours / own - 1) > 1e-3:
+            raise ValueError(f"{state} noise: {ours:.5g} V^2 integrated here, {own:.5g} V^2 by ngspice")
+        densities[state] = (frequencies, blocks.grouped(devices), blocks.differential_transimpedance(total, inputs))
 
     step_v = steps["positive"][0] - steps["dump"][0]
     step_a = steps["positive"][1] - steps["dump"][1]

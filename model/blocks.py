@@ -1,5 +1,6 @@
 """Model parameters from the block decks: cell levels, transition charges, edge timing and noise."""
 
+import bisect
 import re
 
 import numpy as np
@@ -258,10 +259,12 @@ def device_densities(names, values):
             raise ValueError(f"the noise plot has no {name}")
     outputs = sorted(name for name in index if name.startswith("onoise") and name != "onoise_spectrum")
     devices = {}
-    for position, name in enumerate(outputs):
-        following = outputs[position + 1] if position + 1 < len(outputs) else ""
-        if following.startswith(name + "_") or following.startswith(name + "."):
-            devices[name] = values[:, index[name]] ** 2
+    for name in outputs:
+        for separator in ("_", "."):
+            position = bisect.bisect_left(outputs, name + separator)
+            if position < len(outputs) and outputs[position].startswith(name + separator):
+                devices[name] = values[:, index[name]] ** 2
+                break
     if not devices:
         raise ValueError("the noise plot lists no device")
     total = values[:, index["onoise_spectrum"]] ** 2
@@ -269,6 +272,19 @@ def device_densities(names, values):
     if np.any(np.abs(summed - total) > 1e-6 * total):
         raise ValueError("the devices' densities do not add up to the output density")
     return values[:, index["frequency"]], devices, total, values[:, index["inoise_spectrum"]] ** 2
+
+
+def differential_transimpedance(output_density, input_density):
+    """Output volts per ampere of differential current (into INP less into INN) at each frequency.
+
+    The noise input is a current source from INP to INN, which is a differential current
+    of twice its own value, so this is half of ngspice's output over input noise.
+    """
+    output_density = np.asarray(output_density, dtype=float)
+    input_density = np.asarray(input_density, dtype=float)
+    if np.any(input_density <= 0) or np.any(output_density <= 0):
+        raise ValueError("noise densities must be positive to give a transimpedance")
+    return np.sqrt(output_density / input_density) / 2
 
 
 def group(device):

@@ -34,7 +34,8 @@ def thdn_db(samples, clock_hz, frequency_hz, band_hz=BAND_HZ):
         raise ValueError(f"the record holds {periods:.4f} periods of the tone, not a whole number")
     tone = int(round(periods))
 
-    window = np.hanning(count)
+    # periodic Hann: the symmetric one of np.hanning leaks a coherent tone to about -121 dB
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
     power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
     frequencies = np.fft.rfftfreq(count, 1.0 / clock_hz)
     signal = power[tone - SIGNAL_BINS:tone + SIGNAL_BINS + 1].sum()

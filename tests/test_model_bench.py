@@ -1,0 +1,106 @@
+import json
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from model import bench, budget, dac  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_edge_sequence_makes_every_pair():
+    pairs = set(zip(bench.SEQUENCE[:-1], bench.SEQUENCE[1:]))
+    assert pairs == {(a, b) for a in (-1, 0, 1) for b in (-1, 0, 1)}
+
+
+def test_select_lines():
+    assert bench.selects(1) == (1, 0) and bench.selects(-1) == (0, 1) and bench.selects(0) == (1, 1)
+    assert bench.pwl([(0, 1), (2e-6, 0)], "0", "vddd") == "pwl(0 {vddd} 2e-06 {vddd} 2.00015e-06 {0})"
+    lines = bench.units_sources()
+    assert "vneg7 neg7_in 0 dc {vddd} pwl(0 {vddd} 1e-07 {vddd} 1.0015e-07 {0} 3.1e-06 {0} 3.10015e-06 {vddd})" in lines
+    assert "vpos7 pos7_in 0 dc {vddd} pwl(0 {vddd} 6.1e-06 {vddd} 6.10015e-06 {0})" in lines
+    assert sum(line.startswith("r") for line in lines) == 32
+
+
+def test_edge_deck_sources():
+    lines = bench.edge_sources()
+    clock = next(line for line in lines if line.startswith("vclk"))
+    assert "pulse(0 {vddd} 1e-07 1e-09 1e-09 1.61760417e-07 3.25520833e-07)" in clock
+    guide = next(line for line in lines if line.startswith("vguide"))
+    edges = bench.falling_edges(len(bench.SEQUENCE))
+    switching = [m for m in range(1, len(bench.SEQUENCE)) if bench.SEQUENCE[m] != bench.SEQUENCE[m - 1]]
+    assert guide.count("m ") + guide.count("m)") == 61 * len(switching)
+    assert f"{edges[switching[0]]:.10g} 0m" in guide
+    assert f"{edges[1]:.10g}" not in guide
+    # the falling edge of the clock source is half a period after its rising edge starts
+    assert edges[0] == pytest.approx(100e-9 + bench.PERIOD_S / 2 + 0.5e-9)
+
+
+def test_mirrored_names():
+    assert bench.mirrored("outp") == "outn"
+    assert bench.mirrored("xcore.spn12") == "xcore.spp12"
+    assert bench.mirrored("xcore.snp3") == "xcore.snn3"
+    assert bench.mirrored("inn") == "inp"
+    assert bench.mirrored("xcore.spd3") == "xcore.spd3"
+    assert bench.mirrored("vonp") == "vonp"
+
+
+def test_translated_nodesets():
+    lines = bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), least=1)
+    assert lines == [".nodeset v(vdda) = 4.49971", ".nodeset v(vgp) = 2.14425",
+                     ".nodeset v(xbias.xcore.nbp) = 3.11427", ".nodeset v(xtia.xamplifier.tail) = 3.5",
+                     ".nodeset v(xcell.sp) = 3.61129"]
+    with pytest.raises(ValueError):
+        bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"))
+
+
+def test_table_state():
+    time = np.array([0.0, 1e-6, 2e-6])
+    table = {"time": time, "v(xdut.vgp)": np.array([1.0, 2.0, 3.0]), "v(outp)": np.array([0.0, 1.0, 1.0]),
+             "@m.x[id]": np.ones(3)}
+    assert bench.table_state(table, 1.5e-6, "xdut.") == {"vgp": 2.5, "outp": 1.0}
+
+
+def test_budget_finds_the_crossing_in_both_orders():
+    # THD+N of 20 log10(|a| / 1 ps) - 120 dB reaches -90 dB at 31.6 ps; the other sign is 6 dB worse
+    def worse_positive(asymmetry):
+        return 20 * np.log10(max(abs(asymmetry), 1e-15) / 1e-12) - 120 + (6 if asymmetry > 0 else 0)
+
+    def worse_negative(asymmetry):
+        return worse_positive(-asymmetry)
+
+    for thdn_of in (worse_positive, worse_negative):
+        found = budget.largest_asymmetry(thdn_of, -90.0, steps=30)
+        assert found == pytest.approx(10 ** (24 / 20) * 1e-12, rel=1e-3)
+    assert budget.largest_asymmetry(lambda asymmetry: -80.0, -90.0) == 0.0
+    with pytest.raises(ValueError):
+        budget.largest_asymmetry(lambda asymmetry: -120.0, -90.0)
+
+
+def test_delay_charges():
+    charges = budget.delay_charges(dac.UNIT_A, 2e-9, 0.0)
+    assert charges[1, 2] == pytest.approx(-2 * dac.UNIT_A * 2e-9)
+    assert charges[2, 0] == pytest.approx(4 * dac.UNIT_A * 2e-9)
+    assert np.all(np.diag(charges) == 0)
+
+
+def test_parameter_file(tmp_path):
+    parameters = dac.ideal()
+    frequencies = [2.0, 20e3]
+    data = {"levels": parameters.levels.tolist(), "charges": parameters.charges.tolist(),
+            "transimpedance_ohm": 2e4, "pole_hz": 4e5, "frequencies": frequencies,
+            "zero_code_noise": [1e-15, 1e-15], "cell_noise": [1e-25, 1e-25], "gain_noise": [0.0, 0.0]}
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    loaded = budget.load(str(path))
+    assert loaded.zero_code_noise.band_power() == pytest.approx(1e-15 * 19980)
+    del data["pole_hz"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        budget.load(str(path))
+    path.write_text("{")
+    with pytest.raises(ValueError):
+        budget.load(str(path))

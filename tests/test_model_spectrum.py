@@ -1,0 +1,97 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from model import spectrum  # noqa: E402
+
+CLOCK = 3.072e6
+
+
+def tone(count, frequency, amplitude=1.0):
+    return amplitude * np.sin(2 * np.pi * frequency / CLOCK * np.arange(count))
+
+
+def test_pure_tone_floor():
+    count = spectrum.coherent_length(1000, CLOCK, 64)
+    assert spectrum.thdn_db(tone(count, 1000), CLOCK, 1000) < -200
+
+
+def test_harmonic_alone():
+    count = spectrum.coherent_length(1000, CLOCK, 64)
+    record = tone(count, 1000) + 1e-4 * tone(count, 3000)
+    assert spectrum.thdn_db(record, CLOCK, 1000) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_harmonic_and_white_noise():
+    # white noise of variance s^2 over 0..fs/2 puts s^2 * 19980 / 1536000 in the band
+    count = spectrum.coherent_length(1000, CLOCK, 128)
+    sigma = 1e-3
+    noise = sigma * np.random.default_rng(5).standard_normal(count)
+    record = tone(count, 1000) + 3e-5 * tone(count, 5000) + noise
+    expected = 10 * np.log10(((3e-5) ** 2 / 2 + sigma ** 2 * 19980 / 1.536e6) / 0.5)
+    assert spectrum.thdn_db(record, CLOCK, 1000) == pytest.approx(expected, abs=0.15)
+
+
+def test_out_of_band_harmonic_does_not_count():
+    count = spectrum.coherent_length(1000, CLOCK, 64)
+    record = tone(count, 1000) + 1e-2 * tone(count, 48000) + 1e-6 * tone(count, 7000)
+    assert spectrum.thdn_db(record, CLOCK, 1000) == pytest.approx(-120.0, abs=0.05)
+
+
+def test_bad_records_fail():
+    count = spectrum.coherent_length(1000, CLOCK, 8)
+    with pytest.raises(ValueError):
+        spectrum.thdn_db(tone(count + 100, 1000), CLOCK, 1000)
+    broken = tone(count, 1000)
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        spectrum.thdn_db(broken, CLOCK, 1000)
+    with pytest.raises(ValueError):
+        spectrum.thdn_db(np.zeros(count), CLOCK, 1000)
+    with pytest.raises(ValueError):
+        spectrum.coherent_length(1001, CLOCK, 3)
+
+
+def test_band_power_known_integrals():
+    frequencies = np.array([2.0, 20.0, 200.0, 2e3, 2e4])
+    white = np.full(5, 4e-16)
+    assert spectrum.band_power(frequencies, white) == pytest.approx(4e-16 * 19980, rel=1e-12)
+    flicker = 1e-12 / frequencies
+    assert spectrum.band_power(frequencies, flicker) == pytest.approx(1e-12 * np.log(1000), rel=1e-12)
+    # f^-2 from 20 Hz to 20 kHz: S1 f1 (1 - 1/1000)
+    falling = 1e-10 * (20 / frequencies) ** 2
+    assert spectrum.band_power(frequencies, falling) == pytest.approx(1e-10 * 20 * 0.999, rel=1e-9)
+    # the band may start between grid points
+    assert spectrum.band_power(frequencies, white, (50, 500)) == pytest.approx(4e-16 * 450, rel=1e-12)
+
+
+def test_band_power_bad_input():
+    frequencies = np.array([20.0, 200.0, 2e4])
+    with pytest.raises(ValueError):
+        spectrum.band_power(frequencies, np.array([1.0, -1.0, 1.0]))
+    with pytest.raises(ValueError):
+        spectrum.band_power(frequencies, np.array([1.0, np.nan, 1.0]))
+    with pytest.raises(ValueError):
+        spectrum.band_power(np.array([20.0, 200.0, 2e3]), np.ones(3))
+    with pytest.raises(ValueError):
+        spectrum.band_power(np.array([200.0, 20.0, 2e4]), np.ones(3))
+
+
+@pytest.mark.parametrize("shape", ["white", "flicker"])
+def test_shaped_noise_has_its_density(shape):
+    frequencies = np.array([2.0, 20.0, 200.0, 2e3, 2e4])
+    density = np.full(5, 1e-12) if shape == "white" else 1e-10 / frequencies
+    count = 1 << 20
+    noise = spectrum.shaped_noise(frequencies, density, count, CLOCK, np.random.default_rng(7))
+    power = np.abs(np.fft.rfft(noise)) ** 2 * 2 / (count * CLOCK)
+    bins = np.fft.rfftfreq(count, 1 / CLOCK)
+    # 200 Hz up: enough bins that one draw lies within a few percent
+    band = (bins >= 200) & (bins <= 20e3)
+    measured = power[band].sum() * (bins[1] - bins[0])
+    assert measured == pytest.approx(spectrum.band_power(frequencies, density, (200, 20e3)), rel=0.08)
+    # above the sweep the last density holds
+    high = (bins > 100e3) & (bins < 1e6)
+    assert power[high].mean() == pytest.approx(density[-1], rel=0.05)
