@@ -32,6 +32,8 @@ WINDOWS = "benches/state_windows.txt"
 UNITS_CHANGES = ((0.1e-6, 1), (3.1e-6, 0), (6.1e-6, -1))
 UNITS_STOP = 9.1e-6
 UNITS_WINDOWS = {0: (10e-9, 90e-9), 1: (2.7e-6, 3.08e-6), -1: (8.7e-6, 9.08e-6)}
+
+# select edges into the drivers' kit buffers, as the conversion bench's bridges make them
 EDGE_S = 150e-12
 
 # edge deck: the cell's state after each falling clock edge, every pair of states once
@@ -39,8 +41,9 @@ SEQUENCE = (0, 0, 1, 1, -1, -1, 0, -1, 1, 0)
 CLOCK_DELAY = 100e-9
 CLOCK_EDGE_S = 1e-9
 SELECT_DELAY = 2e-9
+GUIDE_START = 0.5e-9
 GUIDE_STEP = 0.1e-9
-GUIDE_SPAN = 6e-9
+GUIDE_SPAN = 9.5e-9
 EDGES_STOP = CLOCK_DELAY + (len(SEQUENCE) + 1) * PERIOD_S
 
 
@@ -50,9 +53,9 @@ def falling_edges(count):
     return [CLOCK_DELAY + CLOCK_EDGE_S + high + CLOCK_EDGE_S / 2 + number * PERIOD_S for number in range(count)]
 
 
-def absolute_includes(body, root):
+def absolute_includes(text, root):
     return re.sub(r"^\.include (?![/$])(\S+)", lambda match: f".include {os.path.join(root, match.group(1))}",
-                  body, flags=re.M)
+                  text, flags=re.M)
 
 
 def pwl(points, low, high):
@@ -87,8 +90,8 @@ def edge_sources():
 
     The selects change just after each rising clock edge, as the selector's register does.
     ngspice's own step control leaves the switching under-resolved by several percent of
-    the charge, so the guide's corners put a time point every 0.1 ns for 6 ns after each
-    falling edge that switches the cell.
+    the charge, so the guide's corners put a time point every 0.1 ns from 0.5 to 10 ns after
+    each falling edge that switches the cell (slow_hot settles to 1 % in 9.8 ns).
     """
     high = PERIOD_S / 2 - CLOCK_EDGE_S
     lines = ["* clock, 3.072 MHz, into a kit buffer",
@@ -109,7 +112,8 @@ def edge_sources():
         if SEQUENCE[number] == SEQUENCE[number - 1]:
             continue
         steps = int(round(GUIDE_SPAN / GUIDE_STEP))
-        corners += [f"{edges[number] + step * GUIDE_STEP:.10g} {step % 2}m" for step in range(steps + 1)]
+        corners += [f"{edges[number] + GUIDE_START + step * GUIDE_STEP:.10g} {step % 2}m"
+                    for step in range(steps + 1)]
     lines += ["* time-step guide, loaded by a resistor and nothing else", f"vguide guide 0 pwl({' '.join(corners)})",
               "rguide guide 0 1k"]
     return lines
@@ -154,12 +158,18 @@ def translated_nodesets(path, least=50):
                 node = "xcell." + node[len("xdut.xcore.xarray.xcell0_"):]
             elif node.startswith("xdut.") and node.count(".") == 1:
                 node = node[len("xdut."):]
-            elif "." in node or re.match(r"^(pos|neg)\d+(_in)?$", node):
+            elif "." in node or re.match(r"^((pos|neg)\d+(_in)?|clk)$", node):
                 continue
             out.append(f".nodeset v({node}) = {value}")
     if len(out) < least:
         raise ValueError(f"only {len(out)} nodesets translated from {path}")
     return out
+
+
+def body(root, name):
+    """A block deck of benches/, its relative includes made absolute."""
+    with open(os.path.join(root, name)) as handle:
+        return absolute_includes(handle.read(), root)
 
 
 def write_deck(folder, name, lines):
@@ -214,10 +224,10 @@ def run_lone(folder, header, lines, temperature):
 
 
 def run_reference(folder, root, header, netlist, windows):
-    body = absolute_includes(open(os.path.join(root, "benches/model_reference.sp")).read(), root)
     deck = write_deck(folder, "reference.sp", ["IBADEX model: zero-code noise of the transistors",
                                                 f".include {header}", f".include {netlist}",
-                                                f".include {os.path.join(root, TOP)}", body])
+                                                f".include {os.path.join(root, TOP)}",
+                                                body(root, "benches/model_reference.sp")])
     ngspice.run(deck, folder, "reference.log")
     state, values = state_check.read_state(os.path.join(folder, "reference_state.txt"), "xdut.")
     misses = state_misses(windows, state, values)
@@ -233,10 +243,10 @@ def run_reference(folder, root, header, netlist, windows):
 
 def run_units(folder, root, header, netlist, lines, windows):
     devices = blocks.switch_devices(lines)
-    body = absolute_includes(open(os.path.join(root, "benches/model_units.sp")).read(), root)
     deck = write_deck(folder, "units.sp", ["IBADEX model: unit currents at 0, +16 and -16",
                                             f".include {header}", f".include {netlist}",
-                                            f".include {os.path.join(root, TOP)}", body]
+                                            f".include {os.path.join(root, TOP)}",
+                                            body(root, "benches/model_units.sp")]
                       + units_sources() + units_control(devices))
     ngspice.run(deck, folder, "units.log")
     table = {}
@@ -263,12 +273,12 @@ def run_blocks(folder, root, header, lines, shadows, windows):
     netlist = os.path.join(folder, "blocks_cells.spice")
     with open(netlist, "w") as handle:
         handle.write("\n".join(shadowed) + "\n")
-    body = absolute_includes(open(os.path.join(root, "benches/model_blocks.sp")).read(), root)
     deck = write_deck(folder, "blocks.sp", ["IBADEX model: bias generator, driver, cell and TIA",
                                              f".include {header}", f".include {netlist}",
                                              f".include {os.path.expandvars(KIT_CELLS)}"]
                       + translated_nodesets(os.path.join(root, "benches/noise_nodesets.inc"))
-                      + edge_sources() + [".control", f"set edges_stop = {EDGES_STOP:.6g}", ".endc", body])
+                      + edge_sources() + [".control", f"set edges_stop = {EDGES_STOP:.6g}", ".endc",
+                                            body(root, "benches/model_blocks.sp")])
     totals = ngspice.printed(ngspice.run(deck, folder, "blocks.log"))
 
     rename = {gate: f"xcore.{gate}0" for gate in ("spp", "spn", "spd", "snp", "snn", "snd")}
@@ -297,8 +307,7 @@ def run_blocks(folder, root, header, lines, shadows, windows):
         densities[state] = (frequencies, blocks.grouped(devices), blocks.differential_transimpedance(total, inputs))
 
     step_v = steps["positive"][0] - steps["dump"][0]
-    step_a = steps["positive"][1] - steps["dump"][1]
-    transimpedance = step_v / step_a
+    transimpedance = step_v / (steps["positive"][1] - steps["dump"][1])
     frequencies, zero, cell, gain = blocks.noise_densities(densities["dump"], densities["positive"], step_v)
 
     ac = ngspice.read_table(os.path.join(folder, "blocks_ac.txt"))
@@ -313,8 +322,7 @@ def run_blocks(folder, root, header, lines, shadows, windows):
     edges = ngspice.read_table(os.path.join(folder, "blocks_edges.txt"))
     charges, _, timing = blocks.transitions(edges, SEQUENCE, falling_edges(len(SEQUENCE)), PERIOD_S)
     return {"transimpedance": transimpedance, "pole": pole, "frequencies": frequencies, "zero": zero,
-            "cell": cell, "gain": gain, "charges": charges, "timing": timing, "shadows": len(names),
-            "step_a": step_a, "ac_low": response[0]}
+            "cell": cell, "gain": gain, "charges": charges, "timing": timing, "shadows": len(names)}
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -24,12 +25,16 @@ def run(deck, folder, log_name, allow_fallback=False):
     """Run one deck in batch mode in `folder`; its log is kept beside it. Output text."""
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
                             capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = result.stdout + result.stderr
     log = os.path.join(folder, log_name)
     with open(log, "w") as handle:
         handle.write(output)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"# {os.path.basename(deck)}: {seconds:.1f} s of CPU")
     if result.returncode != 0 or ERROR.search(output):
         raise RuntimeError(f"ngspice failed on {os.path.basename(deck)}, see {log}")
     if not allow_fallback and FALLBACK in output.lower():
