@@ -156,3 +156,71 @@ Every power-up came up right with the start-up pairs skewed 4 sigma either way, 
 **Gate-bulk probe ran before the transient.** The generated gate-bulk probe of the start-up bench carries its own `.control` block, and included above the bench's block it ran first, on no data. It is now included after the bench's block and selects the transient plot.
 
 **First time point after a `uic` start.** The settling script refused the start-up waveform because ngspice's first point after a `uic` start lies 0.1 ns in, not at 0. It now accepts a first point within the first microsecond and still refuses a waveform that starts later.
+
+## Behavioural model
+
+The model in `model/` plays a 1 kHz sine at -1 dBFS through the whole signal path one clock period at a time. The second-order modulator (`model/modulator.py`) quantizes the input to 33 levels at 3.072 MHz with the noise transfer function (1 - z^-1)^2. The selector model (`model/dwa.py`) spreads each code over the 16 cells as `rtl/selector.sv` does, with one rotation pointer per polarity, and a test holds it equal to `tools/dwa_model.py`, the selector's reference, code for code. Each cell in state +1, -1 or 0 then gives the TIA its own measured differential current, and every period in which a cell changes state (or holds it through the clock edges) adds that transition's measured charge error. The bias lines multiply the sum of the cells in use by a relative gain noise, and each cell in use adds its own current noise with the sign of its state, so a cell that moves from +1 to -1 also moves its flicker. The TIA turns the current into volts with its measured transimpedance and a single pole, and the zero-code noise of the output is added last. THD+N is the power between 20 Hz and 20 kHz outside the fundamental's five bins, against the fundamental, over 341 whole periods of the tone (1,047,552 samples) with a periodic Hann window. With equal cells, no transition error and no noise the record reads -112.7 dB, which is the modulator's own quantization noise.
+
+### Where each parameter comes from
+
+The command bench `model` (`model/bench.py`) runs four decks of its own at the corner and mismatch sample it is given, through the sign-off's header and netlist, and prints the figures. The block decks are `benches/model_units.sp` and `benches/model_blocks.sp`, and the script adds their sources and control lines.
+
+| Parameter | Deck | How it is taken |
+|---|---|---|
+| Current of every cell in +1, -1 and dump | units: the whole circuit with the extracted array, select lines from dump to +16, dump and -16, CLK low | the drain currents of the 96 switch devices of the array, averaged over the last 0.38 us of each 3 us state |
+| Transimpedance and pole | blocks: bias_gen, one switch driver, one dac_cell and the TIA with its 100 pF and 100 kOhm loads | one cell's output step over its current step, and the -3 dB point of an AC sweep |
+| Charge of every transition, drivers' edge timing | blocks, transient: the clock through a kit clkbuf_4 and the spine of ibadex_core, select lines through kit buf_2, ten states that make every pair of states | the cell's differential current (ammeters at its outputs) beyond an ideal step at the clock source's falling edge, over one period, and the mid-swing crossings of the six switch gates |
+| Zero-code noise density | blocks, `.noise` with the cell dumped | every device except the cell and its driver, plus 16 times the cell and its driver |
+| Current noise of a cell in use | blocks, `.noise` with the cell at +1 | the rise of the cell's and driver's contributions from the dumped run, over the transimpedance squared |
+| Relative gain noise | the same two runs | the rise of bias_gen's contributions, over the cell's output step squared |
+| 4kT/R of silent resistors | lone: every kit resistor geometry of the netlist once, in series, AC and noise at 1 Hz | see below |
+| Transistor reference | whole circuit, `.noise` at code 0 with the noise bench's nodesets and state windows | ngspice's integral from 20 Hz to 20 kHz |
+
+res_xhigh_po reads between 0.0000 and 0.0016 of 4kT/R in the lone deck at every corner (only its two heads make noise), and res_high_po reads 1.0000. Every res_xhigh_po in the block deck therefore gets a plain resistor of 10^6 times its resistance in parallel, which sees the same transfer to the output, and its contribution times 10^6 is the 4kT/R that the kit resistor lacks, at the corner's temperature. At tt one cell at +1 then carries 60 pA of current noise in the band, 38 pA of it from the transistors (mostly the main devices' flicker) and 47 pA from the two degeneration resistors, and its white floor at 20 kHz is 1.27e-25 A^2/Hz against 1.22e-25 for two 272 kOhm resistors. The bias lines give 2.2 ppm of gain noise in the band, 2.1 ppm of it from the filter resistors. At code 0 the added resistors give less than 1e-5 uVrms, so the model and the transistors see the same TIA and differ only in how the cells are counted.
+
+Every deck of the circuit checks its operating points against `benches/state_windows.txt` (the -16 state with its node names mirrored onto the +16 windows, the block deck with its one driver as cell 0), fails on ngspice's transient fallback, and the script checks its own integral of the block deck's noise against ngspice's within 0.1 %.
+
+### Results
+
+Each run is `signoff sim signoff/ibadex.toml model --corner CORNER --samples 0 -j 1` of this revision (run folders `build/final_CORNER`), two corners at a time with the other cores of the machine busy. CPU is the bench's own count (Python and its ngspice processes).
+
+| Corner | Transistor noise (uVrms) | Model noise (uVrms) | noise_error_db | THD+N (dB) | Asymmetry (I_u ns) | Source-to-sink skew (ns) | Overlap (ns) | Turn-off spread (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.4383 | 4.4383 | 0.0001 | -75.99 | -0.185 | 0.47 | 0.99 to 1.78 | 1.13 | 78.8 |
+| slow_cold | 4.0710 | 4.0710 | 0.0001 | -73.40 | -0.227 | 0.53 | 1.01 to 1.97 | 1.22 | 77.1 |
+| slow_hot | 5.4072 | 5.4072 | 0.0000 | -69.14 | -0.344 | 0.75 | 1.58 to 2.91 | 1.83 | 78.1 |
+| fast_hot | 4.8390 | 4.8390 | 0.0001 | -76.60 | +0.188 | 1.85 | 1.01 to 1.88 | 1.99 | 84.6 |
+
+With `--samples 3 -j 2` at slow_hot (`build/final_slow_hot_s3`) the three mismatch samples gave THD+N of -68.63, -68.01 and -68.35 dB, noise_error_db of 0.025, 0.010 and 0.018, a unit sigma of 0.24, 0.24 and 0.18 % (sources and sinks together) and 80.1, 78.1 and 91.2 s of CPU. Of a run's CPU, the lone deck takes under 1 s, the reference 11 to 15 s, the unit deck 20 to 27 s, the block deck 34 to 45 s and the model itself 8 to 10 s, so every run stays under the plan's 2 minutes.
+
+The model meets model_noise at every corner, because the zero-code noise is the TIA's and its feedback resistors' in both. It misses the THD+N row (-90 dB) by 13 to 22 dB, and the cause is the edge asymmetry of the switch drivers (next section). With the transition charges replaced by the fitted delay alone, the same parameters give -104.5 dB at tt and -103.4 dB at slow_hot, inside the stretch of -100 dB.
+
+### Edge asymmetry budget
+
+The drivers hold the selector's rise and fall skew off the switches, because every switch moves on the falling CLK edge. What is left is the drivers' own timing. We fit the six transition charges with a half cell that switches a common delay late and turns off a time A later than it turns on, which gives q(a, b) = -2 I_u delay (b - a) + I_u A (a + b). A common delay is a linear filter and costs nothing, while A acts only on transitions into and out of dump and follows how many cells change, which with data-weighted averaging depends on the code. The budget is the model at the tt parameters (`python3 model/budget.py build/final_tt/spec/model/tt/parameters.json --limits -90 -100`) with the measured transition charges replaced by the fitted delay and a chosen A.
+
+| A (I_u ns) | 0 | 0.005 | 0.01 | 0.02 | 0.05 | 0.1 | 0.2 |
+|---|---|---|---|---|---|---|---|
+| THD+N at tt parameters (dB) | -104.5 | -102.7 | -99.7 | -94.9 | -87.4 | -81.5 | -75.5 |
+
+The -90 dB row takes an asymmetry of at most 0.037 I_u ns at tt and 0.031 I_u ns at slow_hot (the same script on `build/final_slow_hot`), and the -100 dB stretch 0.0095 I_u ns at tt. In time that is 31 to 37 ps between a half cell's turn-on and turn-off delays. The block deck measures -0.185 I_u ns at tt and -0.344 at slow_hot, six to eleven times the budget, and the fit reproduces the measured THD+N within 0.2 dB.
+
+The dump switches are the slow ones. At tt a half cell that leaves dump turns its dump switch off 1.7 to 1.8 ns after its new switch turns on, and one that returns to dump turns its INP or INN switch off 1.1 to 1.3 ns after, on both halves, while every turn-on lands within 0.45 ns of the others. At slow_hot the two overlaps are 2.7 to 2.9 ns and 1.6 to 2.1 ns. At fast_hot the source half switches 1.3 ns after the sink half (the skew in the table), only the sink half keeps the late dump turn-off, and the fitted asymmetry comes out positive. The source gates follow the sink gates, and the sink ring's dump pull-up is its weakest (L 0.8 against 0.5), which was chosen so that a ring that is not written settles in dump. That points to the ring as the place to equalize the turn-off, but no driver change was tried here, so the THD+N row stays in `signoff/pending`.
+
+### Planted fault
+
+`tests/faults/cell_not_off.patch` wires cell 7's INP source-switch port of the array to the cell's dump gate SPD7, a slip in the list of 96 switch-gate ports of `spice/ibadex.sp`. At code 0 that cell's INP and dump switches share its source current, its outputs stay 13 and 18 mV from VCM (inside their windows), and the transistors' zero-code noise rises to 8.43 uVrms while the block decks still predict 4.44. The model bench on a copy of this revision with the patch applied gave noise_error_db = 5.57 at tt (`signoff sim ... --corner tt`, the other corners were not run).
+
+### Failures, causes and fixes
+
+**Whole-circuit operating points at +16 and -16.** A first unit deck (scratch) took the operating points of the whole circuit at +16 and -16 after the one at code 0. From the dump nodesets the +16 point failed gmin stepping and took 121 s of source stepping. The unit deck is now a transient from the dump point, with KLU, in which the drivers follow the select lines while CLK is low (about 21 s).
+
+**Unit currents read while the TIA slews.** The TIA takes about 2 us to slew a 2 V step, and meanwhile its virtual grounds part by up to 0.9 V, which squeezes the switches. Read 1.4 to 2 us after each step, every cell gave 75 ppm more current at -16 than at +16, and the model turned that into -95.7 dB of even harmonics. Each state is now held 3 us, and the difference is 3 ppm at most.
+
+**Transition charges under-resolved.** With ngspice's own step control and a largest step of 0.5 to 2 ns, the asymmetry came out 0.02 to 0.04 I_u ns larger than with 0.1 ns steps throughout (scratch runs of the block deck at tt). Steps of 0.25 and 0.1 ns agree within 0.003 I_u ns, so a time-step guide (a PWL source loaded by a resistor) now puts a corner every 0.1 ns from 0.5 to 10 ns after each switching edge. With a 6 ns guide slow_hot still read -0.382 against -0.343 for 0.1 ns steps throughout, because its current settles to 1 % only 9.8 ns after the edge; the 10 ns guide reads -0.344. A stricter reltol (1e-4) was also tried in a scratch deck, and its bias came up with the cell at a quarter of its current; that run had no state check and the cause was not followed up.
+
+**The ideal step on the simulator's grid.** The charge was first taken as the integral of the current less an ideal step sampled on the same time points, which spreads the step over the interval before the edge and gave errors of up to 0.1 I_u ns where that interval was long. The ideal step is now integrated exactly. The edge is also the clock source's own (not the buffered clock's crossing on a coarse grid, which was off by up to 70 ps), so the clock buffer's delay counts as common delay.
+
+**Noise input counted once.** The noise input of the block deck is a current source from INP to INN, which is a differential current of twice its value, so the first cell current noise read four times too small in power. The transimpedance of the noise input is now halved, and a test holds it.
+
+**A symmetric Hann window.** `np.hanning` is symmetric and leaks a coherent tone into the band at about -121 dB, a floor close to the stretch limit. The THD+N measurement now uses the periodic window, which puts a pure tone below -200 dB.
