@@ -41,9 +41,8 @@ SEQUENCE = (0, 0, 1, 1, -1, -1, 0, -1, 1, 0)
 CLOCK_DELAY = 100e-9
 CLOCK_EDGE_S = 1e-9
 SELECT_DELAY = 2e-9
-GUIDE_START = 0.5e-9
-GUIDE_STEP = 0.1e-9
-GUIDE_SPAN = 9.5e-9
+# time-step guide after each switching edge: (start, step, stop) in seconds from the edge
+GUIDE = ((0.5e-9, 0.1e-9, 4.5e-9), (4.8e-9, 0.3e-9, 10.2e-9))
 EDGES_STOP = CLOCK_DELAY + (len(SEQUENCE) + 1) * PERIOD_S
 
 
@@ -90,8 +89,9 @@ def edge_sources():
 
     The selects change just after each rising clock edge, as the selector's register does.
     ngspice's own step control leaves the switching under-resolved by several percent of
-    the charge, so the guide's corners put a time point every 0.1 ns from 0.5 to 10 ns after
-    each falling edge that switches the cell (slow_hot settles to 1 % in 9.8 ns).
+    the charge, so the guide's corners put a time point every 0.1 ns from 0.5 to 4.5 ns after
+    each falling edge that switches the cell, and every 0.3 ns on to 10.2 ns (slow_hot settles
+    to 1 % in 9.8 ns).
     """
     high = PERIOD_S / 2 - CLOCK_EDGE_S
     lines = ["* clock, 3.072 MHz, into a kit buffer",
@@ -111,9 +111,9 @@ def edge_sources():
     for number in range(1, len(SEQUENCE)):
         if SEQUENCE[number] == SEQUENCE[number - 1]:
             continue
-        steps = int(round(GUIDE_SPAN / GUIDE_STEP))
-        corners += [f"{edges[number] + GUIDE_START + step * GUIDE_STEP:.10g} {step % 2}m"
-                    for step in range(steps + 1)]
+        for start, step, stop in GUIDE:
+            count = int(round((stop - start) / step)) + 1
+            corners += [f"{edges[number] + start + index * step:.10g} {index % 2}m" for index in range(count)]
     lines += ["* time-step guide, loaded by a resistor and nothing else", f"vguide guide 0 pwl({' '.join(corners)})",
               "rguide guide 0 1k"]
     return lines
@@ -311,13 +311,10 @@ def run_blocks(folder, root, header, lines, shadows, windows):
     frequencies, zero, cell, gain = blocks.noise_densities(densities["dump"], densities["positive"], step_v)
 
     ac = ngspice.read_table(os.path.join(folder, "blocks_ac.txt"))
-    response = ac["transimpedance"]
-    below = np.nonzero(response < response[0] / math.sqrt(2))[0]
-    if len(below) == 0:
-        raise ValueError("the TIA's transimpedance never falls 3 dB in the AC sweep")
-    first = below[0]
-    pole = float(np.exp(np.interp(-response[0] / math.sqrt(2), -response[first - 1:first + 1],
-                                  np.log(ac["frequency"][first - 1:first + 1]))))
+    for name in ("frequency", "transimpedance"):
+        if name not in ac:
+            raise ValueError(f"the AC table has no {name}")
+    pole = blocks.pole(ac["frequency"], ac["transimpedance"])
 
     edges = ngspice.read_table(os.path.join(folder, "blocks_edges.txt"))
     charges, _, timing = blocks.transitions(edges, SEQUENCE, falling_edges(len(SEQUENCE)), PERIOD_S)

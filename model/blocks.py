@@ -85,7 +85,6 @@ def switch_devices(lines, array="dac_array", cell_subckt="dac_cell"):
 
 
 def _switch(words, cell, path):
-    buses = BUS_SIGN
     drain, source, model = words[1].lower(), words[3].lower(), words[5].lower()
     kind = "pfet" if "pfet" in model else "nfet" if "nfet" in model else None
     if kind is None:
@@ -94,9 +93,9 @@ def _switch(words, cell, path):
     # ngspice gives id as the current from drain to source for NMOS and from source to
     # drain for PMOS, both positive when the device conducts
     into_drain = -1 if kind == "nfet" else 1
-    if drain in buses:
+    if drain in BUS_SIGN:
         return [(vector, cell, drain, into_drain)]
-    if source in buses:
+    if source in BUS_SIGN:
         return [(vector, cell, source, -into_drain)]
     raise ValueError(f"switch {words[0]} reaches no bus")
 
@@ -241,8 +240,8 @@ def asymmetry(charges, unit_a):
             if a != b:
                 rows.append([-2 * unit_a * (b - a), unit_a * (a + b)])
                 targets.append(charges[a + 1, b + 1])
-    (delay, skew), *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
-    return delay, skew
+    (delay, late), *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
+    return delay, late
 
 
 # noise
@@ -272,6 +271,21 @@ def device_densities(names, values):
     if np.any(np.abs(summed - total) > 1e-6 * total):
         raise ValueError("the devices' densities do not add up to the output density")
     return values[:, index["frequency"]], devices, total, values[:, index["inoise_spectrum"]] ** 2
+
+
+def pole(frequencies, response):
+    """Frequency at which a transimpedance sweep first falls 3 dB below its first point."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if len(frequencies) != len(response) or len(response) < 2 or not np.all(np.isfinite(response)):
+        raise ValueError("the AC sweep must be two equal vectors of finite values")
+    corner = response[0] / np.sqrt(2)
+    below = np.nonzero(response < corner)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError("the transimpedance never falls 3 dB in the AC sweep")
+    first = below[0]
+    # straight line in log frequency between the two points around the corner
+    return float(np.exp(np.interp(-corner, -response[first - 1:first + 1], np.log(frequencies[first - 1:first + 1]))))
 
 
 def differential_transimpedance(output_density, input_density):

@@ -1,17 +1,4 @@
-"""Behavioural model of the DAC, one sample a clock period.
-
-For period n the selector puts cell k in state s_k[n] (+1, -1 or 0). The differential
-current into the TIA is
-
-    i[n] = (1 + g[n]) sum_k D_k(s_k[n])  +  f_clk sum_k q(s_k[n-1], s_k[n])  +  sum_k s_k[n] w_k[n]
-
-with D_k the cell's measured differential current in each state, q the charge error of a
-clock period that takes a cell from one state to another (or keeps it, where only the clock
-edges act), g the relative gain noise of the bias lines and w_k the cell's own current
-noise. The output is R_t times i filtered by the TIA's pole, plus the zero-code noise n0:
-
-    v[n] = R_t H(i)[n] + n0[n]
-"""
+"""Behavioural model of the DAC, one sample a clock period."""
 
 from dataclasses import dataclass
 
@@ -78,7 +65,16 @@ def asymmetry_charges(unit_a, asymmetry_s):
 
 
 def differential_current(states, parameters, rng):
-    """i[n] of the equation above for a (samples, cells) array of states."""
+    """Differential current into the TIA for a (samples, cells) array of states.
+
+    With cell k in state s_k[n] (+1, -1 or 0) in period n,
+
+        i[n] = (1 + g[n]) sum_k D_k(s_k[n])  +  f_clk sum_k q(s_k[n-1], s_k[n])  +  sum_k s_k[n] w_k[n]
+
+    where D_k is the cell's measured current in each state, q the charge error of a period
+    that takes a cell from one state to another (or keeps it, where only the clock edges
+    act), g the relative gain noise of the bias lines and w_k the cell's own current noise.
+    """
     parameters.check()
     states = np.asarray(states)
     count, cells = states.shape
@@ -104,7 +100,8 @@ def differential_current(states, parameters, rng):
 
 
 def output(codes, parameters, rng):
-    """v[n] for a record of codes."""
+    """Output volts for a record of codes: v[n] = R_t H(i)[n] + n0[n], with H the TIA's pole
+    and n0 the zero-code noise."""
     current = differential_current(dwa.cell_states(codes), parameters, rng)
     # exact for a current held over each period: a first-order pole and one period of delay
     decay = np.exp(-2 * np.pi * parameters.pole_hz / CLOCK_HZ)

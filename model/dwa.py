@@ -1,7 +1,4 @@
-"""Tri-level data-weighted averaging over 16 cells, as rtl/selector.sv does it, for whole records.
-
-tools/dwa_model.py is the reference, one code at a time; tests/test_model_dwa.py holds the two equal.
-"""
+"""Tri-level data-weighted averaging over 16 cells as rtl/selector.sv does it, for whole records."""
 
 import numpy as np
 

@@ -1,18 +1,15 @@
-"""Thermal noise of kit resistors that ngspice leaves silent.
-
-The body of res_xhigh_po is a resistor whose value depends on its own voltage, which
-ngspice treats as behavioural and gives no noise. A lone copy of every kit resistor in
-the netlist is simulated at the corner. Where it reads less than half of 4kT/R, every
-such resistor in the block decks gets a plain resistor of K times its value in parallel.
-That resistor makes 4kT/(K R) through the same transfer, so K times its contribution is
-the 4kT/R the kit resistor lacks, while it takes only 1/K of the current.
-"""
+"""Thermal noise of the kit resistors that ngspice leaves silent."""
 
 import ast
 import math
 import re
 
 BOLTZMANN = 1.38064852e-23
+
+# The body of res_xhigh_po is a resistor whose value depends on its own voltage, which
+# ngspice treats as behavioural and gives no noise. A plain resistor of K times its value
+# in parallel sees the same transfer and makes 4kT/(K R), so K times its contribution is
+# the missing 4kT/R, while it takes only 1/K of the current.
 SHADOW_FACTOR = 1e6
 SHADOW_PREFIX = "rshadow_"
 SILENT_BELOW = 0.5

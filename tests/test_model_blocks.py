@@ -227,3 +227,13 @@ def test_noise_densities_arithmetic():
         blocks.noise_densities(dump, (frequencies * 2,) + plus[1:], 0.125)
     with pytest.raises(ValueError):
         blocks.noise_densities(dump, plus, -0.125)
+
+
+def test_pole_of_a_first_order_response():
+    frequencies = np.logspace(4, 8, 81)
+    response = 4e4 / np.sqrt(1 + (frequencies / 393.6e3) ** 2)
+    assert blocks.pole(frequencies, response) == pytest.approx(393.6e3, rel=0.01)
+    with pytest.raises(ValueError):
+        blocks.pole(frequencies[:10], response[:10])
+    with pytest.raises(ValueError):
+        blocks.pole(frequencies, np.where(frequencies > 1e6, np.nan, response))
