@@ -342,7 +342,10 @@ def main(argv=None):
                                 cell_noise=dac.Density(frequencies, measured["cell"]),
                                 gain_noise=dac.Density(frequencies, measured["gain"]))
     model_noise = math.sqrt(parameters.zero_code_noise.band_power())
-    thdn = dac.thdn_db(parameters)
+    volts = dac.record(parameters)
+    thdn = spectrum.thdn_db(volts, dac.CLOCK_HZ, 1000.0)
+    frequencies_out, level = spectrum.spectrum_dbfs(volts, dac.CLOCK_HZ, 2.0)
+    np.savetxt(os.path.join(folder, "spectrum.txt"), np.column_stack([frequencies_out, level]), fmt="%.6e")
     edges = blocks.edge_figures(measured["timing"])
     delay, asymmetry = blocks.asymmetry(measured["charges"], dac.UNIT_A)
 

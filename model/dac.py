@@ -117,8 +117,13 @@ def thdn_db(parameters, level_dbfs=-1.0, frequency_hz=1000.0, periods=341, seed=
 
     One period is played first and dropped, so the modulator and the pointers start mid-run.
     """
+    return spectrum.thdn_db(record(parameters, level_dbfs, frequency_hz, periods, seed), CLOCK_HZ, frequency_hz)
+
+
+def record(parameters, level_dbfs=-1.0, frequency_hz=1000.0, periods=341, seed=1):
+    """Output volts for a sine from the modulator over a whole number of periods, after one dropped period."""
     lead = spectrum.coherent_length(frequency_hz, CLOCK_HZ, 1)
     count = spectrum.coherent_length(frequency_hz, CLOCK_HZ, periods)
     codes = modulator.modulate(modulator.sine(level_dbfs, frequency_hz, lead + count))
     volts = output(codes, parameters, np.random.default_rng(seed))
-    return spectrum.thdn_db(volts[lead:], CLOCK_HZ, frequency_hz)
+    return volts[lead:]

@@ -47,6 +47,31 @@ def thdn_db(samples, clock_hz, frequency_hz, band_hz=BAND_HZ):
     return 10 * np.log10(rest / signal)
 
 
+def spectrum_dbfs(samples, clock_hz, full_scale, bands=400):
+    """(frequencies, dBFS) of a record under a periodic Hann window, a full-scale sine at 0 dBFS.
+
+    Every bin up to 20 kHz is kept; above it each of `bands` log-spaced bands keeps its largest bin.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 64 or not np.all(np.isfinite(samples)):
+        raise ValueError("the spectrum needs a finite one-dimensional record of at least 64 samples")
+    count = len(samples)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    magnitude = np.abs(np.fft.rfft((samples - samples.mean()) * window)) / (full_scale * count / 4)
+    frequencies = np.fft.rfftfreq(count, 1.0 / clock_hz)
+    level = 20 * np.log10(np.maximum(magnitude, 1e-15))
+    keep = (frequencies > 0) & (frequencies <= BAND_HZ[1])
+    result_f, result_l = list(frequencies[keep]), list(level[keep])
+    edges = np.geomspace(BAND_HZ[1], frequencies[-1], bands + 1)
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = np.nonzero((frequencies > low) & (frequencies <= high))[0]
+        if len(inside):
+            peak = inside[np.argmax(level[inside])]
+            result_f.append(frequencies[peak])
+            result_l.append(level[peak])
+    return np.array(result_f), np.array(result_l)
+
+
 def band_power(frequencies, density, band_hz=BAND_HZ):
     """Integral of a one-sided power density over the band, piecewise power law between points.
 

@@ -95,3 +95,23 @@ def test_shaped_noise_has_its_density(shape):
     # above the sweep the last density holds
     high = (bins > 100e3) & (bins < 1e6)
     assert power[high].mean() == pytest.approx(density[-1], rel=0.05)
+
+
+def test_spectrum_reads_a_known_tone_and_harmonic_in_dbfs():
+    clock = 3.072e6
+    count = spectrum.coherent_length(1000.0, clock, 16)
+    n = np.arange(count)
+    record = 1.0 * np.sin(2 * np.pi * 1000.0 / clock * n) + 0.01 * np.sin(2 * np.pi * 3000.0 / clock * n)
+    frequencies, level = spectrum.spectrum_dbfs(record, clock, 2.0)
+    tone = level[np.argmin(np.abs(frequencies - 1000.0))]
+    third = level[np.argmin(np.abs(frequencies - 3000.0))]
+    assert tone == pytest.approx(-6.02, abs=0.01)
+    assert third == pytest.approx(-46.02, abs=0.01)
+    assert frequencies[-1] > 1e6 and np.all(np.diff(frequencies) > 0)
+
+
+def test_spectrum_refuses_a_short_or_undefined_record():
+    with pytest.raises(ValueError):
+        spectrum.spectrum_dbfs(np.zeros(10), 3.072e6, 2.0)
+    with pytest.raises(ValueError):
+        spectrum.spectrum_dbfs(np.full(128, np.nan), 3.072e6, 2.0)
