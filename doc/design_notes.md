@@ -182,16 +182,16 @@ Every deck of the circuit checks its operating points against `benches/state_win
 
 ### Results
 
-Each run is `signoff sim signoff/ibadex.toml model --corner CORNER --samples 0 -j 1` of this revision (run folders `build/final_CORNER`), two corners at a time with the other cores of the machine busy. CPU is the bench's own count (Python and its ngspice processes).
+Each run is `signoff sim signoff/ibadex.toml model --corner CORNER --samples 0 -j 1` of this revision (run folders `build/final_CORNER`), two corners at a time while four more simulations ran on the machine. CPU is the bench's own count (Python and its ngspice processes).
 
 | Corner | Transistor noise (uVrms) | Model noise (uVrms) | noise_error_db | THD+N (dB) | Asymmetry (I_u ns) | Source-to-sink skew (ns) | Overlap (ns) | Turn-off spread (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4.4383 | 4.4383 | 0.0001 | -75.99 | -0.185 | 0.47 | 0.99 to 1.78 | 1.13 | 78.8 |
-| slow_cold | 4.0710 | 4.0710 | 0.0001 | -73.40 | -0.227 | 0.53 | 1.01 to 1.97 | 1.22 | 77.1 |
-| slow_hot | 5.4072 | 5.4072 | 0.0000 | -69.14 | -0.344 | 0.75 | 1.58 to 2.91 | 1.83 | 78.1 |
-| fast_hot | 4.8390 | 4.8390 | 0.0001 | -76.60 | +0.188 | 1.85 | 1.01 to 1.88 | 1.99 | 84.6 |
+| tt | 4.4383 | 4.4383 | 0.0001 | -75.98 | -0.185 | 0.47 | 0.99 to 1.78 | 1.13 | 90.4 |
+| slow_cold | 4.0710 | 4.0710 | 0.0001 | -73.46 | -0.226 | 0.53 | 1.01 to 1.97 | 1.22 | 86.5 |
+| slow_hot | 5.4072 | 5.4072 | 0.0000 | -69.18 | -0.342 | 0.75 | 1.58 to 2.91 | 1.84 | 95.8 |
+| fast_hot | 4.8390 | 4.8390 | 0.0001 | -76.64 | +0.187 | 1.85 | 1.01 to 1.88 | 1.99 | 100.7 |
 
-With `--samples 3 -j 2` at slow_hot (`build/final_slow_hot_s3`) the three mismatch samples gave THD+N of -68.63, -68.01 and -68.35 dB, noise_error_db of 0.025, 0.010 and 0.018, a unit sigma of 0.24, 0.24 and 0.18 % (sources and sinks together) and 80.1, 78.1 and 91.2 s of CPU. Of a run's CPU, the lone deck takes under 1 s, the reference 11 to 15 s, the unit deck 20 to 27 s, the block deck 34 to 45 s and the model itself 8 to 10 s, so every run stays under the plan's 2 minutes.
+With `--samples 3 -j 2` at slow_hot (`build/final_slow_hot_s3`) the three mismatch samples gave THD+N of -68.66, -68.03 and -68.37 dB, noise_error_db of 0.025, 0.010 and 0.018, a unit sigma of 0.24, 0.24 and 0.18 % (sources and sinks together) and 94.0, 96.0 and 98.1 s of CPU. Of a run's CPU, the lone deck takes under 1 s, the reference 16 to 19 s, the unit deck 23 to 28 s, the block deck 39 to 47 s and the model itself about 10 s, so every run stays under the plan's 2 minutes. An earlier revision of the bench, with a denser time-step guide, took 77 to 85 s a run when fewer simulations shared the machine.
 
 The model meets model_noise at every corner, because the zero-code noise is the TIA's and its feedback resistors' in both. It misses the THD+N row (-90 dB) by 13 to 22 dB, and the cause is the edge asymmetry of the switch drivers (next section). With the transition charges replaced by the fitted delay alone, the same parameters give -104.5 dB at tt and -103.4 dB at slow_hot, inside the stretch of -100 dB.
 
@@ -203,7 +203,7 @@ The drivers hold the selector's rise and fall skew off the switches, because eve
 |---|---|---|---|---|---|---|---|
 | THD+N at tt parameters (dB) | -104.5 | -102.7 | -99.7 | -94.9 | -87.4 | -81.5 | -75.5 |
 
-The -90 dB row takes an asymmetry of at most 0.037 I_u ns at tt and 0.031 I_u ns at slow_hot (the same script on `build/final_slow_hot`), and the -100 dB stretch 0.0095 I_u ns at tt. In time that is 31 to 37 ps between a half cell's turn-on and turn-off delays. The block deck measures -0.185 I_u ns at tt and -0.344 at slow_hot, six to eleven times the budget, and the fit reproduces the measured THD+N within 0.2 dB.
+The -90 dB row takes an asymmetry of at most 0.037 I_u ns at tt and 0.031 I_u ns at slow_hot (the same script on `build/final_slow_hot`), and the -100 dB stretch 0.0095 I_u ns at tt. In time that is 31 to 37 ps between a half cell's turn-on and turn-off delays. The block deck measures -0.185 I_u ns at tt and -0.342 at slow_hot, five to eleven times the budget, and the fit reproduces the measured THD+N within 0.2 dB.
 
 The dump switches are the slow ones. At tt a half cell that leaves dump turns its dump switch off 1.7 to 1.8 ns after its new switch turns on, and one that returns to dump turns its INP or INN switch off 1.1 to 1.3 ns after, on both halves, while every turn-on lands within 0.45 ns of the others. At slow_hot the two overlaps are 2.7 to 2.9 ns and 1.6 to 2.1 ns. At fast_hot the source half switches 1.3 ns after the sink half (the skew in the table), only the sink half keeps the late dump turn-off, and the fitted asymmetry comes out positive. The source gates follow the sink gates, and the sink ring's dump pull-up is its weakest (L 0.8 against 0.5), which was chosen so that a ring that is not written settles in dump. That points to the ring as the place to equalize the turn-off, but no driver change was tried here, so the THD+N row stays in `signoff/pending`.
 
@@ -217,7 +217,7 @@ The dump switches are the slow ones. At tt a half cell that leaves dump turns it
 
 **Unit currents read while the TIA slews.** The TIA takes about 2 us to slew a 2 V step, and meanwhile its virtual grounds part by up to 0.9 V, which squeezes the switches. Read 1.4 to 2 us after each step, every cell gave 75 ppm more current at -16 than at +16, and the model turned that into -95.7 dB of even harmonics. Each state is now held 3 us, and the difference is 3 ppm at most.
 
-**Transition charges under-resolved.** With ngspice's own step control and a largest step of 0.5 to 2 ns, the asymmetry came out 0.02 to 0.04 I_u ns larger than with 0.1 ns steps throughout (scratch runs of the block deck at tt). Steps of 0.25 and 0.1 ns agree within 0.003 I_u ns, so a time-step guide (a PWL source loaded by a resistor) now puts a corner every 0.1 ns from 0.5 to 10 ns after each switching edge. With a 6 ns guide slow_hot still read -0.382 against -0.343 for 0.1 ns steps throughout, because its current settles to 1 % only 9.8 ns after the edge; the 10 ns guide reads -0.344. A stricter reltol (1e-4) was also tried in a scratch deck, and its bias came up with the cell at a quarter of its current; that run had no state check and the cause was not followed up.
+**Transition charges under-resolved.** With ngspice's own step control and a largest step of 0.5 to 2 ns, the asymmetry came out 0.02 to 0.04 I_u ns larger than with 0.1 ns steps throughout (scratch runs of the block deck at tt). Steps of 0.25 and 0.1 ns agree within 0.003 I_u ns, so a time-step guide (a PWL source loaded by a resistor) now puts a corner every 0.1 ns from 0.5 to 4.5 ns after each switching edge and every 0.3 ns from there to 10.2 ns. A guide that stopped at 6 ns still read -0.382 at slow_hot against -0.343 for 0.1 ns steps throughout, because the current there settles to 1 % only 9.8 ns after the edge. The present guide reads -0.342. A stricter reltol (1e-4) was also tried in a scratch deck, and its bias came up with the cell at a quarter of its current; that run had no state check and the cause was not followed up.
 
 **The ideal step on the simulator's grid.** The charge was first taken as the integral of the current less an ideal step sampled on the same time points, which spreads the step over the interval before the edge and gave errors of up to 0.1 I_u ns where that interval was long. The ideal step is now integrated exactly. The edge is also the clock source's own (not the buffered clock's crossing on a coarse grid, which was off by up to 70 ps), so the clock buffer's delay counts as common delay.
 
