@@ -94,3 +94,9 @@ selector:
 .PHONY: flow
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt --out build/sim_flow
+
+# datasheet tables and curves from the last whole sign-off run in build/signoff/ibadex
+DATASHEET_RUN ?= the sign-off run in build/signoff/ibadex
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/ibadex --run-name "$(DATASHEET_RUN)" --out doc/datasheet.md --plots doc
