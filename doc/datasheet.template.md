@@ -60,7 +60,7 @@ Start-up at code +16 from both supplies at 0 V, PGOOD at 60 us, then a burst alt
 
 ![Start-up](datasheet_startup.png)
 
-Output spectrum of the model at 1 kHz and −1 dBFS, typical corner.
+Output spectrum of the model at 1 kHz and −1 dBFS, typical corner, under a Hann window. Above 20 kHz each point is the largest bin of a narrow band, so the shaped quantization noise reads high there.
 
 ![THD+N spectrum](datasheet_thdn.png)
 
