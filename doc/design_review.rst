@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn, and a second reading of the plan added three cases.
 The first circuit was then reviewed as built (R1 to R7), the changed plan once more (P1 to P5), and the
-changed bias generator once more, against the requirements alone (V1 to V3).
+changed bias generator once more, against the requirements alone (V1 to V3). The behavioural model then
+found one more case in the switch drivers (M1).
 Each row gives the failing case, its severity, what was done about it and the run that covers it.
 Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise.
 
@@ -146,3 +147,8 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
      - low
      - None in the circuit: the hold-off covers it. The plan's value for this settling is out of date.
      - ``startup_early_pgood``
+   * - M1
+     - The switch drivers turned a dump switch off about 0.5 ns later than an INP or INN switch, because the sink ring's dump pull-up was its weakest. Transitions into and out of dump then move unequal charge, their number follows the code, and the model read THD+N of -69 to -77 dB against -90 dB.
+     - high
+     - Equal ring pull-ups, and the preference for dump at a held-high clock moved to a slightly wider dump stack, trimmed so that the asymmetry is near zero at tt and slow_hot (three attempts in the design notes).
+     - ``model`` (``thdn_db``, ``edge_asymmetry_iu_ns``) at every corner with three samples
