@@ -43,18 +43,18 @@ xsnp_ring_pa snp_on snn_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad
 xsnp_ring_pb snp_on snd_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsnp_ring_na snp_on snn_on snp_ring VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ on at DC, L 2 for .noise; 43 uA at 3.0 V (gm/ID table, ss -40 C, L 2, ID/W 1.0e-4)
 xsnp_ring_nb snp_ring snd_on VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsnn_ring_pa snn_on snp_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsnn_ring_pb snn_on snd_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsnn_ring_pa snn_on snp_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsnn_ring_pb snn_on snd_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsnn_ring_na snn_on snp_on snn_ring VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsnn_ring_nb snn_ring snd_on VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * The three ring pull-ups differ on purpose (SNP strongest, SND weakest), so
 * an operating point with CLK held high settles in the dump state instead of
 * at a metastable point of the ring, where each driver draws 40 to 70 uA from
 * VONN.
-xsnd_ring_pa snd_on snp_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsnd_ring_pb snd_on snn_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsnd_ring_na snd_on snp_on snd_ring VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsnd_ring_nb snd_ring snn_on VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsnd_ring_pa snd_on snp_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsnd_ring_pb snd_on snn_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsnd_ring_na snd_on snp_on snd_ring VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsnd_ring_nb snd_ring snn_on VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ring writes
 * WRITE sits next to the ring node so that decode changes between windows
