@@ -47,14 +47,16 @@ xsnn_ring_pa snn_on snp_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad
 xsnn_ring_pb snn_on snd_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsnn_ring_na snn_on snp_on snn_ring VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsnn_ring_nb snn_ring snd_on VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* The three ring pull-ups differ on purpose (SNP strongest, SND weakest), so
-* an operating point with CLK held high settles in the dump state instead of
-* at a metastable point of the ring, where each driver draws 40 to 70 uA from
-* VONN.
+* The three ring pull-ups are equal, so a dump switch turns off as fast as an
+* INP or INN switch and the overlaps into and out of dump match. The dump
+* stack is W 0.53 against 0.42 to trim the rest of the on/off asymmetry.
+* Nothing sets the state while CLK is high, and an operating point taken then
+* can land at a metastable point of the ring, where each driver draws about
+* 47 uA from VONN. Every bench takes its operating point with CLK low.
 xsnd_ring_pa snd_on snp_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsnd_ring_pb snd_on snn_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsnd_ring_na snd_on snp_on snd_ring VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsnd_ring_nb snd_ring snn_on VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsnd_ring_na snd_on snp_on snd_ring VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.53 l=2 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xsnd_ring_nb snd_ring snn_on VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.53 l=2 ad=0.154 as=0.154 pd=1.64 ps=1.64
 
 * ring writes
 * WRITE sits next to the ring node so that decode changes between windows
