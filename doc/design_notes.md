@@ -302,3 +302,29 @@ The dump switches are the slow ones. At tt a half cell that leaves dump turns it
 **Noise input counted once.** The noise input of the block deck is a current source from INP to INN, which is a differential current of twice its value, so the first cell current noise read four times too small in power. The transimpedance of the noise input is now halved, and a test holds it.
 
 **A symmetric Hann window.** `np.hanning` is symmetric and leaks a coherent tone into the band at about -121 dB, a floor close to the stretch limit. The THD+N measurement now uses the periodic window, which puts a pure tone below -200 dB.
+
+### Drivers' edge asymmetry
+
+The sink ring of the switch driver now has three equal pull-ups (W 0.5, L 0.5), and its dump stack is W 0.53 against 0.42 for the other two. Before, the dump pull-up was the weakest (W 0.42, L 0.8), so a half cell that left dump turned its dump switch off about 0.5 ns later than one that returned to dump turned its INP or INN switch off. Three changes were measured, each with the model bench (`signoff sim signoff/ibadex.toml model --corner CORNER --samples 0`, run folders `build/sim_a1_CORNER`, `build/sim_sym_fast_hot` and `build/sim_a3_CORNER`) or with the block deck's transient alone. The block-deck runs were scratch copies of `blocks.sp` from `build/sim_a1_CORNER` with the driver swapped and the noise and AC analyses removed, in /tmp and not kept. They give the asymmetry and the edge figures but no THD+N, and they reproduce the bench's asymmetry to four digits for the same driver.
+
+| Driver | Corner | Run | Asymmetry (I_u ns) | Overlap (ns) | THD+N (dB) | CPU (s) |
+|---|---|---|---|---|---|---|
+| before (results above) | tt | bench | -0.185 | 0.99 to 1.78 | -75.99 | 78.8 |
+| 1: equal pull-ups, dump stack W 0.84 | tt | bench | -0.0435 | 1.07 to 1.36 | -88.00 | 96.1 |
+| 1 | slow_hot | bench | -0.0726 | 1.70 to 2.21 | -82.47 | 102.1 |
+| 2: pull-ups W 1, every stack W 0.42 | tt | block deck | +0.0222 | 0.72 to 0.92 | | 45 |
+| equal pull-ups, every stack W 0.42 | tt | block deck | +0.0129 | 1.02 to 1.21 | | 45 |
+| the same | slow_hot | block deck | +0.0271 | 1.62 to 1.98 | | 45 |
+| the same | fast_hot | bench | +0.0041 | 1.04 to 1.35 | -102.85 | 103.2 |
+| 3: equal pull-ups, dump stack W 0.53 | tt | bench | -0.0042 | 1.03 to 1.25 | -99.98 | 93.2 |
+| 3 | slow_cold | bench | -0.0128 | 1.06 to 1.48 | -94.56 | 94.8 |
+| 3 | slow_hot | bench | -0.0003 | 1.64 to 2.04 | -100.43 | 95.6 |
+| 3 | fast_hot | bench | -0.0060 | 1.05 to 1.38 | -99.81 | 118.2 |
+
+The first attempt kept a preference for dump at a held-high clock in the ring's NMOS stacks, with the dump stack twice as wide as the other two. It cut the asymmetry four to five times, but the wide stack still slows the dump node's rise while the written node falls, and the asymmetry stayed negative. With the three stacks equal as well the sign turns over (+0.013 at tt), so the dump stack width is a fine trim, about -0.015 I_u ns for each 0.1 um at tt and -0.024 at slow_hot.
+
+The second attempt doubled the three pull-ups to speed up every turn-off. The overlaps shrank by about 0.3 ns and the common delay grew by the same amount, because the writes now fight a stronger pull-up, but the asymmetry did not fall (+0.022 against +0.013). The overlaps shrink together and their difference does not, so this attempt was dropped.
+
+The third attempt is the equal ring with the dump stack at W 0.53, set from the two trim slopes so that tt and slow_hot land near zero. It meets the -90 dB row at the four corners, and the -100 dB stretch at slow_hot only, within 0.2 dB at tt and fast_hot. Slow_cold is the worst corner at -94.6 dB. Every turn-on still leads its turn-off by 1.03 ns or more (make-before-break), and no NMOS changed its size apart from the dump stack's width, so the header's rules for thick NMOS still hold.
+
+The price is the operating point with CLK held high. Nothing writes the ring then, and with equal pull-ups an operating point can land at the ring's metastable point, where each driver draws about 47 uA from VONN. In scratch operating points of one driver with CLK at VDDD (VONN 3.0 V, VONP 2.0 V), the old driver settled in a valid state at tt, ss and ff for every select input, and dump in all but one. The new one sat at the metastable point for two of the three inputs at tt and for the dump input at ss. Every bench takes its operating point with CLK low (the static fixture's `clk_level` is 0 and the clocked benches start low), where the ring follows POS and NEG, so none of them meets this point.
