@@ -329,6 +329,6 @@ The third attempt is the equal ring with the dump stack at W 0.53, set from the 
 
 The price is the operating point with CLK held high. Nothing writes the ring then, and with equal pull-ups an operating point can land at the ring's metastable point, where each driver draws about 47 uA from VONN. In scratch operating points of one driver with CLK at VDDD (VONN 3.0 V, VONP 2.0 V), the old driver settled in a valid state at tt, ss and ff for every select input, and dump in all but one. The new one sat at the metastable point for two of the three inputs at tt and for the dump input at ss. Every bench takes its operating point with CLK low (the static fixture's `clk_level` is 0 and the clocked benches start low), where the ring follows POS and NEG, so none of them meets this point.
 
-With `--samples 3 -j 1` at slow_cold, the worst corner (`build/sim_a3_slow_cold_s3`), the three mismatch samples gave an asymmetry of -0.011, -0.042 and -0.028 I_u ns and THD+N of -97.0, -87.6 and -90.8 dB (90 to 97 s of CPU each). The budget script on the nominal slow_cold run gives 0.034 I_u ns for -90 dB, so the second sample misses the row, and `signoff/pending` keeps it. The trim puts the nominal asymmetry near zero, but mismatch of the small ring devices moves it by up to 0.03 I_u ns, about as much as the budget. The other corners were not run with samples.
+With `--samples 3 -j 1` at slow_cold, the worst corner (`build/sim_a3_slow_cold_s3`), the three mismatch samples gave an asymmetry of -0.011, -0.042 and -0.028 I_u ns and THD+N of -97.0, -87.6 and -90.8 dB (90 to 97 s of CPU each). The budget script on the nominal slow_cold run gives 0.034 I_u ns for -90 dB, so the second sample misses the row, and `signoff/pending` keeps it. With `--samples 3 -j 2` at slow_hot (`build/sim_a3_slow_hot_s3`) the same three samples gave -0.008, -0.032 and -0.021 I_u ns and -95.8, -89.1 and -92.4 dB (88 to 89 s of CPU each), so the second sample misses there too. The trim puts the nominal asymmetry near zero, but mismatch of the small ring devices moves it by up to 0.03 I_u ns, about as much as the budget. All six samples moved it the negative way, which three samples cannot tell from chance. tt and fast_hot were not run with samples.
 
 The rest of the circuit was checked at this revision with `--samples 0`: the latch bench at tt (TIA release 2.52 mV), the noise bench at tt and slow_cold (4.4383 and 4.0710 uVrms, no nan contributions, every operating point inside its window) and the start-up bench at tt (settling 63.1 us in both runs, gate-bulk at most 4.884 V). The probe and rail checks of `make test` were not stale, so the generated files were left as they were. The conversion bench was not run.
