@@ -128,7 +128,7 @@ The drivers now use L 0.6. With it the noise and latch benches were run at the f
 
 **Weak source pull-down.** With the pull-down at W 4 and VONP at 1.98 V, 16 simultaneous pulls bounced VONP and one source turn-on took 6.7 ns. It is W 6, five times the pull-up.
 
-**Metastable ring.** With symmetric pull-ups the ring's operating point sat at mid-rail and drew 40 to 70 uA a driver from VONN. The three pull-ups now differ, so a ring that is not written settles in dump.
+**Metastable ring.** With symmetric pull-ups the ring's operating point sat at mid-rail and drew 40 to 70 uA a driver from VONN. The three pull-ups were then made unequal, so that a ring that is not written settled in dump, but the weak dump pull-up made the dump switch turn off late and cost THD+N (see Drivers' edge asymmetry). The pull-ups are equal again, and every bench takes its operating point with CLK low, where the ring follows POS and NEG. A ring that powers up with CLK held high can still start at its metastable point until the first low phase writes it.
 
 **Latches undefined at DC.** Written only in a window after the falling edge, the latches had no defined state in an operating point with the clock stopped, and the whole-circuit operating point put every switch gate at its metastable level (source gates at 4.40 V, sink gates at 0.29 V at tt), which made the static benches meaningless. A `.nodeset` from the bench cannot help because ngspice rejects a top-level `.nodeset` on a hierarchical node. The ring is now written for the whole low phase of CLK, so a clock held low sets every gate from POS and NEG. The switches still move on the falling edge, and the ring closes on the rising edge one inverter delay before the selector's new outputs arrive.
 
@@ -286,7 +286,7 @@ The drivers hold the selector's rise and fall skew off the switches, because eve
 
 The -90 dB row takes an asymmetry of at most 0.037 I_u ns at tt and 0.031 I_u ns at slow_hot (the same script on `build/final_slow_hot`), and the -100 dB stretch 0.0095 I_u ns at tt. In time that is 31 to 37 ps between a half cell's turn-on and turn-off delays. The block deck measures -0.185 I_u ns at tt and -0.342 at slow_hot, five to eleven times the budget, and the fit reproduces the measured THD+N within 0.2 dB.
 
-The dump switches are the slow ones. At tt a half cell that leaves dump turns its dump switch off 1.7 to 1.8 ns after its new switch turns on, and one that returns to dump turns its INP or INN switch off 1.1 to 1.3 ns after, on both halves, while every turn-on lands within 0.45 ns of the others. At slow_hot the two overlaps are 2.7 to 2.9 ns and 1.6 to 2.1 ns. At fast_hot the source half switches 1.3 ns after the sink half (the skew in the table), only the sink half keeps the late dump turn-off, and the fitted asymmetry comes out positive. The source gates follow the sink gates, and the sink ring's dump pull-up is its weakest (L 0.8 against 0.5), which was chosen so that a ring that is not written settles in dump. That points to the ring as the place to equalize the turn-off, but no driver change was tried here, so the THD+N row stays in `signoff/pending`.
+The dump switches are the slow ones. At tt a half cell that leaves dump turns its dump switch off 1.7 to 1.8 ns after its new switch turns on, and one that returns to dump turns its INP or INN switch off 1.1 to 1.3 ns after, on both halves, while every turn-on lands within 0.45 ns of the others. At slow_hot the two overlaps are 2.7 to 2.9 ns and 1.6 to 2.1 ns. At fast_hot the source half switches 1.3 ns after the sink half (the skew in the table), only the sink half keeps the late dump turn-off, and the fitted asymmetry comes out positive. The source gates follow the sink gates, and the sink ring's dump pull-up is its weakest (L 0.8 against 0.5), which was chosen so that a ring that is not written settles in dump. That pointed to the ring as the place to equalize the turn-off, which the next section does.
 
 ### Planted fault
 
