@@ -68,10 +68,14 @@ crossed: cosim layout
 	$(SIGNOFF) sim sweeps/crossed.toml powerup latch noise stability headroom --corner $(CROSSED) \
 		--samples 0 -j $(SWEEP_CORES) --out build/crossed
 
-# starting points of the static benches, from their own operating points at
-# slow_cold, from which every corner converges directly; rerun after a netlist change
+# starting points of the static benches and the conversion bench, from their own
+# operating points at slow_cold, from which every corner converges directly; rerun
+# after a netlist change. The conversion bench's select lines are low at its operating
+# point (d_cosim drives them only from the first time point) and high at the end of
+# its run, and a nodeset on them makes the operating point fall back to gmin stepping.
 STABILITY_RUN := build/signoff/ibadex.sim.stability/spec/stability/slow_cold
 NOISE_RUN := build/signoff/ibadex.sim.noise/spec/noise/slow_cold
+CONVERSION_RUN := build/signoff/ibadex.sim.conversion/spec/conversion/slow_cold
 nodesets: cosim layout
 	$(SIGNOFF) sim $(CONFIG) stability --corner slow_cold
 	$(PYTHON) tools/nodesets.py $(STABILITY_RUN)/opstate_dump.ic \
@@ -81,6 +85,10 @@ nodesets: cosim layout
 	$(SIGNOFF) sim $(CONFIG) noise --corner slow_cold
 	$(PYTHON) tools/nodesets.py $(NOISE_RUN)/opstate_dump.ic --out benches/noise_nodesets.inc \
 		--origin "the operating point of the noise bench at slow_cold"
+	$(SIGNOFF) sim $(CONFIG) conversion --corner slow_cold
+	$(PYTHON) tools/nodesets.py $(CONVERSION_RUN)/opstate_end.ic --out build/conversion_nodesets.inc \
+		--origin "the settled end of the conversion bench at slow_cold, code 0, select lines left out"
+	grep -v '^\.nodeset v(\(posa\|nega\|pos\|neg\)[0-9]*)' build/conversion_nodesets.inc > benches/conversion_nodesets.inc
 
 clean: clean-cosim
 	rm -rf build

@@ -3,28 +3,33 @@ IBADEX 33-level ramp through the whole circuit, selector in d_cosim
 .include spice/ibadex.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The run powers up from zero rather than from an operating point: where the operating
-* point needs ngspice's transient fallback, the XSPICE sources lose their first events.
-* Supplies ramp in 10 us and PGOOD rises at 10 us. bias_gen holds its filter shorts for
-* 80 to 130 us after that, so the first measured code is sampled at 150 us. The clock
-* starts nine periods earlier, for the end of reset and a lead-in at -15.
-vvdda vdda_in 0 dc {vdd} pwl(0 0 10u {vdd})
+* The run starts from the operating point with the supplies up and PGOOD high, so
+* the bias filters are already released and power-up is left to its own benches.
+* The nodesets let that operating point converge directly at every corner. The
+* transient fallback would cost the XSPICE sources their first events, so the post
+* script refuses a run whose log shows it.
+.include benches/conversion_nodesets.inc
+
+vvdda vdda_in 0 dc {vdd}
 rvdda vdda_in VDDA 0.5
-vvddd vddd_in 0 dc {vddd} pwl(0 0 10u {vddd})
+vvddd vddd_in 0 dc {vddd}
 rvddd vddd_in VDDD 0.5
 
 * reference and power-good
-vvref vref_in 0 dc 1.2 pwl(0 0 10u 1.2)
+vvref vref_in 0 dc 1.2
 rvref vref_in VREF 1k
-vpgood pgood_in 0 dc {vddd} pwl(0 0 10u 0 10.001u {vddd})
+vpgood pgood_in 0 dc {vddd}
 rpgood pgood_in PGOOD 1k
 
-* bench clock, 3.072 MHz, through a kit clock buffer
-vclk clk_src 0 pulse(0 {vddd} 1.470698125e-04 1n 1n 161.760417n 325.520833n)
+* bench clock, 3.072 MHz, through a kit clock buffer; it stops low after the edge
+* that samples code 0 behind the ramp
+vclk clk_src 0 pulse(0 {vddd} 1.069812500e-06 1n 1n 161.760417n 325.520833n 142)
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 VDDD VDDD CLK sky130_fd_sc_hd__clkbuf_4
 
 * selector, co-simulated in Icarus
+* d_cosim gives its outputs only from the first time point, so the operating point
+* sees every select line low, which the drivers decode as dump like the reset state.
 aclk [CLK] [clk_d] clock_bridge
 .model clock_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 acode [rst_n c5 c4 c3 c2 c1 c0] code_source
@@ -69,7 +74,7 @@ xbufp15 posa15 0 0 VDDD VDDD POS15 sky130_fd_sc_hd__buf_2
 xbufn15 nega15 0 0 VDDD VDDD NEG15 sky130_fd_sc_hd__buf_2
 
 * next stage: 100 pF and 100 kOhm to its own mid-supply
-vload_cm load_cm 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
+vload_cm load_cm 0 dc {vdd/2}
 rloadp OUTP load_cm 100k
 rloadn OUTN load_cm 100k
 cloadp OUTP 0 100p
@@ -86,18 +91,41 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 .control
 set num_threads=1
 
-* XSPICE drops trtol to 1, which triples the time points; the SPICE default is kept instead.
-* Steps may grow to just under half a clock period, which shortens the quiet power-up.
-option trtol=7
-tran 5n 1.931252344e-04 0 160n uic
+* nodes of benches/state_windows.txt, at the operating point and at the end
+set state_nodes = ( vdda xdut.vgp xdut.vcp xdut.vgn xdut.vcn xdut.vonp xdut.vonn xdut.vcm )
+set state_nodes = ( $state_nodes xdut.inp xdut.inn outp outn )
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set state_nodes = ( $state_nodes xdut.xcore.spp{$cell} xdut.xcore.spn{$cell} xdut.xcore.spd{$cell} )
+  set state_nodes = ( $state_nodes xdut.xcore.snp{$cell} xdut.xcore.snn{$cell} xdut.xcore.snd{$cell} )
+end
+save $state_nodes
+
+* XSPICE forces trtol to 1 in every analysis and ignores "option trtol", which nearly
+* doubles the time points; xtrtol keeps the SPICE default. Bypass skips devices whose
+* terminals have not moved beyond the Newton tolerances.
+set xtrtol=7
+option bypass=1
+tran 5n 5.011523437e-05 0 160n
 let vdiff = v(OUTP) - v(OUTN)
 wrdata ramp.txt vdiff
 
 * power over the ramp, both supplies
 let supply_power = -(v(vdda_in) * i(vvdda) + v(vddd_in) * i(vvddd))
-meas tran average_power avg supply_power from=1.500000000e-04 to=1.931152344e-04
+meas tran average_power avg supply_power from=4.000000000e-06 to=4.711523437e-05
 let power_mw = 1e3 * average_power
 echo "power_mw = $&power_mw"
+
+* start and settled end, both in dump; the end is also the start of the next nodeset file
+echo "state dump" > state_start.txt
+echo "state dump" > state_end.txt
+foreach node $state_nodes
+  let node_wave = v($node)
+  let node_start = node_wave[0]
+  let node_end = node_wave[length(node_wave) - 1]
+  echo "$node = $&node_start" >> state_start.txt
+  echo "$node = $&node_end" >> state_end.txt
+end
+wrnodev opstate_end.ic
 .endc
 
 * every res_xhigh_po net stays between the rails over the whole run

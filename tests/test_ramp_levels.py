@@ -183,3 +183,27 @@ def test_flat_output_is_refused(tmp_path):
     np.savetxt(path, np.column_stack([time, np.zeros_like(time)]))
     with pytest.raises(ValueError):
         ramp_levels.main([str(path), "--start", str(START), "--period", str(PERIOD)])
+
+
+def test_log_of_a_direct_operating_point_passes(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+                   "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    code, figures = run(staircase(tmp_path, taus=(1e-9,)), capsys, "--log", str(log))
+    assert code == 0
+    assert int(figures["levels_ok"]) == 33
+
+
+def test_transient_fallback_or_missing_log_is_refused(tmp_path):
+    wave = staircase(tmp_path, taus=(1e-9,))
+    fallback = tmp_path / "fallback.txt"
+    fallback.write_text("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+                        "Warning: source stepping failed\nNote: Transient op started\n")
+    empty = tmp_path / "empty.txt"
+    empty.write_text("Circuit: ramp\n")
+    script = os.path.join(os.path.dirname(__file__), "..", "tools", "ramp_levels.py")
+    for log in (fallback, empty, tmp_path / "missing.txt"):
+        done = subprocess.run([sys.executable, script, wave, "--start", str(START), "--period", str(PERIOD),
+                               "--log", str(log)], capture_output=True, text=True)
+        assert done.returncode != 0
+        assert "levels_ok" not in done.stdout

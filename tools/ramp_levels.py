@@ -8,6 +8,10 @@ import numpy as np
 
 LSB_TOLERANCE = 0.25
 
+# ngspice's notes: one for every analysis, one where the operating point fell back to a transient
+ANALYSIS = "doing analysis at temp"
+FALLBACK = "transient op started"
+
 
 def read_wave(path):
     """Time and differential output from a two-column wrdata file."""
@@ -23,6 +27,17 @@ def read_wave(path):
     if np.any(np.diff(time) < 0):
         raise ValueError(f"{path}: time runs backwards")
     return time, volts
+
+
+def check_log(path):
+    """Refuse a run whose operating point came from the transient fallback: XSPICE sources lose their first
+    events there, so the selector is never reset and the ramp means nothing."""
+    with open(path, errors="replace") as handle:
+        text = handle.read().lower()
+    if ANALYSIS not in text:
+        raise ValueError(f"{path}: no analysis in the log")
+    if FALLBACK in text:
+        raise ValueError(f"{path}: the operating point fell back to a transient one")
 
 
 def window_mean(time, volts, start, stop):
@@ -100,7 +115,10 @@ def main(argv=None):
                         help="change between the last two averages, in volts, below which a level counts as settled")
     parser.add_argument("--max-ratio", type=float, default=0.8,
                         help="largest ratio of successive changes that is still extrapolated")
+    parser.add_argument("--log", help="ngspice log of the run, refused if its operating point was not solved directly")
     args = parser.parse_args(argv)
+    if args.log:
+        check_log(args.log)
     codes = list(range(args.first, args.last + 1))
     time, volts = read_wave(args.wave)
     values, raw, good = levels(time, volts, args.start, args.period, args.clocks_per_code, codes,
