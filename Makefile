@@ -72,7 +72,8 @@ crossed: cosim layout
 # operating points at slow_cold, from which every corner converges directly; rerun
 # after a netlist change. The conversion bench's select lines are low at its operating
 # point (d_cosim drives them only from the first time point) and high at the end of
-# its run, and a nodeset on them makes the operating point fall back to gmin stepping.
+# its run. Nodesets on them and on the drivers' inverted inputs send its operating
+# point into gmin stepping, which at the hot corners ends in the false bias state.
 STABILITY_RUN := build/signoff/ibadex.sim.stability/spec/stability/slow_cold
 NOISE_RUN := build/signoff/ibadex.sim.noise/spec/noise/slow_cold
 CONVERSION_RUN := build/signoff/ibadex.sim.conversion/spec/conversion/slow_cold
@@ -87,8 +88,9 @@ nodesets: cosim layout
 		--origin "the operating point of the noise bench at slow_cold"
 	$(SIGNOFF) sim $(CONFIG) conversion --corner slow_cold
 	$(PYTHON) tools/nodesets.py $(CONVERSION_RUN)/opstate_end.ic --out build/conversion_nodesets.inc \
-		--origin "the settled end of the conversion bench at slow_cold, code 0, select lines left out"
-	grep -v '^\.nodeset v(\(posa\|nega\|pos\|neg\)[0-9]*)' build/conversion_nodesets.inc > benches/conversion_nodesets.inc
+		--origin "the settled end of the conversion bench at slow_cold, code 0, select inputs left out"
+	grep -v -e '^\.nodeset v(\(posa\|nega\|pos\|neg\)[0-9]*)' -e '^\.nodeset v(xdut\.xcore\.xdrv[0-9]*\.\(posb\|negb\))' \
+		build/conversion_nodesets.inc > benches/conversion_nodesets.inc
 
 clean: clean-cosim
 	rm -rf build

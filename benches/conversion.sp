@@ -101,10 +101,14 @@ end
 save $state_nodes
 
 * XSPICE forces trtol to 1 in every analysis and ignores "option trtol", which nearly
-* doubles the time points; xtrtol keeps the SPICE default. Bypass skips devices whose
-* terminals have not moved beyond the Newton tolerances.
+* doubles the time points; xtrtol keeps the SPICE default.
 set xtrtol=7
-option bypass=1
+
+* The trapezoidal rule is used here, not the project's Gear: Gear guards power-up runs
+* against res_xhigh_po's false branch, and this run starts powered up. It needs a quarter
+* fewer Newton iterations for the same levels. Bypass skips devices whose terminals
+* have not moved beyond the Newton tolerances.
+option method=trap bypass=1
 tran 5n 5.011523437e-05 0 160n
 let vdiff = v(OUTP) - v(OUTN)
 wrdata ramp.txt vdiff

@@ -117,6 +117,9 @@ def test_conversion_starts_from_its_operating_point():
         line = re.search(rf"^{source} .*$", deck, re.M).group(0)
         assert "pwl" not in line.lower() and " dc " in line
     assert re.search(r"^vpgood \S+ 0 dc \{vddd\}$", deck, re.M)
+    # XSPICE overrides "option trtol" with 1; only xtrtol reaches the analysis
+    assert re.search(r"^set xtrtol=7$", deck, re.M)
+    assert not re.search(r"^\.?option.*\btrtol", deck, re.M | re.I)
 
 
 def test_startup_codes_follow_the_clock():
