@@ -156,3 +156,46 @@ Every power-up came up right with the start-up pairs skewed 4 sigma either way, 
 **Gate-bulk probe ran before the transient.** The generated gate-bulk probe of the start-up bench carries its own `.control` block, and included above the bench's block it ran first, on no data. It is now included after the bench's block and selects the transient plot.
 
 **First time point after a `uic` start.** The settling script refused the start-up waveform because ngspice's first point after a `uic` start lies 0.1 ns in, not at 0. It now accepts a first point within the first microsecond and still refuses a waveform that starts later.
+
+## Conversion bench run time
+
+The conversion bench used to power up from zero (150 us) and then play 141 clocks. At tt it took 2,145 s of CPU (`signoff sim signoff/ibadex.toml conversion --corner tt`, one other run beside it on the machine). A copy of that run folder stopped at 150 us took 226 s, so the power-up cost about a tenth and the clocks the rest, about 13.6 s a clock. Each clock had about 175 accepted time points, 80 of them around each clock edge, and the run needed 4.6 Newton iterations a point at about 13 ms an iteration, nearly all of it device evaluation.
+
+Most of that was a setting that never took effect. In any analysis with XSPICE devices ngspice forces trtol to 1 ("Reducing trtol to 1 for xspice 'A' devices" in every log) and ignores `option trtol`, so the deck's `option trtol=7` did nothing and the bench ran at trtol 1. Only `set xtrtol=7` reaches the analysis. In a 15-clock hand run it halved the time points (1,309 against 2,501), and the clock-period averages moved by at most 0.015 LSB during the 15-code lead-in step and 0.001 LSB after it.
+
+The bench now works as follows:
+
+- The run starts from the operating point with the supplies up and PGOOD high, so the filters are released and fully settled. Power-up is judged by the startup, powerup and matching benches.
+- The operating point starts from `benches/conversion_nodesets.inc`, made by `make nodesets` from the settled end of the bench's own run at slow_cold. After the ramp one clock edge samples code 0, the clock stops low and the run goes on for 3 us, so its last point is the dump state of the start.
+- The post script checks the bias lines, outputs and all 96 switch gates against `benches/state_windows.txt` at the first and the last point (dump in both), and `tools/ramp_levels.py --log` refuses a run whose operating point came from the transient fallback.
+- Reset is held until the first clock edge at 1.07 us, the lead-in code -15 takes 8 clocks and the first measured code is sampled at 4 us. The levels, clocks per code and windows are unchanged.
+- The deck sets `xtrtol=7`, uses the trapezoidal rule instead of the project's Gear integration, and turns on device bypass. Gear guards power-up runs against the false branch of res_xhigh_po, and this run no longer powers up; the rail check still covers every res_xhigh_po net.
+
+Runs at tt, each beside one other run. The old bench and the row marked went through `signoff sim`, the others are hand runs of one run folder of the new bench:
+
+| Run at tt | Newton iterations | CPU | Worst INL (LSB) | Full scale (V) | Power (mW) |
+|---|---|---|---|---|---|
+| old bench: power-up from zero, Gear, trtol 1 (`signoff sim`) | | 2,145 s | 0.0035 | 2.00047 | 3.2542 |
+| operating point, Gear, xtrtol 7 | 64,696 | 1,032 s | 0.0036 | 2.00079 | 3.2545 |
+| the same with bypass (through `signoff sim`) | | 897 s | 0.0070 | 2.00142 | 3.2546 |
+| operating point, trapezoidal, xtrtol 7 | 47,869 | 847 s | 0.0037 | 2.00082 | 3.2538 |
+| the same with bypass | 47,963 | 726 s | 0.0038 | 2.00109 | 3.2536 |
+
+CPU times on this machine vary by about 15 % with its load, so the iteration counts are the firmer comparison. Starting from the operating point alone, with the old solver settings, raised full scale at slow_cold by 0.4 mV (1.9992 V in the last sign-off run, 1.99964 V here), most likely because the filters no longer hold the error they froze at their release (up to 0.7 mV on the lines, see Hold-off against line settling). Bypass adds another 0.3 to 0.6 mV, well inside the Newton tolerance on a 2 V output.
+
+The final bench at the four corners (`signoff sim signoff/ibadex.toml conversion --corner CORNER`, two runs at a time, extracted array and schematic blocks):
+
+| Corner | CPU | Levels | Worst INL (LSB) | Full scale (V) | Power (mW) |
+|---|---|---|---|---|---|
+| tt | 790 s | 33 | 0.0050 | 2.00114 | 3.2536 |
+| slow_cold | 816 s | 33 | 0.0050 | 2.00003 | 2.6858 |
+| slow_hot | 681 s | 33 | 0.0069 | 1.99965 | 2.5227 |
+| fast_hot | 789 s | 33 | 0.0050 | 2.00255 | 4.0926 |
+
+Every operating point converged without stepping, in 18 to 23 Newton iterations, and every state check passed. The time-out is 30 minutes.
+
+### Failures met
+
+**Select lines low at the operating point.** d_cosim gives its outputs only from the first time point, so the operating point sees every select line low, which the drivers decode as dump like the selector's reset. The first nodesets came from the end of the run, where the lines are high, and with them the operating point at tt needed about 40 s of gmin stepping. Without the select lines' nodesets tt and slow_cold converged directly, but those of the drivers' inverted inputs (posb, negb), also the wrong way round, still sent slow_hot and fast_hot into gmin stepping, which ended in the false bias state (VONP 4.16 V, VONN 0.08 V, both outputs near 0.25 V at slow_hot). The state check refused both runs. `make nodesets` now leaves out both groups.
+
+**Writing the operating point from inside the run.** A `stop after 1` breakpoint with `wrnodev` and `resume` would have written the operating point itself, but in a small deck the resumed run lost the reset that d_source gives at time zero, and the co-simulated selector came out unknown. The bench takes its nodesets from the end of the run instead.
