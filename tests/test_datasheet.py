@@ -99,3 +99,11 @@ def test_columns_reject_short_and_undefined_lines(tmp_path):
     path.write_text("")
     with pytest.raises(ValueError):
         datasheet.read_columns(path)
+
+
+def test_pending_reasons_of_this_configuration_only(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\nibadex:spec:thdn    best figure -84.5 dB\nother:spec:thdn   not ours\n"
+                       "ibadex:spec:noise_x  two  words\nmodel    a key without a colon\n")
+    reasons = datasheet.read_pending(pending, "ibadex")
+    assert reasons == {"thdn": "best figure -84.5 dB", "noise_x": "two  words"}

@@ -16,9 +16,9 @@ SOURCES = {
     "flow": "routed selector",
 }
 NETLISTS = {
-    "layout": "extracted array",
-    "schematic": "schematic",
-    "configured": "extracted array",
+    "layout": "transistors, extracted array",
+    "schematic": "transistors, extracted array",
+    "configured": "transistors, extracted array",
 }
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 RAMP_LINE = re.compile(r"^code\s+(?P<code>[+-]?\d+):\s+(?P<volts>[+-]?[\d.]+) V, lag [+-]?[\d.]+ LSB, "
@@ -92,9 +92,7 @@ def source(figure, values):
 def number(value):
     if value is None:
         return ""
-    if value == 0 or 1e-3 <= abs(value) < 1e5:
-        return f"{value:.4g}"
-    return f"{value:.3e}"
+    return f"{value:.4g}"
 
 
 def rows_table(rows, values, table):
@@ -121,6 +119,17 @@ def rows_table(rows, values, table):
 def unmet(table):
     """About texts of the rows that are neither met nor a met stretch row."""
     return [about for about, row in table.items() if not row["Status"].startswith("met")]
+
+
+def read_pending(path, config_name):
+    """{row: reason} of the pending list's rows of this configuration's spec check."""
+    reasons = {}
+    prefix = f"{config_name}:spec:"
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(prefix):
+            key, _, reason = line.partition(" ")
+            reasons[key[len(prefix):]] = reason.strip()
+    return reasons
 
 
 def read_ramp(path):
@@ -224,6 +233,7 @@ def main(argv=None):
     parser.add_argument("--run-name", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--plots", help="folder for the curves; none are drawn without it")
+    parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
 
     spec = Path(args.run) / "spec"
@@ -231,7 +241,11 @@ def main(argv=None):
     values = read_values(spec / "values.csv")
     table = read_table(spec / "table.md")
     open_rows = unmet(table)
-    unmet_text = "\n".join(f"- {about}: {table[about]['Status']}" for about in open_rows) or "Every row is met."
+    names = {about: name for name, about, _, _ in rows}
+    reasons = read_pending(args.pending, Path(args.config).stem)
+    unmet_text = "\n".join(f"- {about}: {table[about]['Status']}."
+                            + (f" Open item: {reasons[names[about]]}." if names.get(about) in reasons else "")
+                            for about in open_rows) or "Every row is met."
     text = Path(args.template).read_text()
     for key, value in (("{run}", args.run_name), ("{rows}", rows_table(rows, values, table)),
                        ("{unmet}", unmet_text)):
