@@ -38,57 +38,67 @@ A code sampled on a rising CLK edge reaches the switches on the following fallin
 
 ## Results
 
-All figures come from one full sign-off run (`.ci/run` on a clean clone of this revision, which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`). The 16-cell array is simulated from its Magic extraction (capacitance only) in every bench; bias_gen, the switch drivers and the TIA are schematics. signoff labels a figure "schematic" while any block of its bench is one. The model does not exist yet, so every figure is from the transistors. The worst corner is given, with the corner that set it.
+All figures come from one full sign-off run, `.ci/run` on a clean clone of revision 477a4b9 on 2026-12-20, which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`. The 16-cell array is simulated from its Magic extraction (capacitance only) in every transistor bench; bias_gen, the switch drivers and the TIA are schematics, and signoff labels a figure "schematic" while any block of its bench is one. THD+N and the noise agreement come from the model, whose parameters come from block simulations at the same corner. The worst corner is given, with the corner that set it. `doc/datasheet.md` has every row with its minimum, typical and maximum from the same run.
 
-| Row | Limit | Result | Bench, corner | Netlist | Status |
+| Row | Limit | Result | Bench, corner | Source | Status |
 |---|---|---|---|---|---|
-| Zero-code noise, 20 Hz to 20 kHz | at most 11 uVrms (stretch 7) | 5.41 uVrms (4.07 to 5.41) | noise, slow_hot | extracted array | met |
-| Ramp levels within 0.25 LSB | 33 | 33 at every corner, worst INL 0.0089 LSB | conversion, slow_hot | extracted array | met |
-| Full scale, untrimmed | 1.96 to 2.04 V | 1.9990 to 2.0019 V | conversion, slow_hot | extracted array | met |
-| Power at 5.0 V, 27 C | at most 8 mW | 3.25 mW | conversion, tt | extracted array | met |
-| Unit-current sigma, mean of 10 samples | at most 0.5 % | 0.216 % (0.17 to 0.28 % a sample) | matching, tt | extracted array | met |
-| Unit output step, every sample (own row) | 122.5 to 127.5 mV | 124.26 to 125.46 mV | matching, tt | extracted array | met |
-| TIA differential phase margin, 100 pF | at least 55 deg | 69.5 deg | stability, fast_hot | extracted array | met |
-| TIA common-mode phase margin | at least 45 deg | 75.8 deg | stability, fast_hot | extracted array | met |
-| Smallest bias_gen loop margin | at least 45 deg | 77.3 deg (V-to-I loop) | stability, slow_hot | extracted array | met |
-| Start-up settling, PGOOD at 60 us | at most 200 us | 81.3 us | startup, slow_cold | extracted array | met |
-| Start-up settling, PGOOD at 10 us (own row) | at most 200 us | 81.3 us | startup, slow_cold | extracted array | met |
-| Largest gate-bulk voltage | at most 5.5 V | 5.09 V | startup, fast_hot | extracted array | met |
-| Power-up, start-up pairs skewed 4 sigma either way (own row) | right | right in 4 of 4 (full scale 1.9991 to 2.0023 V) | powerup, slow_cold and fast_hot | extracted array | met |
-| TIA release from outputs at VDDA (own row) | at most 100 mV from VCM after 29 us | 10.6 mV | latch, slow_hot | extracted array | met |
-| Cell V_DS margin, R_deg at silicon value (own row) | at least 0 V | 0.216 V | headroom, slow_cold | extracted array, R_deg lengthened | met |
+| Zero-code noise, 20 Hz to 20 kHz | at most 11 uVrms (stretch 7) | 5.41 uVrms (4.07 to 5.41) | noise, slow_hot | transistors | met |
+| Ramp levels within 0.25 LSB | 33 | 33 at every corner, worst INL 0.0090 LSB | conversion, slow_hot | transistors | met |
+| Full scale, untrimmed | 1.96 to 2.04 V | 1.9995 to 2.0027 V | conversion, fast_hot | transistors | met |
+| Power at 5.0 V, 27 C | at most 8 mW | 3.25 mW | conversion, tt | transistors | met |
+| Unit-current sigma, mean of 10 samples | at most 0.5 % | 0.216 % | matching, tt | transistors | met |
+| Unit output step, every sample (own row) | 122.5 to 127.5 mV | 124.26 to 125.46 mV | matching, tt | transistors | met |
+| TIA differential phase margin, 100 pF | at least 55 deg | 69.5 deg | stability, fast_hot | transistors | met |
+| TIA common-mode phase margin | at least 45 deg | 75.8 deg | stability, fast_hot | transistors | met |
+| Smallest bias_gen loop margin | at least 45 deg | 77.3 deg (V-to-I loop) | stability, slow_hot | transistors | met |
+| Start-up settling, PGOOD at 60 us | at most 200 us | 81.3 us | startup, slow_cold | transistors | met |
+| Start-up settling, PGOOD at 10 us (own row) | at most 200 us | 81.3 us | startup, slow_cold | transistors | met |
+| Largest gate-bulk voltage | at most 5.5 V | 5.09 V | startup, fast_hot | transistors | met |
+| Power-up, start-up pairs skewed 4 sigma either way (own row) | right | right in 4 of 4 (full scale 1.9991 to 2.0023 V) | powerup, slow_cold and fast_hot | transistors | met |
+| TIA release from outputs at VDDA (own row) | at most 100 mV from VCM after 29 us | 10.6 mV | latch, slow_hot | transistors | met |
+| Cell V_DS margin, R_deg at silicon value (own row) | at least 0 V | 0.216 V | headroom, slow_cold | transistors, R_deg lengthened | met |
+| THD+N, 1 kHz at -1 dBFS, three samples a corner | at most -90 dB (stretch -100) | -84.5 dB worst (-94.6 to -100.4 dB without mismatch) | model, fast_hot sample 1 | model | open (`signoff/pending`) |
+| Model zero-code noise against the transistors | at most 1 dB | 0.0001 dB | model, every corner | model | met |
+| Selector against the model's vectors | 0 mismatches, at least 10,000 cycles | 0 of 13,770 | selector | RTL in Icarus | met |
+| Unknown selector outputs after reset | 0 | 0 | selector | RTL in Icarus | met |
+| Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 92.57 ns setup, 0.106 ns hold | flow | routed selector | met |
+| Routing, DRC and antenna violations | 0 | 0 (area 3,806 um^2) | flow | routed selector | met |
 | Extracted capacitance of the seven buses (array's own row) | at most 680 fF | 665.16 fF | wiring | extracted array | met |
-| THD+N, model noise agreement, selector bench, flow | | not built | | | open (`signoff/pending`) |
 
 Per corner, from the same run:
 
-| Corner | Noise (uVrms) | Levels | Full scale (V) | Worst INL (LSB) | Power (mW) | PM / CM PM / bias PM (deg) | Settling (us) | Gate-bulk (V) | TIA release (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.44 | 33 | 2.0005 | 0.0035 | 3.25 | 76.1 / 78.7 / 83.8 | 63.1 | 4.88 | 2.5 |
-| slow_cold | 4.07 | 33 | 1.9992 | 0.0062 | | 82.4 / 81.0 / 86.6 | 81.3 | 4.46 | 5.5 |
-| slow_hot | 5.41 | 33 | 1.9990 | 0.0089 | | 75.0 / 78.7 / 77.3 | 79.6 | 4.42 | 10.6 |
-| fast_hot | 4.84 | 33 | 2.0019 | 0.0036 | | 69.5 / 75.8 / 78.1 | 48.1 | 5.09 | 4.2 |
+| Corner | Noise (uVrms) | Levels | Full scale (V) | Worst INL (LSB) | Power (mW) | PM / CM PM / bias PM (deg) | Settling (us) | Gate-bulk (V) | TIA release (mV) | THD+N, nominal (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.44 | 33 | 2.0010 | 0.0029 | 3.25 | 76.1 / 78.7 / 83.8 | 63.1 | 4.88 | 2.5 | -100.0 |
+| slow_cold | 4.07 | 33 | 1.9998 | 0.0023 | | 82.4 / 81.0 / 86.6 | 81.3 | 4.46 | 5.5 | -94.6 |
+| slow_hot | 5.41 | 33 | 1.9995 | 0.0090 | | 75.0 / 78.7 / 77.3 | 79.6 | 4.42 | 10.6 | -100.4 |
+| fast_hot | 4.84 | 33 | 2.0027 | 0.0038 | | 69.5 / 75.8 / 78.1 | 48.1 | 5.09 | 4.2 | -99.8 |
 
-The noise bench prints the five largest contributors. At every corner they are the TIA's first-stage loads, its input pair and the feedback resistor units, and no device reads a negative or undefined contribution. ngspice makes no thermal noise for res_xhigh_po, so the cells' degeneration resistors are missing from these figures, but at code 0 no cell reaches the virtual grounds. Every static bench converges directly from its nodesets and checks its bias lines, virtual grounds, outputs and every switch gate against `benches/state_windows.txt`. Every bench that powers up fails when a net on a res_xhigh_po leaves the rails by 0.5 V. Start-up settles more slowly than in the first circuit (about 17 us at tt then) because the lines now settle through the replicas alone, but the shorts open only after they have.
+THD+N misses -90 dB in 6 of the 12 mismatch samples (-84.5 to -97.0 dB). The cause is the switch drivers' edge asymmetry, which the model shows must stay within about 0.03 I_u ns: the drivers now meet it at every corner without mismatch, but mismatch moves it to as far as -0.074 I_u ns. `doc/design_notes.md` has the budget and the three driver attempts.
 
-Outside CI, the crossed corners met every row of the benches run there (noise at ff, -40 C, 5.5 V only after the switch drivers' write stacks went from L 0.5 to L 0.6, because the kit's thermal noise of the fully-on device read nan there), and the power-up sweep brought every sample up right but was voided six times by a one-point numerical excursion under the trapezoidal rule. Both stand in `signoff/pending`, and `doc/design_notes.md` has the figures.
+The noise bench prints the five largest contributors. At every corner they are the TIA's first-stage loads, its input pair and the feedback resistor units, and no device reads a negative or undefined contribution. ngspice makes no thermal noise for res_xhigh_po, so the cells' degeneration resistors are missing from these figures, but at code 0 no cell reaches the virtual grounds; the model adds 4kT/R for every such resistor in its block decks. Every static bench converges directly from its nodesets and checks its bias lines, virtual grounds, outputs and every switch gate against `benches/state_windows.txt`, and the conversion bench does the same at its first and last point. Every bench that powers up fails when a net on a res_xhigh_po leaves the rails by 0.5 V.
+
+Outside CI, the crossed corners met every row of the benches run there (noise at ff, -40 C, 5.5 V only after the switch drivers' write stacks went from L 0.5 to L 0.6, because the kit's thermal noise of the fully-on device read nan there). The power-up sweep under Gear integration brought every one of the 157 runs that finished up right, but four were voided by one-point excursions of the res_xhigh_po model and three stopped with "timestep too small", so it counts 153 of 160. Both were run before the last driver changes, and the sweep stands in `signoff/pending`.
 
 ### CPU time
 
-Each ngspice run uses one thread. These are the wall times of the runs in the same sign-off run, with eight runs sharing eight cores, so they stand for the CPU time of each run.
+Each ngspice run uses one thread. These are the wall times of the runs in the same sign-off run, with eight runs sharing eight cores and for its first 30 minutes two more runs of another job beside them, so they are somewhat longer than the CPU time of each run. The model bench prints its own CPU time.
 
 | Bench | Planned | Measured per run |
 |---|---|---|
-| noise | 2 min | 0.4 to 0.5 min |
-| conversion (whole circuit, 150 us power-up and 141 clocks) | 15 min | 36.2 to 41.4 min |
-| matching (one sample) | 2 min | 3.5 to 4.5 min |
-| stability (16 loop-gain sweeps) | 3 min | 1.1 min |
-| startup (with the final operating point's second process) | 4 min | 7.3 to 9.9 min |
-| powerup | | 1.6 to 2.0 min |
-| latch | | 1.8 to 2.8 min |
-| headroom | | 2.0 min |
+| noise | 2 min | 0.8 to 0.9 min |
+| conversion (from the operating point, 141 clocks) | 15 min | 17.7 to 19.9 min (11.3 to 13.6 min of CPU with one other run beside it) |
+| matching (one sample) | 2 min | 6.0 to 8.6 min |
+| stability (16 loop-gain sweeps) | 3 min | 1.5 to 1.8 min |
+| startup (with the final operating point's second process) | 4 min | 9.8 to 12.1 min |
+| powerup | | 2.5 to 3.2 min |
+| latch | | 2.8 to 5.0 min |
+| headroom | | 2.8 min |
+| model (four decks and the model) | 2 min | 1.5 to 3.2 min (74 to 105 s of CPU) |
+| selector | 10 min with the flow | under 1 s |
+| flow (two threads) | | 9.6 min |
 
-The whole `.ci/run` took 44 minutes (2,654 s) on 8 cores, against an aim of 30. It was not timed on two cores: the runs above add up to about 265 CPU minutes, so two cores would need about 130 minutes, over the 85-minute aim and the 120-minute limit of a CI run. Conversion is the largest share, about 5 s of CPU a clock on a loaded machine, and it runs over its plan of 15 minutes.
+The whole `.ci/run` took 47 minutes (2,814 s) on 8 cores, against an aim of 30, with the other job's two runs beside it for part of the time. It was not timed on two cores: the runs above add up to about 290 minutes of wall time at about 1.25 runs a core, about 240 CPU minutes, so two cores would need about two hours, over the 85-minute aim. Matching and start-up now take the largest share after conversion.
 
 ## What you need
 
@@ -106,7 +116,7 @@ Both commands do their own set-up (the Python packages, the selector's co-simula
 | `make ramp` | the main job: plays the 33-level ramp through the whole circuit at the typical corner and prints each level, its error in LSB, the full scale and the power |
 | `make test` | the tests of the measurement scripts and generators, and a check that the generated bench files are current |
 
-`make selector` runs the selector's testbench and reset test in Icarus, `make flow` takes the selector through the OpenROAD flow on sky130hd, `make signoff` runs the whole sign-off of `signoff/ibadex.toml`, `make headroom` the cell headroom check at slow_cold with R_deg at its silicon value, and `make tables` regenerates the gm/ID and delay tables in `doc/tables/`. `make layout` draws the array into `build/layout/` and `make layout-png` renders `doc/dac_array.png`. After a change to any netlist, `make nodesets` renews the starting points of the static benches and of the conversion bench, `make probe` the start-up bench's gate-bulk probe and `make rails` the power-up benches' rail check; `make test` fails while the probe or the rail check is stale, and stale nodesets show as operating points that need gmin stepping in the static benches' logs.
+`make selector` runs the selector's testbench and reset test in Icarus, `make flow` takes the selector through the OpenROAD flow on sky130hd, `make signoff` runs the whole sign-off of `signoff/ibadex.toml`, `make headroom` the cell headroom check at slow_cold with R_deg at its silicon value, and `make tables` regenerates the gm/ID and delay tables in `doc/tables/`. `make datasheet DATASHEET_RUN="..."` rewrites `doc/datasheet.md` and its curves from the sign-off run in `build/signoff/ibadex`, naming the run as given. `make layout` draws the array into `build/layout/` and `make layout-png` renders `doc/dac_array.png`. After a change to any netlist, `make nodesets` renews the starting points of the static benches and of the conversion bench, `make probe` the start-up bench's gate-bulk probe and `make rails` the power-up benches' rail check; `make test` fails while the probe or the rail check is stale, and stale nodesets show as operating points that need gmin stepping in the static benches' logs.
 
 Two sweeps run outside CI, each with its own configuration in `sweeps/`. `make powerup-sweep` powers up 40 mismatch samples at each corner, prints how many came up right and fails on any miss. `make crossed` runs the short benches at four crossed corners (slow and cold at 5.5 V, fast and hot at 4.5 V, and transistors against passives both ways). Both take `SWEEP_CORES` (6 by default), one ngspice thread a run.
 
@@ -125,4 +135,4 @@ Two sweeps run outside CI, each with its own configuration in `sweeps/`. `make p
 | `signoff/` | the sign-off configurations (the whole IP, and the drawn array alone), the locked limits and the pending list |
 | `layout/` | the Magic script that generates the array's kit devices, and the layout make targets |
 | `sweeps/` | configurations of the sweeps outside CI |
-| `doc/` | design notes, bench, stability and layout notes, the design review table, the sizing tables and a picture of the array |
+| `doc/` | the datasheet and its template and curves, design notes, bench, stability and layout notes, the design review table, the sizing tables and a picture of the array |
