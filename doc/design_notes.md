@@ -336,6 +336,8 @@ With `--samples 3 -j 1` at slow_cold, the worst corner (`build/sim_a3_slow_cold_
 
 The rest of the circuit was checked at this revision with `--samples 0`: the latch bench at tt (TIA release 2.52 mV), the noise bench at tt and slow_cold (4.4383 and 4.0710 uVrms, no nan contributions, every operating point inside its window) and the start-up bench at tt (settling 63.1 us in both runs, gate-bulk at most 4.884 V). The probe and rail checks of `make test` were not stale, so the generated files were left as they were. The conversion bench was not run.
 
+In the sign-off run of revision 477a4b9 (`.ci/run`, three samples a corner) the model gave -84.5 to -97.0 dB over the 12 samples, and 6 of them missed -90 dB: tt -96.5, -89.3 and -92.9, slow_cold -97.0, -87.6 and -90.8, slow_hot -95.8, -89.1 and -92.4, fast_hot -84.5, -89.3 and -87.3 dB. Every sample moved the asymmetry the negative way, from -0.008 to -0.074 I_u ns, with fast_hot the widest. Twelve samples all on one side suggest a systematic shift under mismatch rather than spread about the trim, for example the slowest of several turn-off paths setting the edge, but that was not followed up. The THD+N row stays in `signoff/pending` with its best figure.
+
 ## Conversion bench run time
 
 The conversion bench used to power up from zero (150 us) and then play 141 clocks. At tt it took 2,145 s of CPU (`signoff sim signoff/ibadex.toml conversion --corner tt`, one other run beside it on the machine). A copy of that run folder stopped at 150 us took 226 s, so the power-up cost about a tenth and the clocks the rest, about 13.6 s a clock. Each clock had about 175 accepted time points, 80 of them around each clock edge, and the run needed 4.6 Newton iterations a point at about 13 ms an iteration, nearly all of it device evaluation.
