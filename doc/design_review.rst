@@ -30,7 +30,7 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
    * - 3
      - A 400 us start-up run with the clock running cost about 14 minutes, and CI did not fit on two cores.
      - high on 2 cores
-     - The clock stops once +16 is registered and restarts for a 16-clock burst at 210 us; each bench sets ``minutes``; the planted faults, not built yet, are to be aimed at the short benches.
+     - The clock stops once +16 is registered and restarts for a 16-clock burst at 210 us; each bench sets ``minutes``; the planted faults are aimed at the short benches (power-up, model, selector).
      - the CPU time of each bench, recorded in the README
    * - 4
      - ngspice drops res_xhigh_po's temperature coefficient, so at -40 C the degeneration drop is 18 % larger on silicon than in any bench.
@@ -51,7 +51,7 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
      - res_xhigh_po makes no thermal noise in ``.noise``, so a model fed by it would be 0.7 dB optimistic.
      - medium
      - The model adds 4kT/R where a lone kit resistor reads less than half of it.
-     - the model bench, not built yet (pending)
+     - ``model``, whose lone-resistor deck finds res_xhigh_po at under 0.2 % of 4kT/R at every corner
    * - 8
      - A fully-on nfet_g5v0d10v5 in triode reads negative or undefined noise, which would lower the noise figure unseen.
      - medium

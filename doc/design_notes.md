@@ -160,7 +160,7 @@ The drivers now use L 0.6. With it the noise and latch benches were run at the f
 
 **`altermod` takes one parameter at a time.** With three parameters on one line ngspice changed none of them and said nothing, so the start-up bench's final operating point at fast_hot still dumped every cell and read 0 V. Each parameter now has its own line.
 
-**Matching samples with a broken bias.** The matching bench first took 17 operating points per sample; with mismatch some of them met a numeric overflow in the res_xhigh_po body expression during gmin stepping ("out of range for ^"), which voids the run, and one (sample 7) settled into a wrong state. Powering up from zero instead removed the overflow, but in 4 of 10 samples at tt bias_gen came up wrong: in sample 8, 20 us into the run, VONP sat at 4 mV, VONN at 2.0 V, VGN at 4.07 V and VCP at -1.14 V, and the cells hardly steered. The other six samples give 0.15 to 0.23 % (same run). A start-up that holds under mismatch is still to be found, so the matching row stays open.
+**Matching samples with a broken bias.** The matching bench first took 17 operating points per sample; with mismatch some of them met a numeric overflow in the res_xhigh_po body expression during gmin stepping ("out of range for ^"), which voids the run, and one (sample 7) settled into a wrong state. Powering up from zero instead removed the overflow, but in 4 of 10 samples at tt bias_gen came up wrong: in sample 8, 20 us into the run, VONP sat at 4 mV, VONN at 2.0 V, VGN at 4.07 V and VCP at -1.14 V, and the cells hardly steered. The other six samples give 0.15 to 0.23 % (same run). The rework of the start-up in Power-up under mismatch fixed it, and every sample now comes up right.
 
 **Stability run time.** Every `ac` in ngspice solves the operating point again, and the whole circuit needs 20 to 40 s of gmin stepping for each. The bench runs 20 loop-gain sweeps (8 for the TIA, 12 for bias_gen), about 10 minutes of CPU, far over the 1 minute planned. Its time-out is 30 minutes.
 
