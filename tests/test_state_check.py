@@ -95,7 +95,7 @@ def test_a_bad_operating_point_fails_in_either_order(tmp_path):
     assert state_check.main([WINDOWS, bad, good]) == 1
 
 
-def test_transient_fallback_is_reported(tmp_path, capsys):
+def test_transient_fallback_fails(tmp_path, capsys):
     log = tmp_path / "run.log"
     log.write_text("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
                    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
@@ -105,7 +105,7 @@ def test_transient_fallback_is_reported(tmp_path, capsys):
                    "Note: Transient op started\nNote: Transient op finished successfully\n"
                    "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
     good = write_state(tmp_path / "good.txt", "dump", nodes("dump"))
-    assert state_check.main([WINDOWS, good, "--log", str(log)]) == 0
+    assert state_check.main([WINDOWS, good, "--log", str(log)]) == 1
     out = capsys.readouterr().out
     assert "in the log: 3, 1 through gmin or source stepping, 1 through the transient fallback" in out
     railed = nodes("dump")
@@ -115,6 +115,8 @@ def test_transient_fallback_is_reported(tmp_path, capsys):
     log.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
     assert state_check.main([WINDOWS, good, "--log", str(log)]) == 0
     assert "in the log: 1, 0 through gmin or source stepping, 0 through" in capsys.readouterr().out
+    log.write_text("Note: no analysis here\n")
+    assert state_check.main([WINDOWS, good, "--log", str(log)]) == 1
 
 
 @pytest.mark.parametrize("text", [

@@ -182,12 +182,17 @@ def main(argv=None):
         for miss in misses:
             print(f"{path}: {state} state, {miss}")
 
+    failed = bool(outside)
     if args.log:
         solved, stepped, fallbacks = count_solutions(args.log)
         print(f"operating points in the log: {solved}, {stepped} through gmin or source stepping, "
               f"{fallbacks} through the transient fallback")
+        # a fallback operating point leaves the drivers' latches at their metastable level
+        if fallbacks or not solved:
+            print("state check: the log shows the transient fallback or no analysis")
+            failed = True
     print(f"state check: {len(args.states)} operating points, {outside} outside their windows")
-    return 1 if outside else 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

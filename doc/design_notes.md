@@ -150,7 +150,7 @@ The drivers now use L 0.6. With it the noise and latch benches were run at the f
 
 **Noise analysis without an AC input.** ngspice aborts `.noise` with "Too many iterations without convergence" when its input source has no AC value, which looked like a convergence failure. The bench sets the AC value of the reference source just before the analysis, so that no loop-gain run sees it.
 
-**Transient cost of the whole circuit.** About 2,300 MOSFETs cost about 70 ms a time point, so a clock period with its two bursts of edges costs about 7 s, and XSPICE lowers trtol to 1, which triples the time points. The conversion bench restores trtol 7, lets steps grow to 50 ns between edges, uses KLU, and plays 4 clocks a code instead of 8. Each level is averaged over the last clock before the next code reaches the switches, 2.95 to 3.95 periods after its own switching (2.4 to 3.2 time constants of the TIA), so every level lags by about 0.1 LSB, and the end codes are held longer so that full scale is taken settled. The worst INL of the sign-off run is 0.18 LSB.
+**Transient cost of the whole circuit.** About 2,300 MOSFETs cost about 70 ms a time point, so a clock period with its two bursts of edges costs about 7 s, and XSPICE lowers trtol to 1, which triples the time points. The conversion bench meant to restore trtol 7 with `option trtol`, which XSPICE ignores (see Conversion bench run time; only `set xtrtol` takes effect), lets steps grow to 50 ns between edges, uses KLU, and plays 4 clocks a code instead of 8. Each level is averaged over the last clock before the next code reaches the switches, 2.95 to 3.95 periods after its own switching (2.4 to 3.2 time constants of the TIA), so every level lags by about 0.1 LSB, and the end codes are held longer so that full scale is taken settled. The worst INL of the sign-off run is 0.18 LSB.
 
 **Loop-breaking views hidden from the sign-off.** The stability bench instantiates bias_gen_core, tia_amplifier and tia_feedback, which live inside the listed cells' files, and the sign-off supplied only the cells it could trace. They are listed as their own cells with the same schematic files.
 
@@ -380,3 +380,5 @@ Every operating point converged without stepping, in 18 to 23 Newton iterations,
 **Select lines low at the operating point.** d_cosim gives its outputs only from the first time point, so the operating point sees every select line low, which the drivers decode as dump like the selector's reset. The first nodesets came from the end of the run, where the lines are high, and with them the operating point at tt needed about 40 s of gmin stepping. Without the select lines' nodesets tt and slow_cold converged directly, but those of the drivers' inverted inputs (posb, negb), also the wrong way round, still sent slow_hot and fast_hot into gmin stepping, which ended in the false bias state (VONP 4.16 V, VONN 0.08 V, both outputs near 0.25 V at slow_hot). The state check refused both runs. `make nodesets` now leaves out both groups.
 
 **Writing the operating point from inside the run.** A `stop after 1` breakpoint with `wrnodev` and `resume` would have written the operating point itself, but in a small deck the resumed run lost the reset that d_source gives at time zero, and the co-simulated selector came out unknown. The bench takes its nodesets from the end of the run instead.
+
+**A fallback passed the state check.** `tools/state_check.py --log` counted operating points that came from the transient fallback but did not fail on them, so the static benches relied on their windows alone to catch one. It now fails on any fallback and on a log with no analysis. Run on the logs of the sign-off run of revision 477a4b9 (noise, latch, stability and conversion at every corner), it passes all 16, none of which had a fallback.
