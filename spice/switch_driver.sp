@@ -6,10 +6,10 @@
 * the sink gates without state of their own, so no source-side node is ever
 * pulled below VONP.
 *
-* Every thick NMOS that is fully on at DC has L 2, or L 1 and L 0.5 where its
-* gate drive stays under 2.1 V and 2.0 V, because the kit's thermal-noise
-* model goes negative in triode above that drive at ss and -40 C and .noise
-* then reads nan.
+* Every thick NMOS that is fully on at DC has L 2, or L 1 where its gate drive
+* stays under 2.1 V, or L 0.6 at the VDDD drive of the write stacks, because the
+* kit's thermal-noise model goes negative in triode above that drive at -40 C
+* and .noise then reads nan. L 0.5 read nan at ff, -40 C even at 1.98 V.
 .subckt switch_driver POS NEG CLK VDDD VDDA VSSA VONP VONN SPP SPN SPD SNP SNN SND
 
 * decode

@@ -373,7 +373,7 @@ The final bench at the four corners (`signoff sim signoff/ibadex.toml conversion
 | slow_hot | 681 s | 33 | 0.0069 | 1.99965 | 2.5227 |
 | fast_hot | 789 s | 33 | 0.0050 | 2.00255 | 4.0926 |
 
-Every operating point converged without stepping, in 18 to 23 Newton iterations, and every state check passed. The time-out is 30 minutes.
+Every operating point converged without stepping, in 18 to 23 Newton iterations, and every state check passed. In the sign-off run of revision 477a4b9, with ten runs on eight cores, a run took 17.7 to 19.9 minutes of wall time, so the time-out is 40 minutes. The same run set the time-outs of startup (25 minutes against 12.1), matching (18 against 8.6), latch (10 against 5.0) and model (7 against 3.2).
 
 ### Failures met
 
