@@ -38,7 +38,7 @@ A code sampled on a rising CLK edge reaches the switches on the following fallin
 
 ## Results
 
-All figures come from one full sign-off run, `.ci/run` on a clean clone of revision 477a4b9 on 2026-12-20, which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`. The 16-cell array is simulated from its Magic extraction (capacitance only) in every transistor bench; bias_gen, the switch drivers and the TIA are schematics, and signoff labels a figure "schematic" while any block of its bench is one. THD+N and the noise agreement come from the model, whose parameters come from block simulations at the same corner. The worst corner is given, with the corner that set it. `doc/datasheet.md` has every row with its minimum, typical and maximum from the same run.
+All figures come from one full sign-off run, `.ci/run` on a clean clone of revision 477a4b9 on 2026-12-20, which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`. The 16-cell array is simulated from its Magic extraction (capacitance only) in every transistor bench except the model's one-cell block deck, which uses the cell's schematic; bias_gen, the switch drivers and the TIA are schematics, and signoff labels a figure "schematic" while any block of its bench is one. THD+N and the noise agreement come from the model, whose parameters come from block simulations at the same corner. The worst corner is given, with the corner that set it. `doc/datasheet.md` has every row with its minimum, typical and maximum from the same run.
 
 | Row | Limit | Result | Bench, corner | Source | Status |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ THD+N misses -90 dB in 6 of the 12 mismatch samples (-84.5 to -97.0 dB). The cau
 
 The noise bench prints the five largest contributors. At every corner they are the TIA's first-stage loads, its input pair and the feedback resistor units, and no device reads a negative or undefined contribution. ngspice makes no thermal noise for res_xhigh_po, so the cells' degeneration resistors are missing from these figures, but at code 0 no cell reaches the virtual grounds; the model adds 4kT/R for every such resistor in its block decks. Every static bench converges directly from its nodesets and checks its bias lines, virtual grounds, outputs and every switch gate against `benches/state_windows.txt`, and the conversion bench does the same at its first and last point. Every bench that powers up fails when a net on a res_xhigh_po leaves the rails by 0.5 V.
 
-Outside CI, the crossed corners met every row of the benches run there (noise at ff, -40 C, 5.5 V only after the switch drivers' write stacks went from L 0.5 to L 0.6, because the kit's thermal noise of the fully-on device read nan there). The power-up sweep under Gear integration brought every one of the 157 runs that finished up right, but four were voided by one-point excursions of the res_xhigh_po model and three stopped with "timestep too small", so it counts 153 of 160. Both were run before the last driver changes, and the sweep stands in `signoff/pending`.
+Outside CI, the crossed corners met every row of the benches run there, on the netlist before the drivers' ring was evened out (noise at ff, -40 C, 5.5 V only after the switch drivers' write stacks went from L 0.5 to L 0.6, because the kit's thermal noise of the fully-on device read nan there). The power-up sweep under Gear integration brought every one of the 157 runs that finished up right, but four were voided by one-point excursions of the res_xhigh_po model and three stopped with "timestep too small", so it counts 153 of 160. Both were run before the last driver changes, and the sweep stands in `signoff/pending`.
 
 ### CPU time
 
@@ -87,7 +87,7 @@ Each ngspice run uses one thread. These are the wall times of the runs in the sa
 | Bench | Planned | Measured per run |
 |---|---|---|
 | noise | 2 min | 0.8 to 0.9 min |
-| conversion (from the operating point, 141 clocks) | 15 min | 17.7 to 19.9 min (11.3 to 13.6 min of CPU with one other run beside it) |
+| conversion (from the operating point, 141 clocks) | 15 min | 17.7 to 19.9 min (11.3 to 13.6 min of CPU in the `signoff sim` runs of the design notes, Conversion bench run time) |
 | matching (one sample) | 2 min | 6.0 to 8.6 min |
 | stability (16 loop-gain sweeps) | 3 min | 1.5 to 1.8 min |
 | startup (with the final operating point's second process) | 4 min | 9.8 to 12.1 min |
