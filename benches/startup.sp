@@ -90,8 +90,9 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 .control
 set num_threads=1
 
-* power-up from zero
-option trtol=7
+* power-up from zero; XSPICE forces trtol to 1 and ignores "option trtol", and
+* xtrtol keeps the SPICE default that the powerup bench runs with
+set xtrtol=7
 tran 10n 217.5u 0 100n uic
 let vdiff = v(OUTP) - v(OUTN)
 wrdata startup.txt vdiff
