@@ -96,6 +96,7 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 + NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7 NEG8 NEG9 NEG10 NEG11 NEG12 NEG13 NEG14 NEG15 ibadex
 
 .save v(OUTP) v(OUTN)
+.option klu
 
 .control
 set num_threads=1
