@@ -194,6 +194,19 @@ The final bench at the four corners (`signoff sim signoff/ibadex.toml conversion
 
 Every operating point converged without stepping, in 18 to 23 Newton iterations, and every state check passed. The time-out is 30 minutes.
 
+### Start-up and matching benches
+
+The start-up bench had the same ineffective `option trtol=7` and now sets `xtrtol=7`; it keeps Gear integration and its power-up from zero. The matching bench, which has no XSPICE devices and so already ran at trtol 7, now uses KLU like the other whole-circuit benches; it keeps its power-up from zero. Both were run before and after the change with `signoff sim`, each run beside one other:
+
+| Run | CPU before | CPU after | Figures before | Figures after |
+|---|---|---|---|---|
+| startup at tt, PGOOD at 60 and 10 us | 1,003 s | 633 s | settling 63.141 us, gate-bulk 4.8840 V, final 2.001 V | 63.141 us, 4.8839 V, 2.001 V |
+| startup at fast_hot, PGOOD at 60 and 10 us | 978 s | 666 s | 48.142 us, 5.0914 V, 2.0024 V | 48.140 us, 5.0912 V, 2.0024 V |
+| matching at tt, samples 1 and 2 | 552 s | 341 s | sigma 0.24538 and 0.24023 %, steps 125.15 and 124.26 mV | 0.24556 and 0.24020 %, 125.15 and 124.25 mV |
+| matching at slow_cold, samples 1 and 2 | 488 s | 298 s | sigma 0.2462 and 0.24052 %, steps 125.07 and 124.16 mV | 0.24634 and 0.24044 %, 125.07 and 124.16 mV |
+
+A start-up run now takes about 5.3 to 5.6 minutes of CPU with its final operating point, and a matching sample about 2.5 to 2.8 minutes.
+
 ### Failures met
 
 **Select lines low at the operating point.** d_cosim gives its outputs only from the first time point, so the operating point sees every select line low, which the drivers decode as dump like the selector's reset. The first nodesets came from the end of the run, where the lines are high, and with them the operating point at tt needed about 40 s of gmin stepping. Without the select lines' nodesets tt and slow_cold converged directly, but those of the drivers' inverted inputs (posb, negb), also the wrong way round, still sent slow_hot and fast_hot into gmin stepping, which ended in the false bias state (VONP 4.16 V, VONN 0.08 V, both outputs near 0.25 V at slow_hot). The state check refused both runs. `make nodesets` now leaves out both groups.
