@@ -76,6 +76,13 @@ xsnn_out_n SNN snn_on VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=
 xsnd_out_p SND snd_on VONN VONN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsnd_out_n SND snd_on VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* rail decoupling
+* All 16 drivers switch on the same edge, taking charge from VONN into their sink
+* gates and returning it to VONP from their source gates. Without this capacitor
+* VONN - VONP fell by 90 mV at fast_hot with every cell switching, and the source
+* turn-on moved with the number of cells that switch.
+xcdec VONN VONP sky130_fd_pr__cap_mim_m3_1 w=79 l=79  $ 12.5 pF, 200 pF over the 16 drivers
+
 * source gates, VONP..VDDA
 * Each gate is pulled to VONP by an NMOS driven from the sink gate of the same
 * code (SPP with SNN, SPN with SNP), so its current only ever flows into VONP.
