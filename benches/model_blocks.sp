@@ -1,6 +1,6 @@
 * IBADEX model: bias generator, one switch driver, one unit cell and the TIA
 * (model/bench.py adds the title, header, netlist with its shadow resistors, the
-* nodesets, the clock and select sources and the stop time $edges_stop)
+* nodesets, the clock, select and guide sources and the stop time $edges_stop)
 
 * supplies, reference and power-good through their wiring
 vvdda vdda_in 0 dc {vdd}
@@ -19,24 +19,49 @@ rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 VDDD VDDD CLKB sky130_fd_sc_hd__clkbuf_4
 rspine CLKB CLKD 50
 cspine CLKD 0 150f
-* CLK inputs of the other 15 drivers, about 6 fF each from their gate areas
-cdrivers CLKD 0 90f
 
 * select lines through kit buffers, from the sources the script adds
 xbufp pos_src 0 0 VDDD VDDD POS sky130_fd_sc_hd__buf_2
 xbufn neg_src 0 0 VDDD VDDD NEG sky130_fd_sc_hd__buf_2
 
-xdrv POS NEG CLKD VDDD VDDA 0 VONP VONN SPP SPN SPD SNP SNN SND switch_driver
-
-* the cell, each output through an ammeter
-xcell cell_inp cell_inn cell_dump VDDA 0 VGP VCP VGN VCN SPP SPN SPD SNP SNN SND dac_cell
+* the driver and its cell, every shared line through an ammeter
+xdrv POS NEG drv_clk drv_vddd drv_vdda 0 drv_vonp drv_vonn SPP SPN SPD SNP SNN SND switch_driver
+vd_clk CLKD drv_clk 0
+vd_vddd VDDD drv_vddd 0
+vd_vdda VDDA drv_vdda 0
+vd_vonp VONP drv_vonp 0
+vd_vonn VONN drv_vonn 0
+xcell cell_inp cell_inn cell_dump cell_vdda 0 cell_vgp cell_vcp cell_vgn cell_vcn SPP SPN SPD SNP SNN SND dac_cell
 vcell_inp cell_inp INP 0
 vcell_inn cell_inn INN 0
 vcell_dump cell_dump VCM 0
+vc_vdda VDDA cell_vdda 0
+vc_vgp VGP cell_vgp 0
+vc_vcp VCP cell_vcp 0
+vc_vgn VGN cell_vgn 0
+vc_vcn VCN cell_vcn 0
+
+* the other drivers and cells, switching with this one: v(others) copies of its
+* currents on every shared line. Their differential currents cancel in pairs, so
+* the virtual grounds take the common-mode part alone.
+vothers others 0 dc 0
+rothers others 0 1meg
+bo_clk CLKD 0 i = v(others) * i(vd_clk)
+bo_vddd VDDD 0 i = v(others) * i(vd_vddd)
+bo_vdda VDDA 0 i = v(others) * (i(vd_vdda) + i(vc_vdda))
+bo_vonp VONP 0 i = v(others) * i(vd_vonp)
+bo_vonn VONN 0 i = v(others) * i(vd_vonn)
+bo_vgp VGP 0 i = v(others) * i(vc_vgp)
+bo_vcp VCP 0 i = v(others) * i(vc_vcp)
+bo_vgn VGN 0 i = v(others) * i(vc_vgn)
+bo_vcn VCN 0 i = v(others) * i(vc_vcn)
+bo_dump 0 VCM i = v(others) * i(vcell_dump)
+bo_inp 0 INP i = v(others) * 0.5 * (i(vcell_inp) + i(vcell_inn))
+bo_inn 0 INN i = v(others) * 0.5 * (i(vcell_inp) + i(vcell_inn))
 
 xtia INP INN OUTP OUTN VCM IBT VDDA 0 tia
 
-* noise input and transimpedance probe, no current in the operating point or transient
+* noise input and transimpedance probe, no current in the operating point
 iin INP INN dc 0 ac 0
 
 * next stage: 100 pF and 100 kOhm to its own mid-supply
@@ -56,9 +81,13 @@ set wr_vecnames
 set state_nodes = ( vdda vgp vcp vgn vcn vonp vonn vcm inp inn outp outn spp spn spd snp snn snd )
 set state_nodes = ( $state_nodes i(vcell_inp) i(vcell_inn) i(vcell_dump) )
 
-* transient first: its operating point is the dump state the select lines start in
+* the driver switching alone, then with the others' currents
 tran 10p $edges_stop 0 5n
-wrdata blocks_edges.txt v(clkd) v(spp) v(spn) v(spd) v(snp) v(snn) v(snd) i(vcell_inp) i(vcell_inn) i(vcell_dump)
+wrdata blocks_alone.txt v(clkd) v(spp) v(spn) v(spd) v(snp) v(snn) v(snd) i(vcell_inp) i(vcell_inn) i(vcell_dump)
+alter vothers dc = 15
+tran 10p $edges_stop 0 5n
+wrdata blocks_all.txt v(clkd) v(spp) v(spn) v(spd) v(snp) v(snn) v(snd) i(vcell_inp) i(vcell_inn) i(vcell_dump)
+alter vothers dc = 0
 
 * the cell dumped, then at +1; each noise analysis solves its own operating point
 alter iin acmag=1

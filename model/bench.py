@@ -44,6 +44,8 @@ SELECT_DELAY = 2e-9
 # time-step guide after each switching edge: (start, step, stop) in seconds from the edge
 GUIDE = ((0.5e-9, 0.1e-9, 4.5e-9), (4.8e-9, 0.3e-9, 10.2e-9))
 EDGES_STOP = CLOCK_DELAY + (len(SEQUENCE) + 1) * PERIOD_S
+GATES = ("spp", "spn", "spd", "snp", "snn", "snd")
+CELLS = blocks.CELLS
 
 
 def falling_edges(count):
@@ -73,7 +75,7 @@ def selects(state):
 
 def units_sources():
     lines = ["* select lines: dump, every cell at +16, dump, -16; CLK stays low, so the driver latches follow"]
-    for cell in range(16):
+    for cell in range(CELLS):
         for port, index in (("pos", 0), ("neg", 1)):
             points = [(0, selects(0)[index])]
             for moment, state in UNITS_CHANGES:
@@ -84,14 +86,10 @@ def units_sources():
     return lines
 
 
-def edge_sources():
-    """Clock, select and time-step guide sources of the edge deck.
+def select_sources():
+    """Clock and select sources of the block decks.
 
     The selects change just after each rising clock edge, as the selector's register does.
-    ngspice's own step control leaves the switching under-resolved by several percent of
-    the charge, so the guide's corners put a time point every 0.1 ns from 0.5 to 4.5 ns after
-    each falling edge that switches the cell, and every 0.3 ns on to 10.2 ns (slow_hot settles
-    to 1 % in 9.8 ns).
     """
     high = PERIOD_S / 2 - CLOCK_EDGE_S
     lines = ["* clock, 3.072 MHz, into a kit buffer",
@@ -105,7 +103,17 @@ def edge_sources():
             if level != points[-1][1]:
                 points.append((CLOCK_DELAY + number * PERIOD_S + SELECT_DELAY, level))
         lines.append(f"v{port} {port}_src 0 dc {{vddd}} {pwl(points, '0', 'vddd')}")
+    return lines
 
+
+def guide_source():
+    """Time-step guide of the edge deck.
+
+    ngspice's own step control leaves the switching under-resolved by several percent of
+    the charge, so the guide's corners put a time point every 0.1 ns from 0.5 to 4.5 ns after
+    each falling edge that switches the cells, and every 0.3 ns on to 10.2 ns (slow_hot
+    settles to 1 % in 9.8 ns).
+    """
     corners = ["0 0"]
     edges = falling_edges(len(SEQUENCE))
     for number in range(1, len(SEQUENCE)):
@@ -114,15 +122,62 @@ def edge_sources():
         for start, step, stop in GUIDE:
             count = int(round((stop - start) / step)) + 1
             corners += [f"{edges[number] + start + index * step:.10g} {index % 2}m" for index in range(count)]
-    lines += ["* time-step guide, loaded by a resistor and nothing else", f"vguide guide 0 pwl({' '.join(corners)})",
-              "rguide guide 0 1k"]
+    return ["* time-step guide, loaded by a resistor and nothing else", f"vguide guide 0 pwl({' '.join(corners)})",
+            "rguide guide 0 1k"]
+
+
+def cell_sequence(cell):
+    """States of a cell of the edge deck: even cells play SEQUENCE, odd ones its mirror, so
+    the pairs cancel at the TIA and its virtual grounds stay still."""
+    return SEQUENCE if cell % 2 == 0 else tuple(-state for state in SEQUENCE)
+
+
+def edge_cells(cells=CELLS):
+    """Every driver with its own select buffers and its own cell, each output through an ammeter."""
+    lines = []
+    for cell in range(cells):
+        pos, neg = ("pos", "neg") if cell % 2 == 0 else ("neg", "pos")
+        lines += [f"* cell {cell}",
+                  f"xbufp{cell} {pos}_src 0 0 VDDD VDDD POS{cell} sky130_fd_sc_hd__buf_2",
+                  f"xbufn{cell} {neg}_src 0 0 VDDD VDDD NEG{cell} sky130_fd_sc_hd__buf_2",
+                  f"xdrv{cell} POS{cell} NEG{cell} CLKD VDDD VDDA 0 VONP VONN "
+                  + " ".join(f"{gate.upper()}{cell}" for gate in GATES) + " switch_driver",
+                  f"xcell{cell} cell_inp{cell} cell_inn{cell} cell_dump{cell} VDDA 0 VGP VCP VGN VCN "
+                  + " ".join(f"{gate.upper()}{cell}" for gate in GATES) + " dac_cell",
+                  f"vcell_inp{cell} cell_inp{cell} INP 0",
+                  f"vcell_inn{cell} cell_inn{cell} INN 0",
+                  f"vcell_dump{cell} cell_dump{cell} VCM 0"]
     return lines
+
+
+def edges_control(cells=CELLS):
+    columns = ["v(clkd)"]
+    for cell in range(cells):
+        columns += [f"v({gate}{cell})" for gate in GATES]
+        columns += [f"i(vcell_{bus}{cell})" for bus in ("inp", "inn", "dump")]
+    saves = [".save " + " ".join(columns[index:index + 8]) for index in range(0, len(columns), 8)]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"tran 10p {EDGES_STOP:.6g} 0 5n"]
+    for part, start in enumerate(range(0, len(columns), 40)):
+        control.append(f"wrdata edges_{part}.txt " + " ".join(columns[start:start + 40]))
+    return saves + control + [".endc"]
+
+
+def cell_columns(table, cell):
+    """One cell's columns of the edge table, under the names of a one-cell deck."""
+    names = {"time": "time", "v(clkd)": "v(clkd)"}
+    names.update({f"v({gate}{cell})": f"v({gate})" for gate in GATES})
+    names.update({f"i(vcell_{bus}{cell})": f"i(vcell_{bus})" for bus in ("inp", "inn", "dump")})
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise ValueError(f"the edge table has no {missing[0]}")
+    return {ours: table[theirs] for theirs, ours in names.items()}
 
 
 def state_nodes():
     nodes = ["vdda", "xdut.vgp", "xdut.vcp", "xdut.vgn", "xdut.vcn", "xdut.vonp", "xdut.vonn", "xdut.vcm",
              "xdut.inp", "xdut.inn", "outp", "outn"]
-    for cell in range(16):
+    for cell in range(CELLS):
         nodes += [f"xdut.xcore.{gate}{cell}" for gate in ("spp", "spn", "spd", "snp", "snn", "snd")]
     return nodes
 
@@ -141,10 +196,10 @@ def units_control(devices):
     return saves + control + [".endc"]
 
 
-def translated_nodesets(path, least=50):
-    """The noise bench's nodesets renamed for the block deck: bias_gen, the TIA, one driver's
-    cell and the shared lines keep their voltages, the driver none (its ring settles from
-    the select lines)."""
+def translated_nodesets(path, cells=1, least=50):
+    """The noise bench's nodesets renamed for a block deck: bias_gen, the TIA, the first
+    `cells` cells and the shared lines keep their voltages, the drivers none (their rings
+    settle from the select lines). A deck of one cell names it xcell, of several xcell0 on."""
     out = []
     with open(path) as handle:
         for line in handle:
@@ -152,10 +207,13 @@ def translated_nodesets(path, least=50):
             if not match:
                 continue
             node, value = match.groups()
+            cell = re.match(r"^xdut\.xcore\.xarray\.xcell(\d+)_(.+)$", node)
             if node.startswith(("xdut.xbias.", "xdut.xtia.")):
                 node = node[len("xdut."):]
-            elif node.startswith("xdut.xcore.xarray.xcell0_"):
-                node = "xcell." + node[len("xdut.xcore.xarray.xcell0_"):]
+            elif cell:
+                if int(cell.group(1)) >= cells:
+                    continue
+                node = f"xcell{cell.group(1) if cells > 1 else ''}.{cell.group(2)}"
             elif node.startswith("xdut.") and node.count(".") == 1:
                 node = node[len("xdut."):]
             elif "." in node or re.match(r"^((pos|neg)\d+(_in)?|clk)$", node):
@@ -268,17 +326,49 @@ def run_units(folder, root, header, netlist, lines, windows):
     return blocks.cell_levels(table, devices, UNITS_WINDOWS, "xdut.xcore.xarray")
 
 
-def run_blocks(folder, root, header, lines, shadows, windows):
+def shadowed_netlist(folder, lines, shadows):
+    """The netlist with a noisy shadow beside every silent kit resistor, for the block decks."""
     shadowed, names = resistors.add_shadows(lines, shadows)
     netlist = os.path.join(folder, "blocks_cells.spice")
     with open(netlist, "w") as handle:
         handle.write("\n".join(shadowed) + "\n")
+    return netlist, len(names)
+
+
+def run_edges(folder, root, header, netlist):
+    """Transition charges and edge timing of every cell, each with its own driver."""
+    deck = write_deck(folder, "edges.sp", ["IBADEX model: sixteen drivers and cells switching",
+                                            f".include {header}", f".include {netlist}",
+                                            f".include {os.path.expandvars(KIT_CELLS)}"]
+                      + translated_nodesets(os.path.join(root, "benches/noise_nodesets.inc"), CELLS)
+                      + select_sources() + guide_source() + edge_cells()
+                      + [body(root, "benches/model_edges.sp")] + edges_control())
+    ngspice.run(deck, folder, "edges.log")
+    table = {}
+    for part in sorted((name for name in os.listdir(folder) if re.match(r"^edges_\d+\.txt$", name)),
+                       key=lambda name: int(re.sub(r"\D", "", name))):
+        columns = ngspice.read_table(os.path.join(folder, part))
+        if table and not np.array_equal(columns["time"], table["time"]):
+            raise ValueError(f"{part} has other time points")
+        table.update(columns)
+
+    charges, timing = [], []
+    for cell in range(CELLS):
+        cell_charges, _, cell_timing = blocks.transitions(cell_columns(table, cell), cell_sequence(cell),
+                                                          falling_edges(len(SEQUENCE)), PERIOD_S)
+        charges.append(cell_charges)
+        timing.append(cell_timing)
+    return np.array(charges), timing
+
+
+def run_blocks(folder, root, header, netlist, windows):
     deck = write_deck(folder, "blocks.sp", ["IBADEX model: bias generator, driver, cell and TIA",
                                              f".include {header}", f".include {netlist}",
                                              f".include {os.path.expandvars(KIT_CELLS)}"]
                       + translated_nodesets(os.path.join(root, "benches/noise_nodesets.inc"))
-                      + edge_sources() + [".control", f"set edges_stop = {EDGES_STOP:.6g}", ".endc",
-                                            body(root, "benches/model_blocks.sp")])
+                      + select_sources() + guide_source()
+                      + [".control", f"set edges_stop = {EDGES_STOP:.6g}", ".endc",
+                         body(root, "benches/model_blocks.sp")])
     totals = ngspice.printed(ngspice.run(deck, folder, "blocks.log"))
 
     rename = {gate: f"xcore.{gate}0" for gate in ("spp", "spn", "spd", "snp", "snn", "snd")}
@@ -315,11 +405,14 @@ def run_blocks(folder, root, header, lines, shadows, windows):
         if name not in ac:
             raise ValueError(f"the AC table has no {name}")
     pole = blocks.pole(ac["frequency"], ac["transimpedance"])
-
-    edges = ngspice.read_table(os.path.join(folder, "blocks_edges.txt"))
-    charges, _, timing = blocks.transitions(edges, SEQUENCE, falling_edges(len(SEQUENCE)), PERIOD_S)
+    # the same driver alone and with the other 15 drivers' and cells' currents copied in
+    edges = falling_edges(len(SEQUENCE))
+    alone, _, _ = blocks.transitions(ngspice.read_table(os.path.join(folder, "blocks_alone.txt")), SEQUENCE, edges,
+                                     PERIOD_S)
+    together, _, _ = blocks.transitions(ngspice.read_table(os.path.join(folder, "blocks_all.txt")), SEQUENCE, edges,
+                                        PERIOD_S)
     return {"transimpedance": transimpedance, "pole": pole, "frequencies": frequencies, "zero": zero,
-            "cell": cell, "gain": gain, "charges": charges, "timing": timing, "shadows": len(names)}
+            "cell": cell, "gain": gain, "alone": alone, "together": together}
 
 
 def main(argv=None):
@@ -333,10 +426,13 @@ def main(argv=None):
     shadows = run_lone(folder, header, lines, temperature)
     reference = run_reference(folder, root, header, netlist, windows)
     levels = run_units(folder, root, header, netlist, lines, windows)
-    measured = run_blocks(folder, root, header, lines, shadows, windows)
+    blocks_netlist, shadow_count = shadowed_netlist(folder, lines, shadows)
+    measured = run_blocks(folder, root, header, blocks_netlist, windows)
+    charges, timings = run_edges(folder, root, header, blocks_netlist)
 
     frequencies = measured["frequencies"]
-    parameters = dac.Parameters(levels=levels, charges=measured["charges"],
+    bounce = dac.bounce_per_cell(measured["alone"], measured["together"], CELLS)
+    parameters = dac.Parameters(levels=levels, charges=charges, bounce=bounce,
                                 transimpedance_ohm=measured["transimpedance"], pole_hz=measured["pole"],
                                 zero_code_noise=dac.Density(frequencies, measured["zero"]),
                                 cell_noise=dac.Density(frequencies, measured["cell"]),
@@ -346,11 +442,12 @@ def main(argv=None):
     thdn = spectrum.thdn_db(volts, dac.CLOCK_HZ, 1000.0)
     frequencies_out, level = spectrum.spectrum_dbfs(volts, dac.CLOCK_HZ, 2.0)
     np.savetxt(os.path.join(folder, "spectrum.txt"), np.column_stack([frequencies_out, level]), fmt="%.6e")
-    edges = blocks.edge_figures(measured["timing"])
-    delay, asymmetry = blocks.asymmetry(measured["charges"], dac.UNIT_A)
+    edges = blocks.worst_edge_figures(timings)
+    delay, asymmetry = blocks.asymmetry(charges.mean(axis=0), dac.UNIT_A)
+    own = np.array([blocks.asymmetry(cell_charges, dac.UNIT_A)[1] for cell_charges in charges])
 
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
-        json.dump({"levels": levels.tolist(), "charges": measured["charges"].tolist(),
+        json.dump({"levels": levels.tolist(), "charges": charges.tolist(), "bounce": bounce.tolist(),
                    "transimpedance_ohm": measured["transimpedance"], "pole_hz": measured["pole"],
                    "frequencies": frequencies.tolist(), "zero_code_noise": measured["zero"].tolist(),
                    "cell_noise": measured["cell"].tolist(), "gain_noise": measured["gain"].tolist()},
@@ -364,13 +461,18 @@ def main(argv=None):
     print(f"polarity_error_pct = {100 * np.max(np.abs(levels[:, 2] + levels[:, 0]) / levels[:, 2]):.4f}")
     print(f"transimpedance_kohm = {measured['transimpedance'] / 1e3:.4f}")
     print(f"tia_pole_khz = {measured['pole'] / 1e3:.2f}")
-    print(f"shadow_resistors = {measured['shadows']}")
+    print(f"shadow_resistors = {shadow_count}")
     print(f"driver_skew_ns = {edges['skew'] * 1e9:.4f}")
     print(f"driver_overlap_min_ns = {edges['overlap_min'] * 1e9:.4f}")
     print(f"driver_overlap_max_ns = {edges['overlap_max'] * 1e9:.4f}")
     print(f"driver_turnoff_spread_ns = {edges['turnoff_spread'] * 1e9:.4f}")
     print(f"edge_delay_ns = {delay * 1e9:.4f}")
     print(f"edge_asymmetry_iu_ns = {asymmetry * 1e9:.5f}")
+    print(f"edge_asymmetry_sigma_iu_ns = {own.std(ddof=1) * 1e9:.5f}")
+    print(f"edge_asymmetry_min_iu_ns = {own.min() * 1e9:.5f}")
+    print(f"edge_asymmetry_max_iu_ns = {own.max() * 1e9:.5f}")
+    print(f"edge_asymmetry_alone_iu_ns = {blocks.asymmetry(measured['alone'], dac.UNIT_A)[1] * 1e9:.5f}")
+    print(f"edge_asymmetry_copied_iu_ns = {blocks.asymmetry(measured['together'], dac.UNIT_A)[1] * 1e9:.5f}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     print(f"thdn_db = {thdn:.3f}")

@@ -228,6 +228,15 @@ def edge_figures(timing):
             "turnoff_spread": max(offs) - min(offs), "turnon_spread": max(ons) - min(ons)}
 
 
+def worst_edge_figures(timings):
+    """Edge figures of several drivers, each the worst over the drivers."""
+    figures = [edge_figures(timing) for timing in timings]
+    if not figures:
+        raise ValueError("no driver timed")
+    worst = {"skew": max, "overlap_min": min, "overlap_max": max, "turnoff_spread": max, "turnon_spread": max}
+    return {name: pick(entry[name] for entry in figures) for name, pick in worst.items()}
+
+
 def asymmetry(charges, unit_a):
     """Common delay and on/off asymmetry that fit the measured transition charges best.
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Edge asymmetry that a THD+N limit can take, with the other parameters of one bench run."""
+"""Edge asymmetry common to every cell that a THD+N limit can take, with the other parameters of one bench run."""
 
 import argparse
 import json
@@ -27,7 +27,8 @@ def load(path):
             transimpedance_ohm=float(data["transimpedance_ohm"]), pole_hz=float(data["pole_hz"]),
             zero_code_noise=dac.Density(frequencies, np.array(data["zero_code_noise"], dtype=float)),
             cell_noise=dac.Density(frequencies, np.array(data["cell_noise"], dtype=float)),
-            gain_noise=dac.Density(frequencies, np.array(data["gain_noise"], dtype=float)))
+            gain_noise=dac.Density(frequencies, np.array(data["gain_noise"], dtype=float)),
+            bounce=np.array(data["bounce"], dtype=float) if "bounce" in data else None)
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: not a parameter file of the model bench ({error})") from error
     parameters.check()
@@ -36,7 +37,7 @@ def load(path):
 
 def with_charges(parameters, charges):
     return dac.Parameters(parameters.levels, charges, parameters.transimpedance_ohm, parameters.pole_hz,
-                          parameters.zero_code_noise, parameters.cell_noise, parameters.gain_noise)
+                          parameters.zero_code_noise, parameters.cell_noise, parameters.gain_noise, parameters.bounce)
 
 
 def delay_charges(unit_a, delay_s, asymmetry_s):
@@ -71,7 +72,9 @@ def main(argv=None):
     parser.add_argument("--limits", type=float, nargs="+", default=[-90.0, -100.0])
     args = parser.parse_args(argv)
     parameters = load(args.parameters)
-    delay, measured = blocks.asymmetry(parameters.charges, dac.UNIT_A)
+    # the common part of per-cell charges
+    charges = np.asarray(parameters.charges)
+    delay, measured = blocks.asymmetry(charges if charges.ndim == 2 else charges.mean(axis=0), dac.UNIT_A)
 
     def thdn_of(asymmetry_s):
         return dac.thdn_db(with_charges(parameters, delay_charges(dac.UNIT_A, delay, asymmetry_s)))

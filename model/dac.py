@@ -25,22 +25,27 @@ class Density:
 @dataclass
 class Parameters:
     levels: np.ndarray          # (cells, 3) amperes in states -1, 0, +1
-    charges: np.ndarray         # (3, 3) coulombs a period from state a (row) to state b (column)
+    charges: np.ndarray         # (cells, 3, 3) or one (3, 3) for all: coulombs a period from state a (row) to b (column)
     transimpedance_ohm: float
     pole_hz: float
     zero_code_noise: Density    # V^2/Hz at the output
     cell_noise: Density         # A^2/Hz of one cell in use
     gain_noise: Density         # 1/Hz, relative
+    bounce: np.ndarray = None   # (3, 3) coulombs that a switching cell gains for each cell more that switches with it
 
     def check(self):
         levels = np.asarray(self.levels)
         charges = np.asarray(self.charges)
         if levels.ndim != 2 or levels.shape[1] != 3 or levels.shape[0] < 1:
             raise ValueError("levels must hold three states for every cell")
-        if charges.shape != (3, 3):
-            raise ValueError("charges must be 3 x 3")
+        if charges.shape not in ((3, 3), (levels.shape[0], 3, 3)):
+            raise ValueError("charges must be 3 x 3, for all cells or for each")
         if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(charges))):
             raise ValueError("levels and charges must be finite")
+        if self.bounce is not None:
+            bounce = np.asarray(self.bounce)
+            if bounce.shape != (3, 3) or not np.all(np.isfinite(bounce)):
+                raise ValueError("bounce must be 3 x 3 and finite")
         if not self.transimpedance_ohm > 0 or not self.pole_hz > 0:
             raise ValueError("transimpedance and pole must be positive")
 
@@ -64,16 +69,29 @@ def asymmetry_charges(unit_a, asymmetry_s):
     return charges
 
 
+def bounce_per_cell(alone, together, cells):
+    """Charge change of a switching cell for each further cell that switches with it, from
+    one cell's charges switching alone and with all `cells` cells."""
+    bounce = (np.asarray(together) - np.asarray(alone)) / (cells - 1)
+    np.fill_diagonal(bounce, 0.0)
+    return bounce
+
+
 def differential_current(states, parameters, rng):
     """Differential current into the TIA for a (samples, cells) array of states.
 
     With cell k in state s_k[n] (+1, -1 or 0) in period n,
 
-        i[n] = (1 + g[n]) sum_k D_k(s_k[n])  +  f_clk sum_k q(s_k[n-1], s_k[n])  +  sum_k s_k[n] w_k[n]
+        i[n] = (1 + g[n]) sum_k D_k(s_k[n])  +  f_clk sum_k Q_k[n]  +  sum_k s_k[n] w_k[n]
 
-    where D_k is the cell's measured current in each state, q the charge error of a period
-    that takes a cell from one state to another (or keeps it, where only the clock edges
-    act), g the relative gain noise of the bias lines and w_k the cell's own current noise.
+        Q_k[n] = q_k(s_k[n-1], s_k[n]) + (N[n] - K) b(s_k[n-1], s_k[n])   where the cell switches
+        Q_k[n] = q_k(s_k[n], s_k[n])                                        where it holds
+
+    where D_k is the cell's measured current in each state, q_k the charge error of a period
+    that takes a cell from one state to another with all K cells switching (or keeps it,
+    where only the clock edges act), N[n] the number of cells that switch in period n, b the
+    charge that the shared lines' bounce adds for each of them, g the relative gain noise of
+    the bias lines and w_k the cell's own current noise.
     """
     parameters.check()
     states = np.asarray(states)
@@ -83,14 +101,19 @@ def differential_current(states, parameters, rng):
     noisy = {name: density.values.max() > 0 for name, density in
              (("gain", parameters.gain_noise), ("cell", parameters.cell_noise))}
 
+    charges = np.broadcast_to(parameters.charges, (cells, 3, 3))
+    bounce = np.zeros((3, 3)) if parameters.bounce is None else np.asarray(parameters.bounce)
+    earlier = np.vstack([states[:1], states[:-1]])
+    fewer = (earlier != states).sum(axis=1) - cells
     static = np.zeros(count)
     charge = np.zeros(count)
     own = np.zeros(count)
     for cell in range(cells):
         column = states[:, cell].astype(np.int64)
         static += parameters.levels[cell][column + 1]
-        previous = np.concatenate(([column[0]], column[:-1]))
-        charge += parameters.charges[previous + 1, column + 1]
+        previous = earlier[:, cell].astype(np.int64)
+        charge += charges[cell][previous + 1, column + 1]
+        charge += np.where(previous != column, fewer * bounce[previous + 1, column + 1], 0.0)
         if noisy["cell"]:
             own += column * spectrum.shaped_noise(parameters.cell_noise.frequencies,
                                                   parameters.cell_noise.values, count, CLOCK_HZ, rng)

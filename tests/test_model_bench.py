@@ -26,7 +26,7 @@ def test_select_lines():
 
 
 def test_edge_deck_sources():
-    lines = bench.edge_sources()
+    lines = bench.select_sources() + bench.guide_source()
     clock = next(line for line in lines if line.startswith("vclk"))
     assert "pulse(0 {vddd} 1e-07 1e-09 1e-09 1.61760417e-07 3.25520833e-07)" in clock
     guide = next(line for line in lines if line.startswith("vguide"))
@@ -40,6 +40,39 @@ def test_edge_deck_sources():
     assert f"{edges[1]:.10g}" not in guide
     # the falling edge of the clock source is half a period after its rising edge starts
     assert edges[0] == pytest.approx(100e-9 + bench.PERIOD_S / 2 + 0.5e-9)
+
+
+def test_edge_deck_cells():
+    lines = bench.edge_cells()
+    assert sum(line.startswith("xdrv") for line in lines) == 16
+    assert sum(line.startswith("xcell") for line in lines) == 16
+    # odd cells take the select lines swapped, so they play the mirrored sequence
+    assert "xbufp0 pos_src 0 0 VDDD VDDD POS0 sky130_fd_sc_hd__buf_2" in lines
+    assert "xbufp3 neg_src 0 0 VDDD VDDD POS3 sky130_fd_sc_hd__buf_2" in lines
+    assert "xbufn3 pos_src 0 0 VDDD VDDD NEG3 sky130_fd_sc_hd__buf_2" in lines
+    assert bench.cell_sequence(2) == bench.SEQUENCE
+    assert bench.cell_sequence(3) == tuple(-state for state in bench.SEQUENCE)
+    assert ("xdrv5 POS5 NEG5 CLKD VDDD VDDA 0 VONP VONN SPP5 SPN5 SPD5 SNP5 SNN5 SND5 switch_driver"
+            in lines)
+    assert "vcell_inn5 cell_inn5 INN 0" in lines
+    control = bench.edges_control()
+    written = " ".join(line for line in control if line.startswith("wrdata"))
+    assert written.count("i(vcell_dump") == 16 and written.count("v(spd") == 16
+
+
+def test_cell_columns():
+    table = {"time": np.arange(3.0), "v(clkd)": np.zeros(3)}
+    for cell in (0, 1):
+        table.update({f"v({gate}{cell})": np.full(3, 10.0 * cell) for gate in bench.GATES})
+        table.update({f"i(vcell_{bus}{cell})": np.full(3, cell + 0.5) for bus in ("inp", "inn", "dump")})
+    columns = bench.cell_columns(table, 1)
+    assert set(columns) == {"time", "v(clkd)", "i(vcell_inp)", "i(vcell_inn)", "i(vcell_dump)"} | {
+        f"v({gate})" for gate in bench.GATES}
+    assert columns["v(snd)"][0] == 10.0 and columns["i(vcell_inn)"][0] == 1.5
+    assert bench.cell_columns(table, 0)["v(snd)"][0] == 0.0
+    del table["i(vcell_dump1)"]
+    with pytest.raises(ValueError):
+        bench.cell_columns(table, 1)
 
 
 def test_mirrored_names():
@@ -58,6 +91,9 @@ def test_translated_nodesets():
                      ".nodeset v(xcell.sp) = 3.61129"]
     with pytest.raises(ValueError):
         bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"))
+    several = bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), cells=16, least=1)
+    assert several[-2:] == [".nodeset v(xcell0.sp) = 3.61129", ".nodeset v(xcell1.sp) = 3.61"]
+    assert len(bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), cells=1, least=1)) == 5
 
 
 def test_table_state():

@@ -143,6 +143,18 @@ def test_transition_charges_and_timing():
     assert figures["turnoff_spread"] == pytest.approx(1.0 * NS, abs=0.02 * NS)
 
 
+def test_transition_charges_of_the_mirrored_sequence():
+    sequence = bench.cell_sequence(1)
+    table, edges = synthetic_edges(sequence, 1.0 * NS, 0.4 * NS, 1.0 * NS, 0.6 * NS)
+    charges, _, _ = blocks.transitions(table, sequence, edges, bench.PERIOD_S)
+    # out of +1 or -1 into dump: (a - b) I_u times the mean instants, no dump delay
+    expected = UNIT * ((1.0 + 2.0) / 2 + (0.6 + 1.6) / 2) * NS
+    assert charges[2, 1] == pytest.approx(expected, abs=0.01 * UNIT * NS)
+    assert charges[0, 1] == pytest.approx(-expected, abs=0.01 * UNIT * NS)
+    # out of dump the dump switch turns off 0.6 ns later
+    assert charges[1, 2] == pytest.approx(-UNIT * (1.5 + 0.3 + 1.1 + 0.3) * NS, abs=0.01 * UNIT * NS)
+
+
 def test_transitions_need_every_pair_and_the_clock():
     table, edges = synthetic_edges(bench.SEQUENCE, 1.0 * NS, 0.4 * NS, 1.0 * NS, 0.6 * NS)
     with pytest.raises(ValueError):
@@ -171,6 +183,20 @@ def test_edge_figures_pick_the_worst_in_both_orders():
         assert figures["turnoff_spread"] == pytest.approx(3.5 - 1.4)
     with pytest.raises(ValueError):
         blocks.edge_figures([])
+
+
+def test_worst_edge_figures_over_drivers_in_both_orders():
+    early = [{"source_on": 1.0, "sink_on": 0.9, "source_off": 2.0, "sink_off": 1.9}]
+    late = [{"source_on": 1.0, "sink_on": 0.3, "source_off": 3.5, "sink_off": 1.4}]
+    for order in ([early, late], [late, early]):
+        figures = blocks.worst_edge_figures(order)
+        assert figures["skew"] == pytest.approx(2.1)
+        assert figures["overlap_min"] == pytest.approx(1.0)
+        assert figures["overlap_max"] == pytest.approx(2.5)
+        # the spread within one driver, not across the two
+        assert figures["turnoff_spread"] == pytest.approx(3.5 - 1.4)
+    with pytest.raises(ValueError):
+        blocks.worst_edge_figures([])
 
 
 def test_asymmetry_fit_recovers_delay_and_skew():

@@ -28,6 +28,42 @@ def test_current_of_known_states():
     assert current == pytest.approx(expected_static + expected_charge * dac.CLOCK_HZ, rel=1e-12)
 
 
+def test_current_of_per_cell_charges():
+    parameters = quiet()
+    first = np.array([[0.0, 1.0, 2.0], [3.0, 0.5, 4.0], [5.0, 6.0, 0.0]]) * 1e-15
+    parameters.charges = np.array([first, 10 * first])
+    states = np.array([[0, 0], [1, -1], [1, 0], [-1, 1]])
+    current = dac.differential_current(states, parameters, np.random.default_rng(0))
+    expected_static = np.array([0.0, 6.2 - 6.4, 6.2 - 0.1, -6.0 + 6.5]) * 1e-6
+    expected_charge = np.array([0.5 + 5.0, 4.0 + 30.0, 0.0 + 10.0, 5.0 + 40.0]) * 1e-15
+    assert current == pytest.approx(expected_static + expected_charge * dac.CLOCK_HZ, rel=1e-12)
+    # the cells swapped swap their charges
+    swapped = dac.differential_current(states[:, ::-1], parameters, np.random.default_rng(0))
+    assert swapped[1] != pytest.approx(current[1])
+
+
+def test_bounce_acts_on_switching_cells_for_each_cell_that_holds():
+    parameters = quiet()
+    parameters.charges = np.zeros((3, 3))
+    parameters.bounce = np.array([[0.0, 1.0, 2.0], [3.0, 0.0, 4.0], [5.0, 6.0, 0.0]]) * 1e-15
+    # both switch, then only the first, then only the second, then both hold
+    states = np.array([[0, 0], [1, -1], [-1, -1], [-1, 0], [-1, 0]])
+    current = dac.differential_current(states, parameters, np.random.default_rng(0))
+    static = np.array([0.1 - 0.1, 6.2 - 6.4, -6.0 - 6.4, -6.0 - 0.1, -6.0 - 0.1]) * 1e-6
+    # one cell fewer than all: each switching cell loses one bounce charge
+    expected_charge = np.array([0.0, 0.0, -5.0, -1.0, 0.0]) * 1e-15
+    assert current == pytest.approx(static + expected_charge * dac.CLOCK_HZ, rel=1e-12)
+
+
+def test_bounce_per_cell():
+    alone = np.array([[0.1, 1.0, 2.0], [3.0, 0.0, 4.0], [5.0, 6.0, 0.2]])
+    together = alone + np.array([[9.0, 15.0, -30.0], [0.0, 0.0, 45.0], [3.0, -3.0, 9.0]])
+    bounce = dac.bounce_per_cell(alone, together, 16)
+    assert bounce == pytest.approx(np.array([[0.0, 1.0, -2.0], [0.0, 0.0, 3.0], [0.2, -0.2, 0.0]]))
+    # the other way round the sign turns
+    assert dac.bounce_per_cell(together, alone, 16) == pytest.approx(-bounce)
+
+
 def test_settled_output_is_transimpedance_times_current():
     parameters = dac.ideal()
     codes = np.full(2000, 16)
@@ -82,7 +118,8 @@ def test_asymmetry_spoils_thdn_more_as_it_grows():
 
 
 def test_bad_parameters_fail():
-    for change in ({"levels": np.zeros((16, 2))}, {"charges": np.zeros((2, 3))},
+    for change in ({"levels": np.zeros((16, 2))}, {"charges": np.zeros((2, 3))}, {"charges": np.zeros((15, 3, 3))}, {"bounce": np.zeros((3, 2))},
+                   {"bounce": np.full((3, 3), np.inf)},
                    {"transimpedance_ohm": -1.0}, {"levels": np.full((16, 3), np.nan)}):
         parameters = dac.ideal()
         for key, value in change.items():
