@@ -42,7 +42,9 @@ CLOCK_DELAY = 100e-9
 CLOCK_EDGE_S = 1e-9
 SELECT_DELAY = 2e-9
 # time-step guide after each switching edge: (start, step, stop) in seconds from the edge
-GUIDE = ((0.5e-9, 0.1e-9, 4.5e-9), (4.8e-9, 0.3e-9, 10.2e-9))
+# kept 0.05 ns off the clock source's own corners, half a rise time from the edge's middle:
+# a guide corner within femtoseconds of one ended runs with "timestep too small"
+GUIDE = ((0.55e-9, 0.1e-9, 4.55e-9), (4.85e-9, 0.3e-9, 10.25e-9))
 EDGES_STOP = CLOCK_DELAY + (len(SEQUENCE) + 1) * PERIOD_S
 GATES = ("spp", "spn", "spd", "snp", "snn", "snd")
 CELLS = blocks.CELLS
@@ -110,8 +112,8 @@ def guide_source():
     """Time-step guide of the edge deck.
 
     ngspice's own step control leaves the switching under-resolved by several percent of
-    the charge, so the guide's corners put a time point every 0.1 ns from 0.5 to 4.5 ns after
-    each falling edge that switches the cells, and every 0.3 ns on to 10.2 ns (slow_hot
+    the charge, so the guide's corners put a time point every 0.1 ns from 0.55 to 4.55 ns after
+    each falling edge that switches the cells, and every 0.3 ns on to 10.25 ns (slow_hot
     settles to 1 % in 9.8 ns).
     """
     corners = ["0 0"]

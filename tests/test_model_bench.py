@@ -32,11 +32,15 @@ def test_edge_deck_sources():
     guide = next(line for line in lines if line.startswith("vguide"))
     edges = bench.falling_edges(len(bench.SEQUENCE))
     switching = [m for m in range(1, len(bench.SEQUENCE)) if bench.SEQUENCE[m] != bench.SEQUENCE[m - 1]]
-    # 41 corners 0.1 ns apart from 0.5 ns, 19 corners 0.3 ns apart from 4.8 ns
+    # 41 corners 0.1 ns apart from 0.55 ns, 19 corners 0.3 ns apart from 4.85 ns
     assert guide.count("m ") + guide.count("m)") == 60 * len(switching)
-    assert f"{edges[switching[0]] + 0.5e-9:.10g} 0m" in guide
-    assert f"{edges[switching[0]] + 4.5e-9:.10g} 0m" in guide
-    assert f"{edges[switching[-1]] + 10.2e-9:.10g} 0m)" in guide
+    assert f"{edges[switching[0]] + 0.55e-9:.10g} 0m" in guide
+    assert f"{edges[switching[0]] + 4.55e-9:.10g} 0m" in guide
+    assert f"{edges[switching[-1]] + 10.25e-9:.10g} 0m)" in guide
+    # no corner on the clock source's own corners, the edge's middle +-0.5 ns
+    corners = [float(word) for word in guide[guide.index("(") + 1:-1].split()[0::2]]
+    clock_corners = [edge + shift for edge in edges for shift in (-0.5e-9, 0.5e-9)]
+    assert min(abs(corner - clock) for corner in corners for clock in clock_corners) > 0.04e-9
     assert f"{edges[1]:.10g}" not in guide
     # the falling edge of the clock source is half a period after its rising edge starts
     assert edges[0] == pytest.approx(100e-9 + bench.PERIOD_S / 2 + 0.5e-9)
