@@ -4,7 +4,7 @@ Design review findings
 The plan was reviewed before any circuit was drawn, and a second reading of the plan added three cases.
 The first circuit was then reviewed as built (R1 to R7), the changed plan once more (P1 to P5), and the
 changed bias generator once more, against the requirements alone (V1 to V3). The behavioural model then
-found one more case in the switch drivers (M1).
+found two more cases in the switch drivers (M1, M3) and one in itself (M2).
 Each row gives the failing case, its severity, what was done about it and the run that covers it.
 Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise.
 
@@ -152,3 +152,13 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
      - high
      - Equal ring pull-ups, and the preference for dump at a held-high clock moved to a slightly wider dump stack, trimmed so that the asymmetry is near zero at tt and slow_hot (three attempts in the design notes).
      - ``model`` (``thdn_db``, ``edge_asymmetry_iu_ns``) at every corner with three samples
+   * - M2
+     - The model's block deck had one switch driver, and its mismatch stood for all 16 cells, so one unlucky driver moved every cell's edges the same way. Six of the twelve mismatch samples of the sign-off read -84.5 to -89.3 dB, though twenty draws of that driver average -0.005 I_u ns of asymmetry with a spread of 0.041.
+     - medium
+     - The edge deck holds all 16 drivers and cells, and each cell takes its own driver's charges.
+     - ``model`` (``edge_asymmetry_sigma_iu_ns``, ``thdn_db``) at every corner with three samples
+   * - M3
+     - All 16 drivers switch on one clock edge and take their gate charge from VONN and return it into VONP. At fast_hot VONN - VONP fell by 90 mV with every cell switching, every source switch turned on 1.6 to 2.6 ns late, and the asymmetry moved from -0.011 to -0.214 I_u ns. The number of cells that switch follows the code, and an estimate gave -75 dB.
+     - high
+     - A 12.5 pF MIM capacitor across VONN and VONP in every driver (200 pF in all). The model times one driver alone and with the other 15 drivers' currents copied onto the shared lines, and adds the difference for every cell that does not switch.
+     - ``model`` (``thdn_db``, ``edge_asymmetry_alone_iu_ns``, ``edge_asymmetry_copied_iu_ns``) at every corner with three samples; ``stability`` for the bias loops with the larger load

@@ -244,13 +244,14 @@ The model in `model/` plays a 1 kHz sine at -1 dBFS through the whole signal pat
 
 ### Where each parameter comes from
 
-The command bench `model` (`model/bench.py`) runs four decks of its own at the corner and mismatch sample it is given, through the sign-off's header and netlist, and prints the figures. The block decks are `benches/model_units.sp` and `benches/model_blocks.sp`, and the script adds their sources and control lines.
+The command bench `model` (`model/bench.py`) runs five decks of its own at the corner and mismatch sample it is given, through the sign-off's header and netlist, and prints the figures. The block decks are `benches/model_units.sp`, `benches/model_blocks.sp` and `benches/model_edges.sp`, and the script adds their sources and control lines.
 
 | Parameter | Deck | How it is taken |
 |---|---|---|
 | Current of every cell in +1, -1 and dump | units: the whole circuit with the extracted array, select lines from dump to +16, dump and -16, CLK low | the drain currents of the 96 switch devices of the array, averaged over the last 0.38 us of each 3 us state |
 | Transimpedance and pole | blocks: bias_gen, one switch driver, one dac_cell and the TIA with its 100 pF and 100 kOhm loads | one cell's output step over its current step, and the -3 dB point of an AC sweep |
-| Charge of every transition, drivers' edge timing | blocks, transient: the clock through a kit clkbuf_4 and the spine of ibadex_core, select lines through kit buf_2, ten states that make every pair of states | the cell's differential current (ammeters at its outputs) beyond an ideal step at the clock source's falling edge, over one period, and the mid-swing crossings of the six switch gates |
+| Charge of every transition of every cell, drivers' edge timing | edges, transient: bias_gen, the TIA and all 16 drivers and cells, the clock through a kit clkbuf_4 and the spine of ibadex_core, each driver's select lines through its own kit buf_2, ten states that make every pair of states, even cells in that order and odd cells mirrored | each cell's differential current (ammeters at its outputs) beyond an ideal step at the clock source's falling edge, over one period, and the mid-swing crossings of its six switch gates |
+| Charge added by the shared lines' bounce | blocks, two transients of the same ten states: the driver alone, then with 15 copies of its own and its cell's currents on every shared line | the difference of the two sets of charges over 15, for each cell that switches fewer than all 16 |
 | Zero-code noise density | blocks, `.noise` with the cell dumped | every device except the cell and its driver, plus 16 times the cell and its driver |
 | Current noise of a cell in use | blocks, `.noise` with the cell at +1 | the rise of the cell's and driver's contributions from the dumped run, over the transimpedance squared |
 | Relative gain noise | the same two runs | the rise of bias_gen's contributions, over the cell's output step squared |
@@ -336,7 +337,58 @@ With `--samples 3 -j 1` at slow_cold, the worst corner (`build/sim_a3_slow_cold_
 
 The rest of the circuit was checked at this revision with `--samples 0`: the latch bench at tt (TIA release 2.52 mV), the noise bench at tt and slow_cold (4.4383 and 4.0710 uVrms, no nan contributions, every operating point inside its window) and the start-up bench at tt (settling 63.1 us in both runs, gate-bulk at most 4.884 V). The probe and rail checks of `make test` were not stale, so the generated files were left as they were. The conversion bench was not run.
 
-In the sign-off run of revision 477a4b9 (`.ci/run`, three samples a corner) the model gave -84.5 to -97.0 dB over the 12 samples, and 6 of them missed -90 dB: tt -96.5, -89.3 and -92.9, slow_cold -97.0, -87.6 and -90.8, slow_hot -95.8, -89.1 and -92.4, fast_hot -84.5, -89.3 and -87.3 dB. Every sample moved the asymmetry the negative way, from -0.008 to -0.074 I_u ns, with fast_hot the widest. Twelve samples all on one side suggest a systematic shift under mismatch rather than spread about the trim, for example the slowest of several turn-off paths setting the edge, but that was not followed up. The THD+N row stays in `signoff/pending` with its best figure.
+In the sign-off run of revision 477a4b9 (`.ci/run`, three samples a corner) the model gave -84.5 to -97.0 dB over the 12 samples, and 6 of them missed -90 dB: tt -96.5, -89.3 and -92.9, slow_cold -97.0, -87.6 and -90.8, slow_hot -95.8, -89.1 and -92.4, fast_hot -84.5, -89.3 and -87.3 dB. Every sample moved the asymmetry the negative way, from -0.008 to -0.074 I_u ns, with fast_hot the widest. Twelve samples all on one side suggest a systematic shift under mismatch rather than spread about the trim, for example the slowest of several turn-off paths setting the edge, which the next section shows to be chance, together with a fault of the model and a second effect in the drivers.
+
+### Drivers switching together
+
+**One driver stood for all 16.** The sign-off run of revision 477a4b9 gave all 12 mismatch samples a negative asymmetry, which looked systematic. It is not. The sign-off draws samples 1 to 3 with the same seeds at every corner, so its 12 samples were three draws seen four times. Twenty seeds of the old block deck at fast_hot (scratch copies of its transient, run with the sign-off's `.spiceinit`) gave an asymmetry from -0.074 to +0.067 I_u ns, mean -0.005 and standard deviation 0.041, against -0.006 without mismatch. The fault was in the model, which took the one driver of its block deck for every cell, so one driver's mismatch moved all 16 cells the same way. With sixteen of those draws given one to each cell the same parameters read -101.6 dB, against -84.5 dB with the first draw everywhere.
+
+**Bounce of VONN and VONP.** An edge deck with all 16 drivers and cells (bias_gen, the TIA, every cell with its own driver and select buffers, even cells playing the sequence and odd cells its mirror so that the TIA sees no step) showed what the single driver could not. At fast_hot without mismatch, with every cell switching, VONN fell by 54 mV and VONP rose by 39 mV for a few nanoseconds on each edge. The source gates are pulled down by an NMOS whose drive is VONN - VONP, about 1.06 V, so every source turn-on came 1.6 to 2.6 ns late and the asymmetry moved from -0.011 I_u ns with one cell switching to -0.214 with all 16. With data-weighted averaging the number of cells that switch follows the code (from 0 to 16, 8 on average for the -1 dBFS tone), so this is a distortion, and a scratch estimate that interpolates the charges between one and 16 cells switching gave -75 dB. The cells' cascode lines moved as well (VCP by 30 mV), but decoupling them alone changed nothing.
+
+The charge loop runs from VONN into the sink gates and out of the source gates into VONP, so a capacitor between the two lines closes it where it starts. Each trial below is the scratch 16-driver deck at fast_hot without mismatch (about 5 minutes of CPU each); the estimate takes cell 0's charges for every cell.
+
+| Decoupling added | Asymmetry, all switching (I_u ns) | Delay (ns) | Estimate (dB) |
+|---|---|---|---|
+| none (one cell switching: -0.011, 3.50 ns) | -0.214 | 3.82 | -75.2 |
+| 100 pF from VCP to VDDA and from VCN to VSSA, ideal | -0.203 | 3.77 | -75.8 |
+| 100 pF from VONN to VONP, ideal | -0.022 | 3.62 | -91.9 |
+| 200 pF from VONN to VONP, MIM | +0.005 | 3.61 | -92.0 |
+| the same and 100 pF MIM on VCP and on VCN | +0.003 | 3.57 | -92.6 |
+| the same 200 pF and 200 pF MIM from VONN to VSSA and from VONP to VDDA | +0.014 | 3.57 | -90.7 |
+| 400 pF from VONN to VONP, MIM | +0.021 | 3.59 | -90.1 |
+
+Ideal capacitors of 1 nF from VONN to VONP, or of 200 pF with the cascode lines decoupled too, stopped the transient at the first guided edge with "timestep too small", and the MIM devices of the same values did not. More than about 200 pF turns the asymmetry positive, so 200 pF was kept, as 12.5 pF of MIM inside each driver next to its own gates. It takes the bias generator's smallest loop margin from 77.3 to 64.0 degrees (slow_hot), and the start-up at slow_cold (81.3 us) and the power-up with skewed start-up pairs at slow_cold are unchanged (`signoff sim ... stability`, `startup --corner slow_cold`, `powerup --corner slow_cold`).
+
+**The model now.** The edge deck (`benches/model_edges.sp`) is the 16-driver deck, and every cell takes the charges of its own driver with all 16 switching. The block deck times its one driver twice, alone and with 15 copies of its own and its cell's currents put on every shared line (behavioural current sources driven by the ammeters at its pins), and the model adds the difference, per transition and per cell that switches fewer than 16, to each switching cell. At fast_hot without mismatch the copies give +0.0022 I_u ns against +0.0038 for the 16 real drivers. The same transition reads up to 0.1 I_u ns apart in the even and the odd cells, after the fit, because the cells came to it through different earlier states. Half the cells take each, so that difference averages as it would over the codes. With cell 0's charges for every cell the 200 pF trial reads -92.2 dB, with cell 1's -93.6 dB, and with each cell its own -103.1 dB.
+
+The edge deck costs 4 to 6 minutes of CPU, nearly all of it device evaluation at about 0.1 s a time point for some 3,000 points. KLU did not shorten it, and bypass saved 15 % (scratch runs at fast_hot). A model run therefore takes 6 to 8 minutes of CPU, not the 2 minutes of the plan, and its time-out is 16 minutes.
+
+With the capacitor and this model every run of `signoff sim signoff/ibadex.toml model --samples 3 -j 7` (run folder `build/sim_all`, seven runs at a time on eight cores) meets the -90 dB row. Asymmetry is the mean over the 16 cells, sigma their spread, and "alone" and "copied" are the block deck's one driver without and with the copies.
+
+| Run | THD+N (dB) | Asymmetry (I_u ns) | Sigma (I_u ns) | Alone | Copied | Skew (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | -101.1 | -0.0055 | 0.0000 | -0.0020 | -0.0067 | 0.46 | 407 |
+| tt sample 1 | -96.9 | -0.0143 | 0.0304 | +0.0122 | +0.0073 | 0.48 | 377 |
+| tt sample 2 | -102.0 | +0.0022 | 0.0129 | +0.0230 | +0.0188 | 0.48 | 388 |
+| tt sample 3 | -99.6 | -0.0093 | 0.0249 | +0.0253 | +0.0232 | 0.48 | 375 |
+| slow_cold | -98.5 | -0.0014 | 0.0000 | -0.0104 | -0.0022 | 0.52 | 405 |
+| slow_cold sample 1 | -96.6 | +0.0007 | 0.0358 | +0.0193 | +0.0063 | 0.55 | 387 |
+| slow_cold sample 2 | -95.9 | +0.0005 | 0.0204 | +0.0469 | +0.0244 | 0.55 | 394 |
+| slow_cold sample 3 | -96.9 | -0.0062 | 0.0378 | +0.0475 | +0.0294 | 0.55 | 380 |
+| slow_hot | -100.0 | +0.0030 | 0.0001 | +0.0008 | +0.0017 | 0.73 | 405 |
+| slow_hot sample 1 | -98.1 | +0.0042 | 0.0356 | +0.0291 | +0.0166 | 0.76 | 463 |
+| slow_hot sample 2 | -99.1 | -0.0011 | 0.0203 | +0.0421 | +0.0426 | 0.77 | 430 |
+| slow_hot sample 3 | -99.8 | -0.0034 | 0.0358 | +0.0351 | +0.0341 | 0.77 | 444 |
+| fast_hot | -99.6 | +0.0071 | 0.0007 | -0.0101 | +0.0052 | 2.12 | 408 |
+| fast_hot sample 1 | -100.1 | -0.0059 | 0.0559 | -0.0439 | -0.0412 | 2.49 | 449 |
+| fast_hot sample 2 | -95.4 | +0.0199 | 0.0432 | +0.0793 | +0.0963 | 1.95 | 442 |
+| fast_hot sample 3 | -95.5 | +0.0179 | 0.0510 | -0.0281 | -0.0202 | 2.49 | 433 |
+
+The worst is -95.4 dB at fast_hot, sample 2, and the stretch of -100 dB is met at tt without mismatch and in two samples (tt sample 2, fast_hot sample 1). The cells' own asymmetries spread by 0.013 to 0.056 I_u ns in a sample, as the twenty draws above did, and their mean stays within 0.02 I_u ns. model_noise is unchanged (0.0001 dB at most).
+
+A shorter edge deck was tried for run time, with the six changes alone (the holds taken from the block deck) and a largest step of 20 ns instead of 5 ns. At fast_hot without mismatch its edge deck took 217 s against 327 s, but the mean asymmetry moved from +0.0038 to +0.0248 I_u ns and THD+N from -100.4 to -94.8 dB (`signoff sim ... model --corner fast_hot` on a copy, run folder not kept). The earlier states of each transition and the coarser step were not told apart, so the deck keeps its ten states and 5 ns.
+
+**Guide corners on the clock's corners.** With the copied currents, the block deck's second transient stopped at every corner with "timestep too small" at 914.802 ns, and so had the 16-driver deck with some of the ideal capacitors above. That instant is both the end of the clock source's falling edge and the first corner of the time-step guide, which the script wrote to ten digits, so ngspice met two breakpoints a few femtoseconds apart. The guide now starts 0.55 ns after the middle of the edge, 0.05 ns off the clock's corners, and a test keeps every guide corner at least 0.04 ns from them.
 
 ## Conversion bench run time
 
