@@ -20,7 +20,7 @@ Analog runs on g5v0d10v5 devices from 4.5 to 5.5 V, the selector from 1.62 to 1.
 
 Each unit cell has a PMOS source and an NMOS sink of I_u = 3.125 uA. Both are weak-inversion devices with a cascode and a res_xhigh_po degeneration resistor of about 272 kOhm, so the resistor sets the cell's noise and matching. Three PMOS and three NMOS switches, working as a second cascode, steer the source current to INP, INN or the dump node and the sink current from INN, INP or the dump node. A positive code connects |c| sources to INP and their sinks to INN, a negative code the other way round, and every other cell dumps into VCM. The differential output is 2·c·I_u·R_fb, so with R_fb = 20.0 kOhm one code step is 125 mV and +16 gives +2.00 V. At code 0 no cell touches the virtual grounds, so the output noise is that of the TIA and its two feedback resistors.
 
-bias_gen forces VREF across R_bias = 4.8·R_fb, built from the same 4.0 kOhm units as R_fb, and feeds the reference current into replica cells that set the cell gate lines. Full scale is therefore 8·VREF·R_fb/R_bias and does not depend on the resistor corner. The gate lines pass through RC noise filters (177 MOhm and 100 pF a line) that are shorted while PGOOD is low and for a hold-off of 80 to 130 us after it rises, timed by res_high_po and a MIM capacitor, so that the lines have settled through the replicas before the shorts open. The release logic runs between VSSA and 0.6 VDDA and between 0.4 VDDA and VDDA, two rails made from VDDA by a divider, so the shorts are held from the first volt of the ramp whatever the bias is doing. VCM, the dump node, has a class-AB driver that takes the difference between 16 sources and 16 sinks while they come up. Every node on a res_xhigh_po resistor also holds a junction that keeps it between the rails, because the kit's model of that resistor has a false branch near 1 kV that a power-up simulation can fall into. The switch drivers decode POS and NEG and hold each switch gate in a latch of its own domain (VSSA to VONN for the NMOS switches, VONP to VDDA for the PMOS switches), so that the switches move on the falling clock edge and not with the selector's own edges. The TIA is a two-stage Miller amplifier with continuous-time common-mode feedback and a start-up path that frees it if both outputs ever reach VDDA.
+bias_gen forces VREF across R_bias = 4.8·R_fb, built from the same 4.0 kOhm units as R_fb, and feeds the reference current into replica cells that set the cell gate lines. Full scale is therefore 8·VREF·R_fb/R_bias and does not depend on the resistor corner. The gate lines pass through RC noise filters (177 MOhm and 100 pF a line) that are shorted while PGOOD is low and for a hold-off of 80 to 130 us after it rises, timed by res_high_po and a MIM capacitor, so that the lines have settled through the replicas before the shorts open. The release logic runs between VSSA and 0.6 VDDA and between 0.4 VDDA and VDDA, two rails made from VDDA by a divider, so the shorts are held from the first volt of the ramp whatever the bias is doing. VCM, the dump node, has a class-AB driver that takes the difference between 16 sources and 16 sinks while they come up. Every node on a res_xhigh_po resistor also holds a junction that keeps it between the rails, because the kit's model of that resistor has a false branch near 1 kV that a power-up simulation can fall into. The switch drivers decode POS and NEG and hold each switch gate in a latch of its own domain (VSSA to VONN for the NMOS switches, VONP to VDDA for the PMOS switches), so that the switches move on the falling clock edge and not with the selector's own edges. All 16 drivers switch on that one edge, and each carries a 12.5 pF MIM capacitor across VONN and VONP, so that the charge they move between the two lines does not bounce them. The TIA is a two-stage Miller amplifier with continuous-time common-mode feedback and a start-up path that frees it if both outputs ever reach VDDA.
 
 ## Ports
 
@@ -38,7 +38,7 @@ A code sampled on a rising CLK edge reaches the switches on the following fallin
 
 ## Results
 
-All figures come from one full sign-off run, `.ci/run` on a clean clone of revision 477a4b9 on 2026-12-20, which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`. The 16-cell array is simulated from its Magic extraction (capacitance only) in every transistor bench except the model's one-cell block deck, which uses the cell's schematic; bias_gen, the switch drivers and the TIA are schematics, and signoff labels a figure "schematic" while any block of its bench is one. THD+N and the noise agreement come from the model, whose parameters come from block simulations at the same corner. The worst corner is given, with the corner that set it. `doc/datasheet.md` has every row with its minimum, typical and maximum from the same run.
+All figures come from one full sign-off run, `.ci/run` on a clean clone of revision 477a4b9 on 2026-12-20, which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`. The 16-cell array is simulated from its Magic extraction (capacitance only) in every transistor bench except the model's block and edge decks, which use the cell's schematic; bias_gen, the switch drivers and the TIA are schematics, and signoff labels a figure "schematic" while any block of its bench is one. THD+N and the noise agreement come from the model, whose parameters come from block simulations at the same corner. The worst corner is given, with the corner that set it. `doc/datasheet.md` has every row with its minimum, typical and maximum from the same run.
 
 | Row | Limit | Result | Bench, corner | Source | Status |
 |---|---|---|---|---|---|
@@ -74,11 +74,11 @@ Per corner, from the same run:
 | slow_hot | 5.41 | 33 | 1.9995 | 0.0090 | | 75.0 / 78.7 / 77.3 | 79.6 | 4.42 | 10.6 | -100.4 |
 | fast_hot | 4.84 | 33 | 2.0027 | 0.0038 | | 69.5 / 75.8 / 78.1 | 48.1 | 5.09 | 4.2 | -99.8 |
 
-THD+N misses -90 dB in 6 of the 12 mismatch samples (-84.5 to -97.0 dB). The cause is the switch drivers' edge asymmetry, which the model shows must stay within about 0.03 I_u ns: the drivers now meet it at every corner without mismatch, but mismatch moves it to as far as -0.074 I_u ns. `doc/design_notes.md` has the budget and the three driver attempts.
+THD+N meets -90 dB in all 12 mismatch samples, -95.4 dB at worst. The model gives every cell its own switch driver, because mismatch spreads the drivers' edge asymmetry by about 0.04 I_u ns against a budget of about 0.03 I_u ns, and it counts the bounce of the shared lines with the number of cells that switch on each edge. That bounce was the larger effect. With every cell switching, VONN - VONP fell by 90 mV and the model read about -75 dB, until each driver got its 12.5 pF capacitor across the two lines. `doc/design_notes.md` has the measurements, the capacitor trials and the driver attempts before them.
 
 The noise bench prints the five largest contributors. At every corner they are the TIA's first-stage loads, its input pair and the feedback resistor units, and no device reads a negative or undefined contribution. ngspice makes no thermal noise for res_xhigh_po, so the cells' degeneration resistors are missing from these figures, but at code 0 no cell reaches the virtual grounds; the model adds 4kT/R for every such resistor in its block decks. Every static bench converges directly from its nodesets and checks its bias lines, virtual grounds, outputs and every switch gate against `benches/state_windows.txt`, and the conversion bench does the same at its first and last point. Every bench that powers up fails when a net on a res_xhigh_po leaves the rails by 0.5 V.
 
-Outside CI, the crossed corners met every row of the benches run there, on the netlist before the drivers' ring was evened out (noise at ff, -40 C, 5.5 V only after the switch drivers' write stacks went from L 0.5 to L 0.6, because the kit's thermal noise of the fully-on device read nan there). The power-up sweep under Gear integration brought every one of the 157 runs that finished up right, but four were voided by one-point excursions of the res_xhigh_po model and three stopped with "timestep too small", so it counts 153 of 160. Both were run before the last driver changes, and the sweep stands in `signoff/pending`.
+Outside CI, the crossed corners (`make crossed`, run folder `build/crossed`) met every row of the benches run there with the final drivers: noise 4.02 to 4.86 uVrms, phase margins of at least 69.1, 75.7 and 62.6 deg, both start-up skews right, TIA release within 13.9 mV and a cell V_DS margin of at least 0.170 V. The model at the same corners (`signoff sim sweeps/crossed.toml model --samples 0`, run folder `build/crossed_model`) gave THD+N of -94.1 dB at ff_hot_low, -102.2 at ss_cold_high, -101.3 at ss_hot_rc_low and -101.4 at ff_cold_rc_high. The power-up sweep under Gear integration brought every one of the 157 runs that finished up right, but four were voided by one-point excursions of the res_xhigh_po model and three stopped with "timestep too small", so it counts 153 of 160. It ran before the last driver changes, and it stands in `signoff/pending`.
 
 ### CPU time
 

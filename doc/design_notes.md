@@ -116,6 +116,8 @@ Three attempts followed, each a scratch run of the noise bench at that corner (r
 
 The drivers now use L 0.6. With it the noise and latch benches were run at the four sign-off corners and at the other three crossed corners: noise 4.07 to 5.41 uVrms and TIA release 2.5 to 13.9 mV, the same as before to three digits.
 
+`make crossed` was run again with the final drivers (equal ring pull-ups, L 0.6 write stacks and the capacitor across VONN and VONP, run `build/crossed`). Every row was met. Noise read 4.02 to 4.86 uVrms, the TIA margins at least 69.1 and 75.7 deg, bias_gen's smallest margin 62.6 deg (ss, 125 C, 4.5 V, against 71.8 before the capacitor), TIA release at most 13.9 mV and the headroom margin at least 0.170 V, and both skewed power-ups came up right at every corner. The model at the crossed corners (`signoff sim sweeps/crossed.toml model --samples 0`, run `build/crossed_model`, no mismatch) gave THD+N of -102.2 dB (ss, -40 C, 5.5 V), -94.1 dB (ff, 125 C, 4.5 V), -101.3 dB (ss, 125 C, 4.5 V) and -101.4 dB (ff, -40 C, 5.5 V).
+
 ### Switch driver
 
 **Static level shifter into the floating domain.** A PMOS-cascode latch and a PMOS-only shifter followed by a NAND stage both failed, because the switch-gate domains are only a little wider than two PMOS thresholds, so the cascode floor is no valid low. The first working driver held each of the six gates in a latch written in a short window after each falling clock edge.
