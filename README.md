@@ -38,26 +38,26 @@ A code sampled on a rising CLK edge reaches the switches on the following fallin
 
 ## Results
 
-All figures come from one full sign-off run, `.ci/run` on a clean clone of revision 477a4b9 on 2026-12-20, which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`. The 16-cell array is simulated from its Magic extraction (capacitance only) in every transistor bench except the model's block and edge decks, which use the cell's schematic; bias_gen, the switch drivers and the TIA are schematics, and signoff labels a figure "schematic" while any block of its bench is one. THD+N and the noise agreement come from the model, whose parameters come from block simulations at the same corner. The worst corner is given, with the corner that set it. `doc/datasheet.md` has every row with its minimum, typical and maximum from the same run.
+All figures come from one full sign-off run, `.ci/run` on a clean clone of revision cd0a3c6 on 2026-12-20, which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`. Both ended in SIGNOFF PASS. The THD+N stretch of -100 dB, which gates nothing, is met at tt alone. The 16-cell array is simulated from its Magic extraction (capacitance only) in every transistor bench except the model's block and edge decks, which use the cell's schematic; bias_gen, the switch drivers and the TIA are schematics, and signoff labels a figure "schematic" while any block of its bench is one. THD+N and the noise agreement come from the model, whose parameters come from block simulations at the same corner. The worst corner is given, with the corner that set it. `doc/datasheet.md` has every row with its minimum, typical and maximum from the same run.
 
 | Row | Limit | Result | Bench, corner | Source | Status |
 |---|---|---|---|---|---|
 | Zero-code noise, 20 Hz to 20 kHz | at most 11 uVrms (stretch 7) | 5.41 uVrms (4.07 to 5.41) | noise, slow_hot | transistors | met |
-| Ramp levels within 0.25 LSB | 33 | 33 at every corner, worst INL 0.0090 LSB | conversion, slow_hot | transistors | met |
-| Full scale, untrimmed | 1.96 to 2.04 V | 1.9995 to 2.0027 V | conversion, fast_hot | transistors | met |
+| Ramp levels within 0.25 LSB | 33 | 33 at every corner, worst INL 0.0076 LSB | conversion, slow_hot | transistors | met |
+| Full scale, untrimmed | 1.96 to 2.04 V | 1.9996 to 2.0026 V | conversion, fast_hot | transistors | met |
 | Power at 5.0 V, 27 C | at most 8 mW | 3.25 mW | conversion, tt | transistors | met |
-| Unit-current sigma, mean of 10 samples | at most 0.5 % | 0.216 % | matching, tt | transistors | met |
-| Unit output step, every sample (own row) | 122.5 to 127.5 mV | 124.26 to 125.46 mV | matching, tt | transistors | met |
+| Unit-current sigma, mean of 10 samples | at most 0.5 % | 0.203 % | matching, tt | transistors | met |
+| Unit output step, every sample (own row) | 122.5 to 127.5 mV | 124.62 to 125.37 mV | matching, tt | transistors | met |
 | TIA differential phase margin, 100 pF | at least 55 deg | 69.5 deg | stability, fast_hot | transistors | met |
 | TIA common-mode phase margin | at least 45 deg | 75.8 deg | stability, fast_hot | transistors | met |
-| Smallest bias_gen loop margin | at least 45 deg | 77.3 deg (V-to-I loop) | stability, slow_hot | transistors | met |
+| Smallest bias_gen loop margin | at least 45 deg | 64.0 deg | stability, slow_hot | transistors | met |
 | Start-up settling, PGOOD at 60 us | at most 200 us | 81.3 us | startup, slow_cold | transistors | met |
 | Start-up settling, PGOOD at 10 us (own row) | at most 200 us | 81.3 us | startup, slow_cold | transistors | met |
 | Largest gate-bulk voltage | at most 5.5 V | 5.09 V | startup, fast_hot | transistors | met |
 | Power-up, start-up pairs skewed 4 sigma either way (own row) | right | right in 4 of 4 (full scale 1.9991 to 2.0023 V) | powerup, slow_cold and fast_hot | transistors | met |
 | TIA release from outputs at VDDA (own row) | at most 100 mV from VCM after 29 us | 10.6 mV | latch, slow_hot | transistors | met |
 | Cell V_DS margin, R_deg at silicon value (own row) | at least 0 V | 0.216 V | headroom, slow_cold | transistors, R_deg lengthened | met |
-| THD+N, 1 kHz at -1 dBFS, three samples a corner | at most -90 dB (stretch -100) | -84.5 dB worst (-94.6 to -100.4 dB without mismatch) | model, fast_hot sample 1 | model | open (`signoff/pending`) |
+| THD+N, 1 kHz at -1 dBFS, three samples a corner | at most -90 dB (stretch -100) | -95.4 dB worst (-98.5 to -101.1 dB without mismatch) | model, fast_hot sample 2 | model | met (stretch met at tt only) |
 | Model zero-code noise against the transistors | at most 1 dB | 0.0001 dB | model, every corner | model | met |
 | Selector against the model's vectors | 0 mismatches, at least 10,000 cycles | 0 of 13,770 | selector | RTL in Icarus | met |
 | Unknown selector outputs after reset | 0 | 0 | selector | RTL in Icarus | met |
@@ -69,10 +69,10 @@ Per corner, from the same run:
 
 | Corner | Noise (uVrms) | Levels | Full scale (V) | Worst INL (LSB) | Power (mW) | PM / CM PM / bias PM (deg) | Settling (us) | Gate-bulk (V) | TIA release (mV) | THD+N, nominal (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.44 | 33 | 2.0010 | 0.0029 | 3.25 | 76.1 / 78.7 / 83.8 | 63.1 | 4.88 | 2.5 | -100.0 |
-| slow_cold | 4.07 | 33 | 1.9998 | 0.0023 | | 82.4 / 81.0 / 86.6 | 81.3 | 4.46 | 5.5 | -94.6 |
-| slow_hot | 5.41 | 33 | 1.9995 | 0.0090 | | 75.0 / 78.7 / 77.3 | 79.6 | 4.42 | 10.6 | -100.4 |
-| fast_hot | 4.84 | 33 | 2.0027 | 0.0038 | | 69.5 / 75.8 / 78.1 | 48.1 | 5.09 | 4.2 | -99.8 |
+| tt | 4.44 | 33 | 2.0009 | 0.0021 | 3.25 | 76.1 / 78.7 / 69.1 | 63.1 | 4.88 | 2.5 | -101.1 |
+| slow_cold | 4.07 | 33 | 1.9999 | 0.0018 | | 82.4 / 81.0 / 65.7 | 81.3 | 4.46 | 5.5 | -98.5 |
+| slow_hot | 5.41 | 33 | 1.9996 | 0.0076 | | 75.0 / 78.7 / 64.0 | 79.6 | 4.42 | 10.6 | -100.0 |
+| fast_hot | 4.84 | 33 | 2.0026 | 0.0036 | | 69.5 / 75.8 / 70.5 | 48.1 | 5.09 | 4.2 | -99.6 |
 
 THD+N meets -90 dB in all 12 mismatch samples, -95.4 dB at worst. The model gives every cell its own switch driver, because mismatch spreads the drivers' edge asymmetry by about 0.04 I_u ns against a budget of about 0.03 I_u ns, and it counts the bounce of the shared lines with the number of cells that switch on each edge. That bounce was the larger effect. With every cell switching, VONN - VONP fell by 90 mV and the model read about -75 dB, until each driver got its 12.5 pF capacitor across the two lines. `doc/design_notes.md` has the measurements, the capacitor trials and the driver attempts before them.
 
@@ -82,23 +82,23 @@ Outside CI, the crossed corners (`make crossed`, run folder `build/crossed`) met
 
 ### CPU time
 
-Each ngspice run uses one thread. These are the wall times of the runs in the same sign-off run, with eight runs sharing eight cores and for its first 30 minutes two more runs of another job beside them, so they are somewhat longer than the CPU time of each run. The model bench prints its own CPU time.
+Each ngspice run uses one thread. These are the wall times of the runs in the same sign-off run, with eight runs sharing eight cores and nothing else on the machine, so they are somewhat longer than the CPU time of each run. A run's wall time is taken from the first to the last file written in its folder. The model bench prints its own CPU time.
 
 | Bench | Planned | Measured per run |
 |---|---|---|
-| noise | 2 min | 0.8 to 0.9 min |
-| conversion (from the operating point, 141 clocks) | 15 min | 17.7 to 19.9 min (11.3 to 13.6 min of CPU in the `signoff sim` runs of the design notes, Conversion bench run time) |
-| matching (one sample) | 2 min | 6.0 to 8.6 min |
-| stability (16 loop-gain sweeps) | 3 min | 1.5 to 1.8 min |
-| startup (with the final operating point's second process) | 4 min | 9.8 to 12.1 min |
-| powerup | | 2.5 to 3.2 min |
-| latch | | 2.8 to 5.0 min |
-| headroom | | 2.8 min |
-| model (four decks and the model) | 2 min | 1.5 to 3.2 min (74 to 105 s of CPU) |
+| noise | 2 min | 0.5 min |
+| conversion (from the operating point, 141 clocks) | 15 min | 12.1 to 14.2 min |
+| matching (one sample) | 2 min | 2.5 to 2.9 min |
+| stability (16 loop-gain sweeps) | 3 min | 1.1 to 1.6 min |
+| startup (with the final operating point's second process) | 4 min | 5.1 to 6.1 min |
+| powerup | | 1.7 to 2.4 min |
+| latch | | 1.8 to 3.3 min |
+| headroom | | 1.9 min |
+| model (five decks and the model) | 2 min | 6.2 to 8.8 min (365 to 505 s of CPU) |
 | selector | 10 min with the flow | under 1 s |
-| flow (two threads) | | 9.6 min |
+| flow (two threads) | | 7.9 min |
 
-The whole `.ci/run` took 47 minutes (2,814 s) on 8 cores, against an aim of 30, with the other job's two runs beside it for part of the time. It was not timed on two cores: the runs above add up to about 290 minutes of wall time at about 1.25 runs a core, about 240 CPU minutes, so two cores would need about two hours, over the 85-minute aim. Matching and start-up now take the largest share after conversion.
+The whole `.ci/run` took 50 minutes (2,986 s) on 8 cores, against an aim of 30: 2.5 minutes for the tests, the layout and the array's sign-off, 35 for the rows of `signoff/ibadex.toml` and 13 for its three faults, which run after the rows. It was not timed on two cores. The runs above add up to about 258 minutes of wall time and the faults' runs to about 40, so two cores would need well over two hours, against an aim of 85 minutes. The model bench is now the largest share (16 runs and 4 more for the planted fault), because its edge deck simulates all 16 drivers and cells (`doc/design_notes.md`, Drivers switching together), followed by conversion.
 
 ## What you need
 

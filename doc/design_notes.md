@@ -8,15 +8,15 @@ The plan's budgets against what the circuit reached. Sign-off figures are from t
 |---|---|---|
 | Cell headroom margin at slow_cold, R_deg at silicon value | 0.31 V | 0.216 V smallest V_DS - V_DSAT of a conducting cell device (headroom bench, powered up, extracted array) |
 | Zero-code noise, slow_hot | 8.5 uVrms | 5.41 uVrms (noise bench); TIA alone 2.88 uVrms (scratch, ideal bias) |
-| Unit-current sigma | 0.24 % | 0.216 % mean of 10 samples, 0.17 to 0.28 % a sample (matching bench) |
+| Unit-current sigma | 0.24 % | 0.203 % mean of 10 samples, 0.16 to 0.29 % a sample (matching bench) |
 | Power at 5.0 V, 27 C | 4.6 mW | 3.25 mW whole circuit (conversion bench) |
-| Full-scale accuracy | 2 % | 0.05 % worst at a corner, 1.9990 V at slow_hot (conversion bench); 0.6 % worst sample (matching bench, 124.26 mV) |
+| Full-scale accuracy | 2 % | 0.13 % worst at a corner, 2.0026 V at fast_hot (conversion bench); 0.3 % worst sample (matching bench, 124.62 mV) |
 | Gate-bulk | 5.5 V | 5.09 V at fast_hot (startup bench), the VGP short held at the end of the ramp |
 | TIA phase margin, differential and common mode | 55 and 45 deg | 69.5 and 75.8 deg at fast_hot (stability bench) |
-| bias_gen loop margins | 45 deg | 77.3 deg, V-to-I loop at slow_hot; VCM driver 91 to 98 deg (stability bench) |
+| bias_gen loop margins | 45 deg | 64.0 deg at slow_hot with the drivers' capacitors across VONN and VONP (77.3 deg before them); VCM driver 91 to 98 deg (stability bench) |
 | Lines within 1 % while shorted, after VDDA reaches 4.5 V | 40 us | 37 to 72 us (scratch bias_gen decks); the hold-off covers it |
 | Released line against its replica | 2 mV | 0.73 mV at most (scratch bias_gen decks, four corners) |
-| CPU a run | conversion 15, stability 3, noise 2 min | conversion 36 to 41, startup 7 to 10, matching 3.5 to 4.5, stability 1.1, noise 0.4 to 0.5 min; `.ci/run` 44 min on 8 cores |
+| CPU a run | conversion 15, stability 3, noise 2 min, model 2 min | wall times in the loaded sign-off run: conversion 12.1 to 14.2, startup 5.1 to 6.1, matching 2.5 to 2.9, stability 1.1 to 1.6, noise 0.5, model 6.2 to 8.8 min; `.ci/run` 50 min on 8 cores |
 
 ## Power-up sweep
 
@@ -365,7 +365,7 @@ Ideal capacitors of 1 nF from VONN to VONP, or of 200 pF with the cascode lines 
 
 The edge deck costs 4 to 6 minutes of CPU, nearly all of it device evaluation at about 0.1 s a time point for some 3,000 points. KLU did not shorten it, and bypass saved 15 % (scratch runs at fast_hot). A model run therefore takes 6 to 8 minutes of CPU, not the 2 minutes of the plan, and its time-out is 16 minutes.
 
-With the capacitor and this model every run of `signoff sim signoff/ibadex.toml model --samples 3 -j 7` (run folder `build/sim_all`, seven runs at a time on eight cores) meets the -90 dB row. Asymmetry is the mean over the 16 cells, sigma their spread, and "alone" and "copied" are the block deck's one driver without and with the copies.
+With the capacitor and this model every run of `signoff sim signoff/ibadex.toml model --samples 3 -j 7` (run folder `build/sim_all`, seven runs at a time on eight cores) meets the -90 dB row, and the `.ci/run` of revision cd0a3c6 gave the same THD+N to the last digit. The matching bench's figures moved as well (sigma 0.203 % against 0.216 %), most likely because the sixteen new capacitors draw mismatch of their own and so change the draws of the devices after them in the netlist. That cause was not checked. Asymmetry is the mean over the 16 cells, sigma their spread, and "alone" and "copied" are the block deck's one driver without and with the copies.
 
 | Run | THD+N (dB) | Asymmetry (I_u ns) | Sigma (I_u ns) | Alone | Copied | Skew (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|
