@@ -78,7 +78,7 @@ THD+N meets -90 dB in all 12 mismatch samples, -95.4 dB at worst. The model give
 
 The noise bench prints the five largest contributors. At every corner they are the TIA's first-stage loads, its input pair and the feedback resistor units, and no device reads a negative or undefined contribution. ngspice makes no thermal noise for res_xhigh_po, so the cells' degeneration resistors are missing from these figures, but at code 0 no cell reaches the virtual grounds; the model adds 4kT/R for every such resistor in its block decks. Every static bench converges directly from its nodesets and checks its bias lines, virtual grounds, outputs and every switch gate against `benches/state_windows.txt`, and the conversion bench does the same at its first and last point. Every bench that powers up fails when a net on a res_xhigh_po leaves the rails by 0.5 V.
 
-Outside CI, the crossed corners (`make crossed`, run folder `build/crossed`) met every row of the benches run there with the final drivers: noise 4.02 to 4.86 uVrms, phase margins of at least 69.1, 75.7 and 62.6 deg, both start-up skews right, TIA release within 13.9 mV and a cell V_DS margin of at least 0.170 V. The model at the same corners (`signoff sim sweeps/crossed.toml model --samples 0`, run folder `build/crossed_model`) gave THD+N of -94.1 dB at ff_hot_low, -102.2 at ss_cold_high, -101.3 at ss_hot_rc_low and -101.4 at ff_cold_rc_high. The power-up sweep under Gear integration brought every one of the 157 runs that finished up right, but four were voided by one-point excursions of the res_xhigh_po model and three stopped with "timestep too small", so it counts 153 of 160. It ran before the last driver changes, and it stands in `signoff/pending`.
+Outside CI, the crossed corners (`make crossed`, run folder `build/crossed`) met every row of the benches run there with the final drivers: noise 4.02 to 4.86 uVrms, phase margins of at least 69.1, 75.7 and 62.6 deg, both start-up skews right, TIA release within 13.9 mV and a cell V_DS margin of at least 0.170 V. The model at the same corners (`signoff sim sweeps/crossed.toml model --samples 0`, run folder `build/crossed_model`) gave THD+N of -94.1 dB at ff_hot_low, -102.2 at ss_cold_high, -101.3 at ss_hot_rc_low and -101.4 at ff_cold_rc_high. The power-up sweep under Gear integration, on the final netlist (`make powerup-sweep`, run folder `build/powerup_sweep`), brought every one of the 159 runs that finished up right, but two at fast_hot were voided by one-point excursions of the res_xhigh_po model, one of which then stopped with "timestep too small", so it counts 158 of 160 and stands in `signoff/pending`.
 
 ### CPU time
 

@@ -28,10 +28,13 @@ The plan's budgets against what the circuit reached. Sign-off figures are from t
 | Gear integration, the six voided samples repeated from their run folders | 2 of 2 | 2 of 2 | | 2 of 2 |
 | Gear integration, rerun of the full sweep (stopped) | 16 of 16 | not reached | not reached | not reached |
 | Gear integration, full sweep | 39 of 40 | 39 of 40 | 40 of 40 | 35 of 40 |
+| Gear integration, full sweep, final drivers | 40 of 40 | 40 of 40 | 40 of 40 | 38 of 40 |
 
 In the first run all 160 samples came up right at the end; the six misses are runs voided by one-point excursions to several hundred volts during the ramp (see Power-up under mismatch).
 
 The full sweep under Gear integration (`make powerup-sweep SWEEP_CORES=2`, run `build/powerup_sweep`, 160 minutes on two cores) ran on the netlist before the switch drivers' write stacks went to L 0.6 and their ring was evened out. Every one of the 157 runs that finished came up right. Four were voided by the rail check, each at one cell's degeneration node (700 to 870 V for a single point, tt 34 and fast_hot 14, 16 and 18), so Gear integration does not remove the excursions, it only moves them to other samples. Three runs stopped with "timestep too small" during the ramp (slow_cold 17 at 15 us, fast_hot 39 at 8 us and fast_hot 30 at 90 us), which neither rule showed before. The sweep therefore still stands in `signoff/pending`. The excursions are of the kit's res_xhigh_po model, whose body resistance turns negative near 1 kV, but a sweep that counts them as misses cannot tell them from a real fault, so the count stays as it is.
+
+The sweep was run again on the final netlist, with the capacitor across VONN and VONP in every driver (`make powerup-sweep SWEEP_CORES=8`, run `build/powerup_sweep`, 44 minutes on eight cores with nothing else running). Every run that finished came up right, 159 of 160. Two were voided at fast_hot. Sample 10 came up right (full scale 1.985 V) but the rail check caught one point at 690.9 V on a cell's degeneration node, and sample 5 went to 139.4 V on such a node and then stopped with "timestep too small" at 90.9 us. `make` stops on those two runs before its count, and `tools/sweep_count.py` then finds no row values to count, so the counts in the table were read from the run logs (`powerup_ok` in 159 runs, the rail check in both voided ones).
 
 ## Failures, causes and fixes
 
