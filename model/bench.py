@@ -109,7 +109,7 @@ def select_sources():
 
 
 def guide_source():
-    """Time-step guide of the edge deck.
+    """Time-step guide of the transient decks.
 
     ngspice's own step control leaves the switching under-resolved by several percent of
     the charge, so the guide's corners put a time point every 0.1 ns from 0.55 to 4.55 ns after
@@ -152,8 +152,11 @@ def edge_cells(cells=CELLS):
     return lines
 
 
+BIAS_NODES = ("vdda", "vgp", "vcp", "vgn", "vcn", "vonp", "vonn", "vcm", "inp", "inn", "outp", "outn")
+
+
 def edges_control(cells=CELLS):
-    columns = ["v(clkd)"]
+    columns = ["v(clkd)"] + [f"v({node})" for node in BIAS_NODES]
     for cell in range(cells):
         columns += [f"v({gate}{cell})" for gate in GATES]
         columns += [f"i(vcell_{bus}{cell})" for bus in ("inp", "inn", "dump")]
@@ -337,7 +340,15 @@ def shadowed_netlist(folder, lines, shadows):
     return netlist, len(names)
 
 
-def run_edges(folder, root, header, netlist):
+def edge_state(table, moment=CLOCK_DELAY / 2):
+    """Node voltages of the edge deck before its first clock edge, each driver's gates under
+    the names of the state windows."""
+    values = table_state(table, moment, "")
+    pattern = re.compile(rf"^({'|'.join(GATES)})(\d+)$")
+    return {pattern.sub(r"xcore.\1\2", name): value for name, value in values.items()}
+
+
+def run_edges(folder, root, header, netlist, windows):
     """Transition charges and edge timing of every cell, each with its own driver."""
     deck = write_deck(folder, "edges.sp", ["IBADEX model: sixteen drivers and cells switching",
                                             f".include {header}", f".include {netlist}",
@@ -353,6 +364,9 @@ def run_edges(folder, root, header, netlist):
         if table and not np.array_equal(columns["time"], table["time"]):
             raise ValueError(f"{part} has other time points")
         table.update(columns)
+    misses = state_misses(windows, "dump", edge_state(table))
+    if misses:
+        raise RuntimeError("edge deck before its first edge: " + "; ".join(misses[:3]))
 
     charges, timing = [], []
     for cell in range(CELLS):
@@ -430,7 +444,7 @@ def main(argv=None):
     levels = run_units(folder, root, header, netlist, lines, windows)
     blocks_netlist, shadow_count = shadowed_netlist(folder, lines, shadows)
     measured = run_blocks(folder, root, header, blocks_netlist, windows)
-    charges, timings = run_edges(folder, root, header, blocks_netlist)
+    charges, timings = run_edges(folder, root, header, blocks_netlist, windows)
 
     frequencies = measured["frequencies"]
     bounce = dac.bounce_per_cell(measured["alone"], measured["together"], CELLS)

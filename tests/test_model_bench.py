@@ -147,3 +147,24 @@ def test_parameter_file(tmp_path):
     path.write_text("{")
     with pytest.raises(ValueError):
         budget.load(str(path))
+
+
+def test_edge_state_names_and_a_wrong_bias():
+    time = np.array([0.0, 1e-6])
+    table = {"time": time, "v(clkd)": np.zeros(2)}
+    levels = {"vdda": 5.0, "vgp": 2.9, "vcp": 2.4, "vgn": 1.8, "vcn": 2.3, "vonp": 1.9, "vonn": 3.0,
+              "vcm": 2.5, "inp": 2.5, "inn": 2.5, "outp": 2.5, "outn": 2.5}
+    table.update({f"v({node})": np.full(2, value) for node, value in levels.items()})
+    for cell in range(16):
+        table.update({f"v(spp{cell})": np.full(2, 5.0), f"v(spn{cell})": np.full(2, 5.0),
+                      f"v(spd{cell})": np.full(2, 1.9), f"v(snp{cell})": np.zeros(2),
+                      f"v(snn{cell})": np.zeros(2), f"v(snd{cell})": np.full(2, 3.0)})
+    values = bench.edge_state(table)
+    assert values["xcore.spd12"] == 1.9 and values["vonn"] == 3.0 and "spd12" not in values
+    windows = bench.state_check.read_windows(os.path.join(os.path.dirname(__file__), "..", bench.WINDOWS))
+    assert bench.state_misses(windows, "dump", values) == []
+    table["v(vonn)"] = np.zeros(2)
+    assert bench.state_misses(windows, "dump", bench.edge_state(table))
+    table["v(vonn)"] = np.full(2, 3.0)
+    table["v(snd3)"] = np.zeros(2)
+    assert any("snd3" in miss for miss in bench.state_misses(windows, "dump", bench.edge_state(table)))

@@ -74,7 +74,7 @@ Per corner, from the same run:
 | slow_hot | 5.41 | 33 | 1.9996 | 0.0076 | | 75.0 / 78.7 / 64.0 | 79.6 | 4.42 | 10.6 | -100.0 |
 | fast_hot | 4.84 | 33 | 2.0026 | 0.0036 | | 69.5 / 75.8 / 70.5 | 48.1 | 5.09 | 4.2 | -99.6 |
 
-THD+N meets -90 dB in all 12 mismatch samples, -95.4 dB at worst. The model gives every cell its own switch driver, because mismatch spreads the drivers' edge asymmetry by about 0.04 I_u ns against a budget of about 0.03 I_u ns, and it counts the bounce of the shared lines with the number of cells that switch on each edge. That bounce was the larger effect. With every cell switching, VONN - VONP fell by 90 mV and the model read about -75 dB, until each driver got its 12.5 pF capacitor across the two lines. `doc/design_notes.md` has the measurements, the capacitor trials and the driver attempts before them.
+THD+N meets -90 dB in all 12 mismatch samples, -95.4 dB at worst. The model gives every cell its own switch driver, because mismatch spreads the drivers' edge asymmetry by about 0.04 I_u ns against a budget of about 0.03 I_u ns, and it counts the bounce of the shared lines with the number of cells that switch on each edge. That bounce was the larger effect. With every cell switching, VONN - VONP fell by 90 mV and a scratch estimate read about -75 dB, until each driver got its 12.5 pF capacitor across the two lines. `doc/design_notes.md` has the measurements, the capacitor trials and the driver attempts before them.
 
 The noise bench prints the five largest contributors. At every corner they are the TIA's first-stage loads, its input pair and the feedback resistor units, and no device reads a negative or undefined contribution. ngspice makes no thermal noise for res_xhigh_po, so the cells' degeneration resistors are missing from these figures, but at code 0 no cell reaches the virtual grounds; the model adds 4kT/R for every such resistor in its block decks. Every static bench converges directly from its nodesets and checks its bias lines, virtual grounds, outputs and every switch gate against `benches/state_windows.txt`, and the conversion bench does the same at its first and last point. Every bench that powers up fails when a net on a res_xhigh_po leaves the rails by 0.5 V.
 

@@ -366,7 +366,9 @@ Ideal capacitors of 1 nF from VONN to VONP, or of 200 pF with the cascode lines 
 
 **The model now.** The edge deck (`benches/model_edges.sp`) is the 16-driver deck, and every cell takes the charges of its own driver with all 16 switching. The block deck times its one driver twice, alone and with 15 copies of its own and its cell's currents put on every shared line (behavioural current sources driven by the ammeters at its pins), and the model adds the difference, per transition and per cell that switches fewer than 16, to each switching cell. At fast_hot without mismatch the copies give +0.0022 I_u ns against +0.0038 for the 16 real drivers. The same transition reads up to 0.1 I_u ns apart in the even and the odd cells, after the fit, because the cells came to it through different earlier states. Half the cells take each, so that difference averages as it would over the codes. With cell 0's charges for every cell the 200 pF trial reads -92.2 dB, with cell 1's -93.6 dB, and with each cell its own -103.1 dB.
 
-The edge deck costs 4 to 6 minutes of CPU, nearly all of it device evaluation at about 0.1 s a time point for some 3,000 points. KLU did not shorten it, and bypass saved 15 % (scratch runs at fast_hot). A model run therefore takes 6 to 8 minutes of CPU, not the 2 minutes of the plan, and its time-out is 16 minutes.
+The edge deck costs 4 to 6 minutes of CPU, nearly all of it device evaluation at about 0.1 s a time point for some 3,000 points. KLU did not shorten it, and bypass saved 15 % (scratch runs at fast_hot). A model run therefore takes 6 to 8 minutes of CPU, not the 2 minutes of the plan. Its time-out is 20 minutes, about twice the longest run of the loaded sign-off run (8.8 minutes).
+
+The edge deck solves its own operating point, so it is checked like the others. Its bias lines, virtual grounds, outputs and the 96 switch gates are read 50 ns into the run, before the first clock edge, and must sit in the dump windows of `benches/state_windows.txt`; the first version of the deck had no such check and would have read the charges of a wrong bias state.
 
 With the capacitor and this model every run of `signoff sim signoff/ibadex.toml model --samples 3 -j 7` (run folder `build/sim_all`, seven runs at a time on eight cores) meets the -90 dB row, and the `.ci/run` of revision cd0a3c6 gave the same THD+N to the last digit. The matching bench's figures moved as well (sigma 0.203 % against 0.216 %), most likely because the sixteen new capacitors draw mismatch of their own and so change the draws of the devices after them in the netlist. That cause was not checked. Asymmetry is the mean over the 16 cells, sigma their spread, and "alone" and "copied" are the block deck's one driver without and with the copies.
 
