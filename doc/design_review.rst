@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed before any circuit was drawn, and a second reading of the plan added three cases.
 The first circuit was then reviewed as built (R1 to R7), the changed plan once more (P1 to P5), and the
 changed bias generator once more, against the requirements alone (V1 to V3). The behavioural model then
-found two more cases in the switch drivers (M1, M3) and one in itself (M2).
+found two more cases in the switch drivers (M1, M3) and one in itself (M2). Last, the built specification was
+reviewed as a whole (D1 to D10), against the inputs that a car gives it rather than those that are easy to
+simulate. D1, D3, D5, D7 and D8 stand open below with the repair they need.
 Each row gives the failing case, its severity, what was done about it and the run that covers it.
 Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise.
 
@@ -162,3 +164,53 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
      - high
      - A 12.5 pF MIM capacitor across VONN and VONP in every driver (200 pF in all). The model times one driver alone and with the other 15 drivers' currents copied onto the shared lines, and adds the difference for every cell that does not switch.
      - ``model`` (``thdn_db``, ``edge_asymmetry_alone_iu_ns``, ``edge_asymmetry_copied_iu_ns``) at every corner with three samples; ``stability`` for the bias loops with the larger load
+   * - D1
+     - VDDA ripple reaches the output once cells are in use: at +16 it moves the differential output by 4.35 mV per volt at 1 kHz and 20 kHz (47 dB of rejection, 124 dB at code 0). Source-side res_xhigh_po bodies on VSSA and the VGP bus's capacitance to the substrate couple VDDA into I_u.
+     - high
+     - Open. Source-side resistors (R_deg, replicas, the VGP filter) get their bodies on VDDA in the schematic and the drawn array, the VGP line a shield to VDDA, and an own PSRR row at codes 0, +16 and -16, 1 and 20 kHz.
+     - open; no bench puts ripple on a supply yet
+   * - D2
+     - Under the modulator's own code stream the virtual grounds swing 71 to 118 mV peak to peak (tt to fast_hot), where the PMOS input pair compresses by several percent, and no row saw it.
+     - high
+     - See the code-stream entry of the design notes for the circuit repair and its figures.
+     - ``code_stream`` at every corner (``code_stream_swing``); the model's TIA law and ``vg_pp_mv_model``
+   * - D3
+     - A stopped clock (high or low), a lost VDDD or RST_N with CLK high leaves the last code at the output: +16 stays at +2.001 V 19 us after the clock stops high and the selects ask for dump.
+     - high
+     - Open. A clock-loss detector from VDDA and the fixed release rails, needing neither VDDD nor the bias lines, forces every cell to dump within 10 us, with a bench for each case.
+     - open
+   * - D4
+     - THD+N at ff, 125 C and 4.5 V, a point no sign-off corner takes, reads -93.9 to -94.4 dB with three mismatch samples, 3.9 dB inside the limit.
+     - medium
+     - None in the circuit: the limit holds. ``make crossed`` runs the model with three samples at the four crossed corners and the results are recorded; an ISI-resilient selector mode is the lever for the stretch.
+     - ``make crossed`` (README, crossed corners)
+   * - D5
+     - The VCM driver's stability is shown only at balanced load, and the power-up benches judge VCM by an average that hides an oscillation.
+     - medium
+     - Open. The VCM loop opened at +50 and -50 uA of load at every corner inside ``bias_pm_deg``, and VCM's peak-to-peak checked in the power-up benches.
+     - open; V1's scratch deck at tt and slow_cold only
+   * - D6
+     - The proof cost about 305 CPU-minutes, 134.8 minutes on two cores, past CI's 120-minute limit.
+     - high on 2 cores
+     - Faster model, conversion, start-up and matching benches; ``.ci/run`` timed on eight and on two cores.
+     - CPU table and both timings in the README
+   * - D7
+     - The model's noise row compares two ``.noise`` runs of the same TIA at code 0, so it agrees by construction; the per-cell noise that sets THD+N's floor is not compared with the transistors in CI.
+     - low
+     - Open. An own row comparing the model's noise at code +8 with a whole-circuit ``.noise`` at +8 plus 4kT/R for the silent resistors, within 1 dB.
+     - open; the review's own run at +8 read 0.80 against 0.76 uVrms a cell
+   * - D8
+     - The datasheet called its source the extracted array while its status said schematic, and gave no dynamic range in dB.
+     - low
+     - Partly: the datasheet gives the dynamic range at -60 dBFS beside the zero-code noise. Open: Source naming what is drawn and what is schematic, PSRR and the clock-loss behaviour.
+     - open
+   * - D9
+     - The power-up sweep counts 158 of 160, both misses voided by one-point res_xhigh_po excursions at fast_hot; sample 10's was on the bias generator's replica stack xpa3, not on a cell as the pending list said.
+     - low
+     - The pending row names the node rightly and keeps the best count.
+     - ``make powerup-sweep``; ``signoff/pending``
+   * - D10
+     - The dynamic range a user measures (-60 dBFS tone, tone removed, referred to 2 V peak) read 103.3 dB worst in the model against 102 dB, before the TIA's large-signal law, while the zero-code noise alone reads as 108.3 dB.
+     - high
+     - The model prints ``dr_db`` with the TIA's law, an own row holds it at 102 dB wherever THD+N runs, and the design notes list where the dynamic range goes, contributor by contributor.
+     - ``model`` (``dynamic_range``) at every corner with three samples

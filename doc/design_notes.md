@@ -34,7 +34,7 @@ In the first run all 160 samples came up right at the end; the six misses are ru
 
 The full sweep under Gear integration (`make powerup-sweep SWEEP_CORES=2`, run `build/powerup_sweep`, 160 minutes on two cores) ran on the netlist before the switch drivers' write stacks went to L 0.6 and their ring was evened out. Every one of the 157 runs that finished came up right. Four were voided by the rail check, each at one cell's degeneration node (700 to 870 V for a single point, tt 34 and fast_hot 14, 16 and 18), so Gear integration does not remove the excursions, it only moves them to other samples. Three runs stopped with "timestep too small" during the ramp (slow_cold 17 at 15 us, fast_hot 39 at 8 us and fast_hot 30 at 90 us), which neither rule showed before. The sweep therefore still stands in `signoff/pending`. The excursions are of the kit's res_xhigh_po model, whose body resistance turns negative near 1 kV, but a sweep that counts them as misses cannot tell them from a real fault, so the count stays as it is.
 
-The sweep was run again on the final netlist, with the capacitor across VONN and VONP in every driver (`make powerup-sweep SWEEP_CORES=8`, run `build/powerup_sweep`, 44 minutes on eight cores with nothing else running). Every run that finished came up right, 159 of 160. Two were voided at fast_hot. Sample 10 came up right (full scale 1.985 V) but the rail check caught one point at 690.9 V on a cell's degeneration node, and sample 5 went to 139.4 V on such a node and then stopped with "timestep too small" at 90.9 us. `make` stops on those two runs before its count, and `tools/sweep_count.py` then finds no row values to count, so the counts in the table were read from the run logs (`powerup_ok` in 159 runs, the rail check in both voided ones).
+The sweep was run again on the final netlist, with the capacitor across VONN and VONP in every driver (`make powerup-sweep SWEEP_CORES=8`, run `build/powerup_sweep`, 44 minutes on eight cores with nothing else running). Every run that finished came up right, 159 of 160. Two were voided at fast_hot. Sample 10 came up right (full scale 1.985 V) but the rail check caught one point 690.9 V below VSSA on the degeneration node of the bias generator's replica stack xpa3, and sample 5 went to 139.4 V above the supply on cell 15's degeneration node and then stopped with "timestep too small" at 90.9 us. `make` stops on those two runs before its count, and `tools/sweep_count.py` then finds no row values to count, so the counts in the table were read from the run logs (`powerup_ok` in 159 runs, the rail check in both voided ones). An earlier version of this note put sample 10's excursion on a cell. A rerun of samples 1 to 10 at fast_hot for the review of the built specification (row D9) named the node, xpa3's, and found the other eight samples right.
 
 ## Failures, causes and fixes
 
