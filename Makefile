@@ -62,11 +62,14 @@ powerup-sweep: cosim layout
 	$(PYTHON) tools/sweep_count.py build/powerup_sweep/spec/values.csv --row powerup_every_sample --samples 40 \
 		--corners tt slow_cold slow_hot fast_hot
 
-# each block's short benches once at the crossed corners, outside CI
+# each block's short benches once at the crossed corners, and the model nominal and with
+# three mismatch samples, outside CI
 CROSSED := ss_cold_high,ff_hot_low,ss_hot_rc_low,ff_cold_rc_high
 crossed: cosim layout
 	$(SIGNOFF) sim sweeps/crossed.toml powerup latch noise stability headroom --corner $(CROSSED) \
 		--samples 0 -j $(SWEEP_CORES) --out build/crossed
+	$(SIGNOFF) sim sweeps/crossed.toml model --corner $(CROSSED) --samples 3 -j $(SWEEP_CORES) \
+		--out build/crossed_model
 
 # starting points of the static benches and the conversion bench, from their own
 # operating points at slow_cold, from which every corner converges directly; rerun
