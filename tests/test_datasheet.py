@@ -107,3 +107,27 @@ def test_pending_reasons_of_this_configuration_only(tmp_path):
                        "ibadex:spec:noise_x  two  words\nmodel    a key without a colon\n")
     reasons = datasheet.read_pending(pending, "ibadex")
     assert reasons == {"thdn": "best figure -84.5 dB", "noise_x": "two  words"}
+
+
+def test_dynamic_range_from_noise_and_the_worst_sample_in_either_order():
+    rows = [("tt", 4.44), ("slow_cold", 4.07), ("slow_hot", 5.41), ("fast_hot", 4.84)]
+    values = {"noise": [(corner, value, "layout") for corner, value in rows],
+              "dynamic_range": [(f"{corner} sample {number}", 104.0 + number, "configured")
+                                for corner, _ in rows for number in (1, 2, 3)]}
+    values["dynamic_range"][3] = ("slow_cold sample 1", 101.5, "configured")
+    text = datasheet.dynamic_range_table(values)
+    slow_hot = next(line for line in text.splitlines() if line.startswith("| slow_hot"))
+    assert slow_hot == "| slow_hot | 5.41 | 108.3 | 105.0 |"
+    assert "| slow_cold | 4.07 | 110.8 | 101.5 |" in text
+    values["dynamic_range"].reverse()
+    assert "| slow_cold | 4.07 | 110.8 | 101.5 |" in datasheet.dynamic_range_table(values)
+
+
+def test_dynamic_range_missing_a_corner_fails():
+    values = {"noise": [("tt", 4.44, "layout")], "dynamic_range": [("tt sample 1", 104.0, "configured")]}
+    with pytest.raises(ValueError):
+        datasheet.dynamic_range_table(values)
+    values = {"noise": [(corner, 0.0, "layout") for corner in datasheet.CORNERS],
+              "dynamic_range": [(f"{corner} sample 1", 104.0, "configured") for corner in datasheet.CORNERS]}
+    with pytest.raises(ValueError):
+        datasheet.dynamic_range_table(values)

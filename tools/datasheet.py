@@ -95,6 +95,26 @@ def number(value):
     return f"{value:.4g}"
 
 
+def dynamic_range_table(values, reference_v=2.0):
+    """Markdown table of the dynamic range at each corner: from the zero-code noise alone, and as the
+    model measures it with a -60 dBFS tone (worst mismatch sample), both against reference_v peak."""
+    noise = {corner_of(where): value for where, value, _ in values.get("noise", [])}
+    measured = {}
+    for where, value, _ in values.get("dynamic_range", []):
+        corner = corner_of(where)
+        measured[corner] = min(value, measured.get(corner, value))
+    lines = ["| Corner | Zero-code noise (uVrms) | From the zero-code noise (dB) | At -60 dBFS, worst sample (dB) |",
+             "|---|---|---|---|"]
+    for corner in CORNERS:
+        if corner not in noise or corner not in measured:
+            raise ValueError(f"no zero-code noise or dynamic range at {corner}")
+        if not noise[corner] > 0:
+            raise ValueError(f"zero-code noise at {corner} is not positive")
+        static = 20 * math.log10(reference_v / math.sqrt(2) / (noise[corner] * 1e-6))
+        lines.append(f"| {corner} | {noise[corner]:.2f} | {static:.1f} | {measured[corner]:.1f} |")
+    return "\n".join(lines)
+
+
 def rows_table(rows, values, table):
     """Markdown table of every row; a row that the run did not measure says so."""
     lines = ["| Parameter | Limit | Min | Typ | Max | Unit | Source | Status |",
@@ -248,7 +268,7 @@ def main(argv=None):
                             for about in open_rows) or "Every row is met."
     text = Path(args.template).read_text()
     for key, value in (("{run}", args.run_name), ("{rows}", rows_table(rows, values, table)),
-                       ("{unmet}", unmet_text)):
+                       ("{dynamic}", dynamic_range_table(values)), ("{unmet}", unmet_text)):
         if key not in text:
             raise ValueError(f"{args.template}: no {key}")
         text = text.replace(key, value)

@@ -42,6 +42,12 @@ Every figure below is from {run}. Min and Max are taken over the four sign-off c
 
 {rows}
 
+## Dynamic range
+
+The dynamic range is the in-band (20 Hz to 20 kHz) noise and distortion against a 2 V differential peak. At code 0 it follows from the zero-code noise alone. A user measures it with a small tone from the modulator, where cells go in and out of dump every clock, so the model plays a 1 kHz tone at -60 dBFS, removes the tone and adds up what is left. That figure includes the modulator's own shaped noise, the cells' noise and transition charges and the amplifier's large-signal law.
+
+{dynamic}
+
 ## Rows not met
 
 {unmet}
