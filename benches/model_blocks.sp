@@ -1,6 +1,7 @@
 * IBADEX model: bias generator, one switch driver, one unit cell and the TIA
 * (model/bench.py adds the title, header, netlist with its shadow resistors, the
-* nodesets, the clock, select and guide sources and the stop time $edges_stop)
+* nodesets, the clock, select and guide sources, the stop time $edges_stop, the largest
+* step $tran_max and the truncation tolerance $tran_trtol)
 
 * supplies, reference and power-good through their wiring
 vvdda vdda_in 0 dc {vdd}
@@ -82,10 +83,11 @@ set state_nodes = ( vdda vgp vcp vgn vcn vonp vonn vcm inp inn outp outn spp spn
 set state_nodes = ( $state_nodes i(vcell_inp) i(vcell_inn) i(vcell_dump) )
 
 * the driver switching alone, then with the others' currents
-tran 10p $edges_stop 0 5n
+option trtol=$tran_trtol
+tran 10p $edges_stop 0 $tran_max
 wrdata blocks_alone.txt v(clkd) v(spp) v(spn) v(spd) v(snp) v(snn) v(snd) i(vcell_inp) i(vcell_inn) i(vcell_dump)
 alter vothers dc = 15
-tran 10p $edges_stop 0 5n
+tran 10p $edges_stop 0 $tran_max
 wrdata blocks_all.txt v(clkd) v(spp) v(spn) v(spd) v(snp) v(snn) v(snd) i(vcell_inp) i(vcell_inn) i(vcell_dump)
 alter vothers dc = 0
 
@@ -100,7 +102,7 @@ setplot previous
 echo "state dump" > blocks_state_dump.txt
 print $state_nodes >> blocks_state_dump.txt
 
-alter vneg dc = 0
+alter vneg_off dc = 1
 noise v(OUTP,OUTN) iin dec 25 2 20k 1
 let total_positive = onoise_total
 print total_positive

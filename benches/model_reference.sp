@@ -1,11 +1,11 @@
 * IBADEX model: the transistors' zero-code noise, whole circuit
-* (model/bench.py adds the title, header, netlist and top)
+* (model/bench.py adds the title, header, netlist, top and nodesets)
 .param clk_level=0
 .include benches/static_fixture.inc
 .include benches/static_selects.inc
 
-* the nodesets and state windows of the noise bench
-.include benches/noise_nodesets.inc
+* the noise bench's nodesets (model/bench.py adds them, less those that cost more than they
+* save) and its state windows
 .option keepopinfo
 
 xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN

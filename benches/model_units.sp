@@ -1,10 +1,10 @@
 * IBADEX model: unit currents of the drawn array with its real bias, drivers and TIA
-* (model/bench.py adds the title, header, netlist, top, select lines and control block)
+* (model/bench.py adds the title, header, netlist, top, nodesets, select lines and control block)
 .param clk_level=0
 .include benches/static_fixture.inc
 
-* the noise bench's nodesets give the first operating point in about ten Newton steps
-.include benches/noise_nodesets.inc
+* the noise bench's nodesets (model/bench.py adds them, less those that cost more than they
+* save) give the first operating point in about ten Newton steps
 .option klu keepopinfo
 
 xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN

@@ -25,6 +25,7 @@ PERIOD_S = 1 / dac.CLOCK_HZ
 TOP = "spice/ibadex.sp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 WINDOWS = "benches/state_windows.txt"
+NODESETS = "benches/noise_nodesets.inc"
 
 # unit deck: every cell dumps, goes to +16, back to dump and to -16. The TIA slews each
 # 2 V step for about 2 us, and its virtual grounds part by up to 0.9 V meanwhile, which
@@ -41,11 +42,21 @@ SEQUENCE = (0, 0, 1, 1, -1, -1, 0, -1, 1, 0)
 CLOCK_DELAY = 100e-9
 CLOCK_EDGE_S = 1e-9
 SELECT_DELAY = 2e-9
-# time-step guide after each switching edge: (start, step, stop) in seconds from the edge
-# kept 0.05 ns off the clock source's own corners, half a rise time from the edge's middle:
-# a guide corner within femtoseconds of one ended runs with "timestep too small"
-GUIDE = ((0.55e-9, 0.1e-9, 4.55e-9), (4.85e-9, 0.3e-9, 10.25e-9))
-EDGES_STOP = CLOCK_DELAY + (len(SEQUENCE) + 1) * PERIOD_S
+# select lines of the transient decks: smooth steps of this time constant (10 to 90 % in
+# 2.2 of them), which set no breakpoint; they change while CLK is high and the rings hold
+SELECT_TAU_S = 0.3e-9
+# time-step guide after each switching edge: two sinusoids in quadrature on 1 pF each,
+# switched on by smooth windows, whose charge makes the step control take steps of 0.05
+# to 0.16 ns (0.09 ns on average) from GUIDE_WINDOW[0] to GUIDE_WINDOW[1] after the edge
+# without setting a breakpoint (see guide_source)
+GUIDE_HZ = 1e9
+GUIDE_V = 0.01
+GUIDE_WINDOW = (0.3e-9, 10.5e-9)
+GUIDE_TAU_S = 0.1e-9
+# largest step and truncation tolerance of the transient decks: the guide sets the steps
+# where the charges are made, and elsewhere the step control may take large ones
+TRAN_MAX_S = 25e-9
+TRAN_TRTOL = 30
 GATES = ("spp", "spn", "spd", "snp", "snn", "snd")
 CELLS = blocks.CELLS
 
@@ -54,6 +65,11 @@ def falling_edges(count):
     """Middle of each falling edge of the edge deck's clock source."""
     high = PERIOD_S / 2 - CLOCK_EDGE_S
     return [CLOCK_DELAY + CLOCK_EDGE_S + high + CLOCK_EDGE_S / 2 + number * PERIOD_S for number in range(count)]
+
+
+# the last transition's charge is taken over the period after its edge; the run stops
+# just after it, before the next falling edge
+EDGES_STOP = falling_edges(len(SEQUENCE))[-1] + 0.97 * PERIOD_S
 
 
 def absolute_includes(text, root):
@@ -88,10 +104,22 @@ def units_sources():
     return lines
 
 
+def smooth_steps(points, tau=SELECT_TAU_S):
+    """Expression of a logic line, 0 or 1, from (time, level) changes, each a tanh step
+    centred at its time. A B source of it sets no breakpoint, where a PWL corner makes
+    ngspice restart at first order with a step a tenth of the next interval."""
+    terms = [f"{points[0][1]}"]
+    for moment, level in points[1:]:
+        sign = "+" if level else "-"
+        terms.append(f"{sign}0.5*(1+tanh((time-{moment:.10g})/{tau:g}))")
+    return "".join(terms)
+
+
 def select_sources():
     """Clock and select sources of the block decks.
 
-    The selects change just after each rising clock edge, as the selector's register does.
+    The selects change just after each rising clock edge, as the selector's register does,
+    with smooth steps of 2.2 SELECT_TAU_S (10 to 90 %) centred EDGE_S / 2 after that.
     """
     high = PERIOD_S / 2 - CLOCK_EDGE_S
     lines = ["* clock, 3.072 MHz, into a kit buffer",
@@ -103,29 +131,45 @@ def select_sources():
         for number, state in enumerate(SEQUENCE[1:], 1):
             level = selects(state)[index]
             if level != points[-1][1]:
-                points.append((CLOCK_DELAY + number * PERIOD_S + SELECT_DELAY, level))
-        lines.append(f"v{port} {port}_src 0 dc {{vddd}} {pwl(points, '0', 'vddd')}")
+                points.append((CLOCK_DELAY + number * PERIOD_S + SELECT_DELAY + EDGE_S / 2, level))
+        # v({port}_off) = 1 holds the line low, for the block deck's noise run at +1
+        lines += [f"b{port} {port}_src 0 v = {{vddd}}*({smooth_steps(points)})*(1-v({port}_off))",
+                  f"v{port}_off {port}_off 0 dc 0"]
     return lines
+
+
+def guide_windows():
+    """(start, stop) of the guide after each falling edge that switches the cells."""
+    edges = falling_edges(len(SEQUENCE))
+    return [(edges[number] + GUIDE_WINDOW[0], edges[number] + GUIDE_WINDOW[1])
+            for number in range(1, len(SEQUENCE)) if SEQUENCE[number] != SEQUENCE[number - 1]]
 
 
 def guide_source():
     """Time-step guide of the transient decks.
 
     ngspice's own step control leaves the switching under-resolved by several percent of
-    the charge, so the guide's corners put a time point every 0.1 ns from 0.55 to 4.55 ns after
-    each falling edge that switches the cells, and every 0.3 ns on to 10.25 ns (slow_hot
-    settles to 1 % in 9.8 ns).
+    the charge. A PWL guide with a corner every 0.1 ns did resolve it, but every corner is a
+    breakpoint, after which ngspice restarts at first order with a tenth of the interval, so
+    it took four or five steps of 0.01 to 0.04 ns between corners. Here two sinusoids in
+    quadrature, each on 1 pF and switched on by tanh windows from 0.3 to 10.5 ns after each
+    switching edge (slow_hot settles to 1 % in 9.8 ns), make the truncation error control
+    itself keep the step at 0.05 to 0.16 ns there, and nothing else.
     """
-    corners = ["0 0"]
-    edges = falling_edges(len(SEQUENCE))
-    for number in range(1, len(SEQUENCE)):
-        if SEQUENCE[number] == SEQUENCE[number - 1]:
-            continue
-        for start, step, stop in GUIDE:
-            count = int(round((stop - start) / step)) + 1
-            corners += [f"{edges[number] + start + index * step:.10g} {index % 2}m" for index in range(count)]
-    return ["* time-step guide, loaded by a resistor and nothing else", f"vguide guide 0 pwl({' '.join(corners)})",
-            "rguide guide 0 1k"]
+    window = " + ".join(f"tanh((time-{start:.10g})/{GUIDE_TAU_S:g})-tanh((time-{stop:.10g})/{GUIDE_TAU_S:g})"
+                        for start, stop in guide_windows())
+    lines = ["* time-step guide: two sinusoids in quadrature, each on 1 pF, in windows after the switching edges"]
+    for phase in ("sin", "cos"):
+        lines += [f"bguide_{phase} guide_{phase} 0 v = {GUIDE_V / 2:g}*{phase}({2 * math.pi * GUIDE_HZ:.10g}*time)"
+                  f"*({window})",
+                  f"cguide_{phase} guide_{phase} 0 1p",
+                  f"rguide_{phase} guide_{phase} 0 1k"]
+    return lines
+
+
+def tran_line(stop):
+    """Transient command of the edge and block decks, with its options before it."""
+    return [f"option trtol={TRAN_TRTOL:g}", f"tran 10p {stop:.6g} 0 {TRAN_MAX_S:.6g}"]
 
 
 def cell_sequence(cell):
@@ -161,8 +205,7 @@ def edges_control(cells=CELLS):
         columns += [f"v({gate}{cell})" for gate in GATES]
         columns += [f"i(vcell_{bus}{cell})" for bus in ("inp", "inn", "dump")]
     saves = [".save " + " ".join(columns[index:index + 8]) for index in range(0, len(columns), 8)]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"tran 10p {EDGES_STOP:.6g} 0 5n"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"] + tran_line(EDGES_STOP)
     for part, start in enumerate(range(0, len(columns), 40)):
         control.append(f"wrdata edges_{part}.txt " + " ".join(columns[start:start + 40]))
     return saves + control + [".endc"]
@@ -201,29 +244,57 @@ def units_control(devices):
     return saves + control + [".endc"]
 
 
-def translated_nodesets(path, cells=1, least=50):
-    """The noise bench's nodesets renamed for a block deck: bias_gen, the TIA, the first
-    `cells` cells and the shared lines keep their voltages, the drivers none (their rings
-    settle from the select lines). A deck of one cell names it xcell, of several xcell0 on."""
-    out = []
+# nodesets that cost an operating point more than they save: each is held in ngspice's
+# first Newton iterations by a search over every node of the circuit, and these nodes
+# (resistor strings, the TIA's feedback string, the select lines and the switch gates,
+# which follow their drivers) left the whole-circuit operating point at 13 or 14 iterations
+CHEAP_NODES = re.compile(r"\.xr(copy|casc|bias)\.n\d+$|\.xfeedback\.fb[pn]\d+$|^(pos|neg)\d+(_in)?$"
+                         r"|^xdut\.xcore\.s[pn][pnd]\d+$")
+
+
+def nodeset_lines(path):
+    """(node, value) of every nodeset of a nodeset file, in its order."""
+    found = []
     with open(path) as handle:
         for line in handle:
             match = re.match(r"^\.nodeset v\(([^)]+)\) = (\S+)$", line.strip())
-            if not match:
+            if match:
+                found.append(match.groups())
+    return found
+
+
+def whole_nodesets(path, least=300):
+    """The noise bench's nodesets for the whole-circuit decks, without the CHEAP_NODES."""
+    out = [f".nodeset v({node}) = {value}" for node, value in nodeset_lines(path) if not CHEAP_NODES.search(node)]
+    if len(out) < least:
+        raise ValueError(f"only {len(out)} nodesets kept from {path}")
+    return out
+
+
+def translated_nodesets(path, cells=1, least=50):
+    """The noise bench's nodesets renamed for a block deck: bias_gen, the TIA, the first
+    `cells` cells and drivers and the shared lines keep their voltages. A deck of one cell
+    names it xcell and its driver xdrv, of several xcell0 and xdrv0 on. The CHEAP_NODES
+    are left out."""
+    out = []
+    for node, value in nodeset_lines(path):
+        if CHEAP_NODES.search(node):
+            continue
+        cell = re.match(r"^xdut\.xcore\.xarray\.xcell(\d+)_(.+)$", node)
+        driver = re.match(r"^xdut\.xcore\.xdrv(\d+)\.(\w+)$", node)
+        if node.startswith(("xdut.xbias.", "xdut.xtia.")):
+            node = node[len("xdut."):]
+        elif cell or driver:
+            found = cell or driver
+            if int(found.group(1)) >= cells:
                 continue
-            node, value = match.groups()
-            cell = re.match(r"^xdut\.xcore\.xarray\.xcell(\d+)_(.+)$", node)
-            if node.startswith(("xdut.xbias.", "xdut.xtia.")):
-                node = node[len("xdut."):]
-            elif cell:
-                if int(cell.group(1)) >= cells:
-                    continue
-                node = f"xcell{cell.group(1) if cells > 1 else ''}.{cell.group(2)}"
-            elif node.startswith("xdut.") and node.count(".") == 1:
-                node = node[len("xdut."):]
-            elif "." in node or re.match(r"^((pos|neg)\d+(_in)?|clk)$", node):
-                continue
-            out.append(f".nodeset v({node}) = {value}")
+            name = "xcell" if cell else "xdrv"
+            node = f"{name}{found.group(1) if cells > 1 else ''}.{found.group(2)}"
+        elif node.startswith("xdut.") and node.count(".") == 1:
+            node = node[len("xdut."):]
+        elif "." in node or re.match(r"^((pos|neg)\d+(_in)?|clk)$", node):
+            continue
+        out.append(f".nodeset v({node}) = {value}")
     if len(out) < least:
         raise ValueError(f"only {len(out)} nodesets translated from {path}")
     return out
@@ -290,7 +361,8 @@ def run_reference(folder, root, header, netlist, windows):
     deck = write_deck(folder, "reference.sp", ["IBADEX model: zero-code noise of the transistors",
                                                 f".include {header}", f".include {netlist}",
                                                 f".include {os.path.join(root, TOP)}",
-                                                body(root, "benches/model_reference.sp")])
+                                                body(root, "benches/model_reference.sp")]
+                       + whole_nodesets(os.path.join(root, NODESETS)))
     ngspice.run(deck, folder, "reference.log")
     state, values = state_check.read_state(os.path.join(folder, "reference_state.txt"), "xdut.")
     misses = state_misses(windows, state, values)
@@ -310,7 +382,7 @@ def run_units(folder, root, header, netlist, lines, windows):
                                             f".include {header}", f".include {netlist}",
                                             f".include {os.path.join(root, TOP)}",
                                             body(root, "benches/model_units.sp")]
-                      + units_sources() + units_control(devices))
+                      + whole_nodesets(os.path.join(root, NODESETS)) + units_sources() + units_control(devices))
     ngspice.run(deck, folder, "units.log")
     table = {}
     for part in sorted(name for name in os.listdir(folder) if re.match(r"^units_\d+\.txt$", name)):
@@ -353,7 +425,7 @@ def run_edges(folder, root, header, netlist, windows):
     deck = write_deck(folder, "edges.sp", ["IBADEX model: sixteen drivers and cells switching",
                                             f".include {header}", f".include {netlist}",
                                             f".include {os.path.expandvars(KIT_CELLS)}"]
-                      + translated_nodesets(os.path.join(root, "benches/noise_nodesets.inc"), CELLS)
+                      + translated_nodesets(os.path.join(root, NODESETS), CELLS)
                       + select_sources() + guide_source() + edge_cells()
                       + [body(root, "benches/model_edges.sp")] + edges_control())
     ngspice.run(deck, folder, "edges.log")
@@ -381,9 +453,10 @@ def run_blocks(folder, root, header, netlist, windows):
     deck = write_deck(folder, "blocks.sp", ["IBADEX model: bias generator, driver, cell and TIA",
                                              f".include {header}", f".include {netlist}",
                                              f".include {os.path.expandvars(KIT_CELLS)}"]
-                      + translated_nodesets(os.path.join(root, "benches/noise_nodesets.inc"))
+                      + translated_nodesets(os.path.join(root, NODESETS))
                       + select_sources() + guide_source()
-                      + [".control", f"set edges_stop = {EDGES_STOP:.6g}", ".endc",
+                      + [".control", f"set edges_stop = {EDGES_STOP:.6g}", f"set tran_max = {TRAN_MAX_S:.6g}",
+                         f"set tran_trtol = {TRAN_TRTOL:g}", ".endc",
                          body(root, "benches/model_blocks.sp")])
     totals = ngspice.printed(ngspice.run(deck, folder, "blocks.log"))
 

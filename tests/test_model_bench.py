@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import sys
 
 import numpy as np
@@ -25,25 +26,55 @@ def test_select_lines():
     assert sum(line.startswith("r") for line in lines) == 32
 
 
+def expression(line):
+    """The right-hand side of a B source line as a function of time."""
+    text = line.split(" v = ", 1)[1].replace("{vddd}", "1.0").replace("*(1-v(pos_off))", "").replace(
+        "*(1-v(neg_off))", "")
+
+    def value(moment):
+        return eval(text, {"tanh": np.tanh, "sin": np.sin, "cos": np.cos, "time": moment})
+    return value
+
+
 def test_edge_deck_sources():
     lines = bench.select_sources() + bench.guide_source()
     clock = next(line for line in lines if line.startswith("vclk"))
     assert "pulse(0 {vddd} 1e-07 1e-09 1e-09 1.61760417e-07 3.25520833e-07)" in clock
-    guide = next(line for line in lines if line.startswith("vguide"))
     edges = bench.falling_edges(len(bench.SEQUENCE))
-    switching = [m for m in range(1, len(bench.SEQUENCE)) if bench.SEQUENCE[m] != bench.SEQUENCE[m - 1]]
-    # 41 corners 0.1 ns apart from 0.55 ns, 19 corners 0.3 ns apart from 4.85 ns
-    assert guide.count("m ") + guide.count("m)") == 60 * len(switching)
-    assert f"{edges[switching[0]] + 0.55e-9:.10g} 0m" in guide
-    assert f"{edges[switching[0]] + 4.55e-9:.10g} 0m" in guide
-    assert f"{edges[switching[-1]] + 10.25e-9:.10g} 0m)" in guide
-    # no corner on the clock source's own corners, the edge's middle +-0.5 ns
-    corners = [float(word) for word in guide[guide.index("(") + 1:-1].split()[0::2]]
-    clock_corners = [edge + shift for edge in edges for shift in (-0.5e-9, 0.5e-9)]
-    assert min(abs(corner - clock) for corner in corners for clock in clock_corners) > 0.04e-9
-    assert f"{edges[1]:.10g}" not in guide
     # the falling edge of the clock source is half a period after its rising edge starts
     assert edges[0] == pytest.approx(100e-9 + bench.PERIOD_S / 2 + 0.5e-9)
+
+    # the select lines hold each state from just after the rising edge before its falling
+    # edge, as smooth steps that set no breakpoint
+    for port, index in (("pos", 0), ("neg", 1)):
+        line = next(line for line in lines if line.startswith(f"b{port} "))
+        assert "pwl" not in line and "pulse" not in line
+        level = expression(line)
+        for number, state in enumerate(bench.SEQUENCE):
+            # from 5 ns after the select change to the falling edge it is held for
+            for moment in (edges[number] - bench.PERIOD_S / 2 + 5e-9, edges[number] + 0.45 * bench.PERIOD_S):
+                assert level(moment) == pytest.approx(bench.selects(state)[index], abs=1e-9)
+        assert level(0.0) == pytest.approx(bench.selects(bench.SEQUENCE[0])[index], abs=1e-9)
+
+    # the guide: two sinusoids in quadrature, on from 0.3 to 10.5 ns after each switching edge
+    switching = [edges[m] for m in range(1, len(bench.SEQUENCE)) if bench.SEQUENCE[m] != bench.SEQUENCE[m - 1]]
+    assert [start for start, _ in bench.guide_windows()] == pytest.approx([edge + 0.3e-9 for edge in switching])
+    guides = [line for line in lines if line.startswith("bguide_")]
+    assert len(guides) == 2 and all("pwl" not in line for line in guides)
+    assert sum(line.startswith("cguide_") for line in lines) == 2
+    sine, cosine = (expression(line) for line in guides)
+    for edge in switching:
+        for shift in (1e-9, 5.3e-9, 10e-9):
+            moment = edge + shift
+            assert np.hypot(sine(moment), cosine(moment)) == pytest.approx(bench.GUIDE_V, rel=1e-3)
+        for shift in (-1e-9, 12e-9, 0.5 * bench.PERIOD_S):
+            assert np.hypot(sine(edge + shift), cosine(edge + shift)) < 1e-6 * bench.GUIDE_V
+    holds = [edges[m] for m in range(1, len(bench.SEQUENCE)) if bench.SEQUENCE[m] == bench.SEQUENCE[m - 1]]
+    assert all(np.hypot(sine(edge + 3e-9), cosine(edge + 3e-9)) < 1e-6 for edge in holds)
+
+    # the run stops after the last transition's period and before the next falling edge
+    assert edges[-1] + 0.95 * bench.PERIOD_S < bench.EDGES_STOP < edges[-1] + bench.PERIOD_S - 1e-9
+    assert bench.tran_line(1e-6) == [f"option trtol={bench.TRAN_TRTOL:g}", "tran 10p 1e-06 0 2.5e-08"]
 
 
 def test_edge_deck_cells():
@@ -92,12 +123,24 @@ def test_translated_nodesets():
     lines = bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), least=1)
     assert lines == [".nodeset v(vdda) = 4.49971", ".nodeset v(vgp) = 2.14425",
                      ".nodeset v(xbias.xcore.nbp) = 3.11427", ".nodeset v(xtia.xamplifier.tail) = 3.5",
-                     ".nodeset v(xcell.sp) = 3.61129"]
+                     ".nodeset v(xdrv.snp_on) = 3.07161", ".nodeset v(xcell.sp) = 3.61129"]
     with pytest.raises(ValueError):
         bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"))
     several = bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), cells=16, least=1)
-    assert several[-2:] == [".nodeset v(xcell0.sp) = 3.61129", ".nodeset v(xcell1.sp) = 3.61"]
-    assert len(bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), cells=1, least=1)) == 5
+    assert several[-3:] == [".nodeset v(xcell0.sp) = 3.61129", ".nodeset v(xcell1.sp) = 3.61",
+                            ".nodeset v(xdrv4.snd_on) = 0.01"]
+    assert ".nodeset v(xdrv0.snp_on) = 3.07161" in several
+    # resistor strings, the feedback string, select lines and switch gates cost more than they save
+    assert not any(re.search(r"xrbias|fbp2|spd4|pos3|neg3", line) for line in several)
+
+
+def test_whole_nodesets():
+    lines = bench.whole_nodesets(os.path.join(CASES, "model_nodesets.inc"), least=1)
+    assert ".nodeset v(xdut.xcore.xdrv4.snd_on) = 0.01" in lines
+    assert ".nodeset v(xdut.xcore.xarray.xcell1_sp) = 3.61" in lines
+    assert len(lines) == 9
+    with pytest.raises(ValueError):
+        bench.whole_nodesets(os.path.join(CASES, "model_nodesets.inc"))
 
 
 def test_table_state():

@@ -9,3 +9,7 @@
 .nodeset v(xdut.xcore.xarray.xcell0_sp) = 3.61129
 .nodeset v(xdut.xcore.xarray.xcell1_sp) = 3.61
 .nodeset v(xdut.xcore.clkd) = 0
+.nodeset v(xdut.xcore.spd4) = 4.5
+.nodeset v(xdut.xbias.xcore.xrbias.n7) = 0.85
+.nodeset v(xdut.xtia.xfeedback.fbp2) = 2.2
+.nodeset v(xdut.xcore.xdrv4.snd_on) = 0.01
