@@ -529,6 +529,7 @@ def main(argv=None):
     model_noise = math.sqrt(parameters.zero_code_noise.band_power())
     volts = dac.record(parameters)
     thdn = spectrum.thdn_db(volts, dac.CLOCK_HZ, 1000.0)
+    dynamic_range = dac.dr_db(parameters)
     frequencies_out, level = spectrum.spectrum_dbfs(volts, dac.CLOCK_HZ, 2.0)
     np.savetxt(os.path.join(folder, "spectrum.txt"), np.column_stack([frequencies_out, level]), fmt="%.6e")
     edges = blocks.worst_edge_figures(timings)
@@ -565,6 +566,7 @@ def main(argv=None):
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     print(f"thdn_db = {thdn:.3f}")
+    print(f"dr_db = {dynamic_range:.3f}")
     print(f"noise_error_db = {abs(20 * math.log10(model_noise / reference)):.4f}")
     return 0
 

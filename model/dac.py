@@ -143,6 +143,13 @@ def thdn_db(parameters, level_dbfs=-1.0, frequency_hz=1000.0, periods=341, seed=
     return spectrum.thdn_db(record(parameters, level_dbfs, frequency_hz, periods, seed), CLOCK_HZ, frequency_hz)
 
 
+def dr_db(parameters, level_dbfs=-60.0, frequency_hz=1000.0, periods=341, seed=1, full_scale_peak=2.0):
+    """Dynamic range: a tone at level_dbfs from the modulator, the noise and distortion in the
+    band with the tone removed, against a full-scale sine of full_scale_peak volts."""
+    return spectrum.dynamic_range_db(record(parameters, level_dbfs, frequency_hz, periods, seed), CLOCK_HZ,
+                                     frequency_hz, full_scale_peak)
+
+
 def record(parameters, level_dbfs=-1.0, frequency_hz=1000.0, periods=341, seed=1):
     """Output volts for a sine from the modulator over a whole number of periods, after one dropped period."""
     lead = spectrum.coherent_length(frequency_hz, CLOCK_HZ, 1)

@@ -17,15 +17,17 @@ def coherent_length(frequency_hz, clock_hz, periods):
     return int(round(per_period)) * periods
 
 
-def thdn_db(samples, clock_hz, frequency_hz, band_hz=BAND_HZ):
-    """Power in the band outside the fundamental against the fundamental, in dB.
+def tone_and_rest(samples, clock_hz, frequency_hz, band_hz=BAND_HZ):
+    """Power of the tone and of everything else in the band, in the record's units squared.
 
-    The record must hold a whole number of periods of the tone. A Hann window keeps the
-    clock-rate noise of the modulator out of the band.
+    The record must hold a whole number of periods of the tone. A periodic Hann window keeps
+    the clock-rate noise of the modulator out of the band; the bins are scaled by the
+    window's power, so that a coherent tone and white noise both read the power they have.
+    The tone is its bin and SIGNAL_BINS either side, and the rest leaves those bins out.
     """
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or len(samples) < 64:
-        raise ValueError("THD+N needs a one-dimensional record of at least 64 samples")
+        raise ValueError("the record must be one-dimensional and hold at least 64 samples")
     if not np.all(np.isfinite(samples)):
         raise ValueError("the record holds values that are not finite")
     count = len(samples)
@@ -36,15 +38,35 @@ def thdn_db(samples, clock_hz, frequency_hz, band_hz=BAND_HZ):
 
     # periodic Hann: the symmetric one of np.hanning leaks a coherent tone to about -121 dB
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
-    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2 * 2 / (count * np.sum(window ** 2))
     frequencies = np.fft.rfftfreq(count, 1.0 / clock_hz)
     signal = power[tone - SIGNAL_BINS:tone + SIGNAL_BINS + 1].sum()
     band = (frequencies >= band_hz[0]) & (frequencies <= band_hz[1])
     band[tone - SIGNAL_BINS:tone + SIGNAL_BINS + 1] = False
-    rest = power[band].sum()
     if signal <= 0:
         raise ValueError("no fundamental in the record")
+    return signal, power[band].sum()
+
+
+def thdn_db(samples, clock_hz, frequency_hz, band_hz=BAND_HZ):
+    """Power in the band outside the fundamental against the fundamental, in dB."""
+    signal, rest = tone_and_rest(samples, clock_hz, frequency_hz, band_hz)
     return 10 * np.log10(rest / signal)
+
+
+def dynamic_range_db(samples, clock_hz, frequency_hz, full_scale_peak, band_hz=BAND_HZ):
+    """Dynamic range as a user measures it: a full-scale sine's power against the noise and
+    distortion in the band with the (small) tone removed, in dB.
+
+    full_scale_peak is the peak of the full-scale sine in the record's units, 2 V
+    differential for IBADEX, whatever the circuit's own full scale.
+    """
+    if not full_scale_peak > 0:
+        raise ValueError("the full-scale peak must be positive")
+    _, rest = tone_and_rest(samples, clock_hz, frequency_hz, band_hz)
+    if not rest > 0:
+        raise ValueError("no noise or distortion in the band")
+    return 10 * np.log10(full_scale_peak ** 2 / 2 / rest)
 
 
 def spectrum_dbfs(samples, clock_hz, full_scale, bands=400):

@@ -91,6 +91,21 @@ def test_quantization_alone():
     assert dac.thdn_db(dac.ideal()) == pytest.approx(-112.7, abs=0.5)
 
 
+def test_dynamic_range_of_the_modulator_alone():
+    # the quantization noise left in the band with a -60 dBFS tone, against a 2 V peak sine
+    assert dac.dr_db(dac.ideal()) == pytest.approx(110.1, abs=0.3)
+
+
+def test_dynamic_range_of_a_known_output_floor():
+    # white output noise of 1e-14 V^2/Hz puts 2.0e-10 V^2 in the band (less the tone's five
+    # bins), beside the modulator's own 1.55e-11 V^2 (110.1 dB)
+    parameters = dac.ideal()
+    parameters.zero_code_noise = dac.Density(np.array([1.0, 1e7]), np.full(2, 1e-14))
+    band = 19980 - 5 * dac.CLOCK_HZ / spectrum.coherent_length(1000.0, dac.CLOCK_HZ, 64)
+    expected = 10 * np.log10(2.0 / (1e-14 * band + 2.0 / 10 ** 11.01))
+    assert dac.dr_db(parameters, periods=64) == pytest.approx(expected, abs=0.25)
+
+
 def test_polarity_gain_difference():
     # positive cells 0.1 % strong and negative 0.1 % weak: y = x + e|x|, whose even
     # harmonics up to 20 kHz hold 0.18893 e^2 of the signal power, -67.24 dB

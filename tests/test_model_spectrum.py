@@ -115,3 +115,46 @@ def test_spectrum_refuses_a_short_or_undefined_record():
         spectrum.spectrum_dbfs(np.zeros(10), 3.072e6, 2.0)
     with pytest.raises(ValueError):
         spectrum.spectrum_dbfs(np.full(128, np.nan), 3.072e6, 2.0)
+
+
+def test_dynamic_range_of_a_white_floor():
+    # white noise of variance s^2 over 0..fs/2 puts s^2 * 19980 / 1536000 in the band, less
+    # the five tone bins; against a 2 V peak sine of 2 V^2
+    count = spectrum.coherent_length(1000, CLOCK, 341)
+    sigma = 1e-4
+    noise = sigma * np.random.default_rng(11).standard_normal(count)
+    width = CLOCK / count
+    band = 19980 - (2 * spectrum.SIGNAL_BINS + 1) * width
+    expected = 10 * np.log10(2.0 / (sigma ** 2 * band / 1.536e6))
+    assert spectrum.dynamic_range_db(noise + tone(count, 1000, 2e-3), CLOCK, 1000, 2.0) == pytest.approx(expected, abs=0.2)
+
+
+def test_dynamic_range_removes_the_tone_at_any_level():
+    count = spectrum.coherent_length(1000, CLOCK, 64)
+    noise = 1e-5 * np.random.default_rng(3).standard_normal(count)
+    figures = [spectrum.dynamic_range_db(noise + tone(count, 1000, amplitude), CLOCK, 1000, 2.0)
+               for amplitude in (2e-3, 2e-2, 1.0)]
+    assert max(figures) - min(figures) < 0.01
+    # a harmonic of the tone stays in: 1e-5 V peak is 5e-11 V^2 against 2 V^2
+    alone = spectrum.dynamic_range_db(tone(count, 1000, 2e-3) + 1e-5 * tone(count, 3000), CLOCK, 1000, 2.0)
+    assert alone == pytest.approx(10 * np.log10(2.0 / 5e-11), abs=0.01)
+    # the full-scale reference scales the figure, the tone's own level does not
+    assert (spectrum.dynamic_range_db(noise + tone(count, 1000, 2e-3), CLOCK, 1000, 1.0)
+            == pytest.approx(figures[0] - 20 * np.log10(2), abs=1e-9))
+
+
+def test_dynamic_range_refuses_garbled_records():
+    count = spectrum.coherent_length(1000, CLOCK, 8)
+    record = tone(count, 1000, 2e-3) + 1e-6 * np.random.default_rng(1).standard_normal(count)
+    with pytest.raises(ValueError):
+        spectrum.dynamic_range_db(record[:-7], CLOCK, 1000, 2.0)
+    broken = record.copy()
+    broken[5] = np.inf
+    with pytest.raises(ValueError):
+        spectrum.dynamic_range_db(broken, CLOCK, 1000, 2.0)
+    with pytest.raises(ValueError):
+        spectrum.dynamic_range_db(record, CLOCK, 1000, 0.0)
+    with pytest.raises(ValueError):
+        spectrum.dynamic_range_db(np.zeros(count), CLOCK, 1000, 2.0)
+    with pytest.raises(ValueError):
+        spectrum.dynamic_range_db(record.reshape(2, -1), CLOCK, 1000, 2.0)
