@@ -173,6 +173,71 @@ The drivers now use L 0.6. With it the noise and latch benches were run at the f
 
 **First time point after a `uic` start.** The settling script refused the start-up waveform because ngspice's first point after a `uic` start lies 0.1 ns in, not at 0. It now accepts a first point within the first microsecond and still refuses a waveform that starts later.
 
+### Model
+
+**Run time of the model bench.** A model run took 465 to 507 s of CPU, against 2 minutes planned (`signoff sim signoff/ibadex.toml model --corner tt,fast_hot --samples 3 -j 8`, run folder `build/base`, eight runs beside other work). The decks' own counts (`rusage all` in copies of their run folders) showed where it went:
+
+| Deck | CPU | What costs |
+|---|---|---|
+| lone resistors | 0.5 s | |
+| reference `.noise` | 21 s | 8 s reading and expanding the whole circuit, 9 s for its operating point (13 Newton iterations), 3 s for the noise sweep |
+| unit deck | 27 s | 9 s reading, 3 s operating point, 18 s for 257 time points of 2,300 devices |
+| block deck | 85 s | two transients of 2,937 points each (3.0 Newton iterations a point), the noise and AC runs 5 s |
+| edge deck | 320 to 363 s | 2,912 points at about 0.11 s each (8,066 equations, 3.8 iterations a point, 64 % device evaluation and 36 % sparse factor and solve), and a 26 s operating point of 56 iterations |
+| the model itself | about 12 s | two records of 1,047,552 samples |
+
+Three causes stood out. The time-step guide was a PWL source with a corner every 0.1 or 0.3 ns, and every corner is a breakpoint, after which ngspice restarts at first order with a tenth of the next interval, so the guide took four or five steps of 0.01 to 0.04 ns between corners (about 170 time points in the 11 ns after each switching edge). The select lines' PWL corners did the same at the rising edges, which held 19 % of the points. And each `.nodeset` is held in the first Newton iterations by a search over every node of the circuit, so with the sparse solver the whole-circuit operating point cost 0.6 s an iteration with the noise bench's 767 nodesets against 15 ms without any, and the edge deck, whose drivers had none, needed 56 iterations.
+
+The decks now work as follows:
+
+- The guide is two sinusoids in quadrature (1 GHz, 10 mV) on 1 pF each, switched on by tanh windows from 0.3 to 10.5 ns after each switching edge. The truncation error control then keeps the step at 0.05 to 0.16 ns there without any breakpoint.
+- The select lines are tanh steps of 0.3 ns, so they set no breakpoint either. They change while CLK is high and the rings hold.
+- The largest step is 25 ns and trtol is 30 in the edge deck and in the block deck's transients. The guide sets the steps where the charges are made, and elsewhere the charge integrals moved by less than 0.001 I_u ns between runs (cumulative charge compared point by point).
+- The transients stop 0.97 periods after the last measured edge, which drops one falling edge that measured nothing.
+- The block decks take the drivers' nodesets too, and every deck leaves out the nodesets of resistor strings, the select lines and the switch gates, which did not change the number of iterations. The edge deck's operating point takes 16 iterations.
+
+Each run of `signoff sim signoff/ibadex.toml model --corner tt,fast_hot --samples 3 -j 8` (run folder `build/new2`, the same eight runs beside other work) then took 190 to 195 s of CPU: reference 15 to 17 s, unit deck 22 to 24 s, block deck 44 to 51 s, edge deck 92 to 99 s (903 points at tt sample 1) and the model 12 s. Run with one other model run beside it (`build/law_slow_hot`, slow_hot) the decks took 13, 18, 38 and 81 s. The 2 minutes of the plan are not reached. The edge deck alone still needs about 900 time points of 16 drivers and cells, each evaluated about four times, and reading and expanding the whole circuit costs 8 s in each of three decks.
+
+Options that did not work, each tried on the edge deck of tt sample 1 (on the netlists of `build/base`, folders under `build/scratch`):
+
+| Change | Points | Mean asymmetry against the fine Gear run (I_u ns) | Why it was dropped |
+|---|---|---|---|
+| no guide, Gear, 5 ns | 1,518 | -0.032 | under-resolved edges |
+| no guide, trapezoidal | 1,296 | +0.019 | under-resolved edges |
+| PWL guide, trapezoidal | 2,779 | +0.005 | delay 0.08 ns longer, and no cheaper |
+| KLU | | | slower than the sparse solver, both as a deck option and set before the transient |
+| bypass | 1,363 | +0.026 | moves the charges |
+| sinusoid guide at 0.5 GHz | 747 | +0.036 | too few points at the edges |
+| trtol 100 | 543 | +0.022 | the guide loses hold of the step |
+| select lines without the kit buffers | 1,515 | | 15 % faster, but the buffers' devices draw mismatch, and without them every later device draws another sample |
+
+**How precise the charges are.** The per-cell asymmetry depends on the integration at the level of 0.01 I_u ns, and THD+N on that by several dB. Two fine runs of the same edge deck without guide, with trtol 0.5 and steps of at most 2 ns, one with Gear integration (3,630 points) and one trapezoidal (3,168 points), differ by 0.0067 I_u ns in their mean asymmetry. At tt sample 1 the same model parameters give the following THD+N with each run's charges in place of the bench's:
+
+| Charges from | Points | Mean asymmetry (I_u ns) | Largest cell against the fine Gear run | THD+N (dB) |
+|---|---|---|---|---|
+| fine run, Gear | 3,630 | -0.0096 | | -99.17 |
+| fine run, trapezoidal | 3,168 | -0.0029 | 0.0079 | -100.99 |
+| before: PWL guide, 5 ns | 2,939 | -0.0143 | 0.0060 | -96.90 |
+| now | 903 | -0.0057 | 0.0062 | -100.60 |
+
+The earlier deck lay 0.005 I_u ns below the fine Gear run and 0.011 below the trapezoidal one, and read 2.3 to 4.1 dB worse than either. The present one lies between them. A THD+N figure of one mismatch sample is therefore uncertain by about 2 dB from the integration alone, and a change of the deck moves it within that.
+
+Before and after, same netlists and mismatch draws (`build/base` and `build/new2`):
+
+| Run | THD+N before / after (dB) | Asymmetry before / after (I_u ns) | Sigma before / after | Min before / after | Max before / after | CPU before / after (s) |
+|---|---|---|---|---|---|---|
+| tt | -101.12 / -101.33 | -0.0055 / -0.0043 | 0.0000 / 0.0001 | -0.0055 / -0.0043 | -0.0055 / -0.0042 | 465 / 195 |
+| tt sample 1 | -96.90 / -100.08 | -0.0143 / -0.0057 | 0.0304 / 0.0305 | -0.0685 / -0.0606 | +0.0505 / +0.0586 | 486 / 191 |
+| tt sample 2 | -102.04 / -101.68 | +0.0022 / +0.0020 | 0.0130 / 0.0133 | -0.0215 / -0.0245 | +0.0254 / +0.0262 | 477 / 192 |
+| tt sample 3 | -99.57 / -99.13 | -0.0093 / -0.0095 | 0.0249 / 0.0242 | -0.0577 / -0.0554 | +0.0392 / +0.0363 | 474 / 190 |
+| fast_hot | -99.60 / -99.69 | +0.0071 / -0.0081 | 0.0007 / 0.0019 | +0.0065 / -0.0099 | +0.0078 / -0.0062 | 490 / 190 |
+| fast_hot sample 1 | -100.11 / -95.62 | -0.0059 / -0.0192 | 0.0559 / 0.0546 | -0.0976 / -0.1078 | +0.1102 / +0.0973 | 501 / 190 |
+| fast_hot sample 2 | -95.39 / -98.80 | +0.0199 / +0.0092 | 0.0432 / 0.0440 | -0.0491 / -0.0614 | +0.1163 / +0.1056 | 507 / 191 |
+| fast_hot sample 3 | -95.53 / -96.32 | +0.0179 / -0.0150 | 0.0510 / 0.0501 | -0.0574 / -0.0902 | +0.1010 / +0.0674 | 488 / 190 |
+
+The cells' spread under mismatch (sigma 0.013 to 0.056 I_u ns) and the worst sample (-95.4 dB before, -95.6 dB after) are kept. noise_error_db (0.0001 to 0.0645 dB) and fullscale_v (1.99342 to 2.00754 V) are the same to the last digit, because the reference and unit decks converge to the same operating points. The alone and copied asymmetries of the block deck move by up to 0.014 I_u ns, as its one driver's charges do. At fast_hot the mean asymmetry is 0.011 to 0.033 I_u ns lower than before.
+At fast_hot sample 1, where THD+N moved most, a fine Gear run of the same kind (3,526 points, `build/scratch/F1_fast_hot_sample_1`, on the netlists of `build/base`) puts the mean asymmetry at -0.0256 I_u ns, against -0.0059 before and -0.0192 now. Its cells lie up to 0.024 I_u ns from the earlier deck's and up to 0.009 from the present one's. With its charges in the earlier run's parameters the model reads -93.2 dB, against -100.1 dB with the earlier deck's charges and -95.2 dB with the present ones, so there the earlier deck was 7 dB optimistic and the present one is 2 dB optimistic. The trapezoidal fine run of that sample was stopped before it finished. The fine runs at tt sample 1 are `build/scratch/R1` (Gear) and `build/scratch/R2` (trapezoidal), the present deck's `build/scratch/n1`.
+
 ## Selector testbench, reset test and flow
 
 ### Testbench against the model's vectors
