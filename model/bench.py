@@ -14,7 +14,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     __package__ = "model"
 
-from . import blocks, dac, ngspice, resistors, spectrum  # noqa: E402
+from . import blocks, dac, ngspice, resistors, spectrum, tia  # noqa: E402
 
 TOOLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools")
 sys.path.insert(0, TOOLS)
@@ -230,9 +230,13 @@ def state_nodes():
     return nodes
 
 
+# the TIA's bias current, through its mirror's diode, for the TIA deck
+IBT_VECTOR = "@m.xdut.xtia.xamplifier.xmbias.msky130_fd_pr__pfet_g5v0d10v5[id]"
+
+
 def units_control(devices):
     nodes = [f"v({node})" for node in state_nodes()]
-    currents = [vector.format(top="xdut.xcore.xarray") for vector, *_ in devices]
+    currents = [vector.format(top="xdut.xcore.xarray") for vector, *_ in devices] + [IBT_VECTOR]
     saves = [".save " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
     saves += [f".save {current}" for current in currents]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -400,7 +404,14 @@ def run_units(folder, root, header, netlist, lines, windows):
         misses = state_misses(windows, "dump" if state == "dump" else "positive", values)
         if misses:
             raise RuntimeError(f"unit deck at {state}: " + "; ".join(misses[:3]))
-    return blocks.cell_levels(table, devices, UNITS_WINDOWS, "xdut.xcore.xarray")
+    levels = blocks.cell_levels(table, devices, UNITS_WINDOWS, "xdut.xcore.xarray")
+    # what the TIA deck takes from the whole circuit at code 0
+    bias = table_state(table, UNITS_WINDOWS[0][1], "xdut.")
+    start, stop = UNITS_WINDOWS[0]
+    if IBT_VECTOR.lower() not in table:
+        raise ValueError("the unit table has no TIA bias current")
+    bias["ibt"] = blocks.window_mean(table["time"], table[IBT_VECTOR.lower()], start, stop)
+    return levels, bias
 
 
 def shadowed_netlist(folder, lines, shadows):
@@ -504,6 +515,100 @@ def run_blocks(folder, root, header, netlist, windows):
             "cell": cell, "gain": gain, "alone": alone, "together": together}
 
 
+# TIA deck: clock edge k at k periods, and the cells' current steps as smooth Norton steps
+# of NORTON_TAU_S (10 to 90 % in 1.1 ns) NORTON_DELAY_S after it, the drivers' delay
+TIA_SETTLE = 10
+NORTON_DELAY_S = 2.5e-9
+NORTON_TAU_S = 0.5e-9
+# codes held six clocks each at the end, so that the law's samples reach its bend
+LAW_CODES = (8, -8)
+TIA_MAX_S = 10e-9
+PAIR_VECTOR = "@m.xtia.xamplifier.{device}.msky130_fd_pr__pfet_g5v0d10v5[id]"
+BIAS_PARAMETERS = ("vcm", "vgp", "vcp", "vgn", "vcn", "vonp", "vonn", "ibt")
+
+
+def tia_program():
+    """Codes of the TIA deck, one a clock from edge 0, and the clock of each part's start:
+    each stretch from TIA_SETTLE clocks at its first code, reached two codes a clock, a
+    one-code step held RESPONSE_PERIODS clocks, and the LAW_CODES."""
+    stretches = tia.stream_stretches()
+    program, marks = [0], {}
+    for name, _ in tia.STRETCHES:
+        codes = [int(code) for code in stretches[name][0]]
+        # two codes a clock towards the stretch's first code, so that the TIA never slews
+        while abs(codes[0] - program[-1]) > 2:
+            program.append(program[-1] + 2 * int(np.sign(codes[0] - program[-1])))
+        program += [codes[0]] * TIA_SETTLE
+        marks[name] = len(program) - 1
+        program += codes[1:]
+        if name == tia.STRETCHES[0][0]:
+            program += [codes[-1]] * TIA_SETTLE
+            marks["step"] = len(program)
+            program += [codes[-1] + 1] * (tia.RESPONSE_PERIODS + 1)
+    program += [codes[-1]] * 2
+    marks["law"] = len(program)
+    for code in LAW_CODES:
+        program += [code] * 6
+    program += [0] * 2
+    return program, marks
+
+
+def norton_sources(program, code_a):
+    """Current sources of the TIA deck: code_a / 2 a code into INP and out of INN, so that a
+    code is code_a of differential current, in smooth steps that set no breakpoint."""
+    terms = [f"{program[0] * code_a / 2:.6g}"]
+    for clock in range(1, len(program)):
+        change = program[clock] - program[clock - 1]
+        if change:
+            terms.append(f"{'+' if change > 0 else '-'}{abs(change) * code_a / 2:.6g}*0.5*(1+tanh((time-"
+                         f"{clock * tia.PERIOD_S + NORTON_DELAY_S:.10g})/{NORTON_TAU_S:g}))")
+    current = "".join(terms)
+    return ["* the cells' current steps, one code a clock period from edge k at k periods",
+            f"bsig_inp 0 INP i = {current}", f"bsig_inn INN 0 i = {current}"]
+
+
+def run_tia(folder, root, header, netlist, bias, code_a, windows):
+    """The TIA's law and its virtual grounds' response to a step, from the TIA deck."""
+    program, marks = tia_program()
+    stop = len(program) * tia.PERIOD_S
+    parameters = [f".param tia_{name} = {bias[name]:.9g}" for name in BIAS_PARAMETERS]
+    pair = [PAIR_VECTOR.format(device=device) for device in ("xm1p", "xm1n")]
+    columns = ["v(vcm)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"] + pair
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(columns),
+               f"tran 0.1n {stop:.6g} 0 {TIA_MAX_S:.6g}", "wrdata tia.txt " + " ".join(columns), ".endc"]
+    deck = write_deck(folder, "tia.sp", ["IBADEX model: the TIA's large-signal law", f".include {header}",
+                                          f".include {netlist}"] + parameters
+                      + [body(root, "benches/model_tia.sp")] + norton_sources(program, code_a) + control)
+    ngspice.run(deck, folder, "tia.log")
+    table = ngspice.read_table(os.path.join(folder, "tia.txt"))
+    # the operating point at code 0, against the windows that name only the TIA's nodes
+    values = table_state(table, 0.5 * tia.PERIOD_S, "")
+    values["vdda"] = bias["vdda"]
+    misses = state_misses(windows, "dump", values,
+                          lambda label: set(re.findall(r"[a-z_]\w*", label)) <= set(values))
+    if misses:
+        raise RuntimeError("TIA deck at code 0: " + "; ".join(misses[:3]))
+
+    time = table["time"]
+    volts = table["v(inp)"] - table["v(inn)"]
+    current = table[pair[0].lower()] - table[pair[1].lower()]
+    law = tia.fit_law(volts, current)
+    u = law.linear_input(current)
+    step_at = marks["step"] * tia.PERIOD_S
+    response = tia.step_response(time, u, step_at, code_a)
+    residual = current - law.current(volts)
+    swings = {}
+    for name, _ in tia.STRETCHES:
+        first = marks[name]
+        window = (time >= (first + tia.LEAD_IN) * tia.PERIOD_S) & (time < (first + tia.LEAD_IN + tia.MEASURED)
+                                                                   * tia.PERIOD_S)
+        deck_pp = float(np.ptp(volts[window]))
+        played = np.array(program[first:first + tia.LEAD_IN + tia.MEASURED], dtype=float) * code_a
+        swings[name] = (deck_pp, tia.stretch_swing(played, response, law))
+    return {"law": law, "response": response, "swings": swings,
+            "residual": float(np.sqrt(np.mean(residual ** 2)) / abs(law.amplitude))}
+
+
 def main(argv=None):
     folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     temperature = float(os.environ["SIGNOFF_TEMP"])
@@ -514,10 +619,13 @@ def main(argv=None):
 
     shadows = run_lone(folder, header, lines, temperature)
     reference = run_reference(folder, root, header, netlist, windows)
-    levels = run_units(folder, root, header, netlist, lines, windows)
+    levels, bias = run_units(folder, root, header, netlist, lines, windows)
     blocks_netlist, shadow_count = shadowed_netlist(folder, lines, shadows)
     measured = run_blocks(folder, root, header, blocks_netlist, windows)
     charges, timings = run_edges(folder, root, header, blocks_netlist, windows)
+    # a code is half the mean difference of a cell's +1 and -1 currents
+    code_a = float(np.mean(levels[:, 2] - levels[:, 0]) / 2)
+    amplifier = run_tia(folder, root, header, netlist, bias, code_a, windows)
 
     frequencies = measured["frequencies"]
     bounce = dac.bounce_per_cell(measured["alone"], measured["together"], CELLS)
@@ -525,7 +633,8 @@ def main(argv=None):
                                 transimpedance_ohm=measured["transimpedance"], pole_hz=measured["pole"],
                                 zero_code_noise=dac.Density(frequencies, measured["zero"]),
                                 cell_noise=dac.Density(frequencies, measured["cell"]),
-                                gain_noise=dac.Density(frequencies, measured["gain"]))
+                                gain_noise=dac.Density(frequencies, measured["gain"]),
+                                tia_law=amplifier["law"], tia_response=amplifier["response"])
     model_noise = math.sqrt(parameters.zero_code_noise.band_power())
     volts = dac.record(parameters)
     thdn = spectrum.thdn_db(volts, dac.CLOCK_HZ, 1000.0)
@@ -540,8 +649,14 @@ def main(argv=None):
         json.dump({"levels": levels.tolist(), "charges": charges.tolist(), "bounce": bounce.tolist(),
                    "transimpedance_ohm": measured["transimpedance"], "pole_hz": measured["pole"],
                    "frequencies": frequencies.tolist(), "zero_code_noise": measured["zero"].tolist(),
-                   "cell_noise": measured["cell"].tolist(), "gain_noise": measured["gain"].tolist()},
-                  handle, indent=1)
+                   "cell_noise": measured["cell"].tolist(), "gain_noise": measured["gain"].tolist(),
+                   "tia_law": vars(amplifier["law"]), "tia_response": amplifier["response"].tolist()},
+                  handle, indent=1, default=float)
+
+    # the code-stream bench's stretches through the model's own cells
+    stretches = tia.stream_stretches()
+    swings = {name: tia.stretch_swing(tia.cells_current(states, levels), amplifier["response"], amplifier["law"])
+              for name, (_, states) in stretches.items()}
 
     unit = levels[:, 2] / 2
     print(f"reference_noise_uvrms = {reference * 1e6:.4f}")
@@ -563,6 +678,15 @@ def main(argv=None):
     print(f"edge_asymmetry_max_iu_ns = {own.max() * 1e9:.5f}")
     print(f"edge_asymmetry_alone_iu_ns = {blocks.asymmetry(measured['alone'], dac.UNIT_A)[1] * 1e9:.5f}")
     print(f"edge_asymmetry_copied_iu_ns = {blocks.asymmetry(measured['together'], dac.UNIT_A)[1] * 1e9:.5f}")
+    law = amplifier["law"]
+    print(f"tia_law_width_mv = {law.width * 1e3:.3f}")
+    print(f"tia_law_current_ua = {abs(law.amplitude) * 1e6:.3f}")
+    print(f"tia_law_residual_pct = {100 * amplifier['residual']:.3f}")
+    for name, _ in tia.STRETCHES:
+        deck, _ = amplifier["swings"][name]
+        print(f"vg_pp_mv_tia_{name} = {deck * 1e3:.2f}")
+        print(f"vg_pp_mv_model_{name} = {swings[name] * 1e3:.2f}")
+    print(f"vg_pp_mv_model = {max(swings.values()) * 1e3:.2f}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     print(f"thdn_db = {thdn:.3f}")

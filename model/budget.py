@@ -13,7 +13,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     __package__ = "model"
 
-from . import blocks, dac  # noqa: E402
+from . import blocks, dac, tia  # noqa: E402
 
 
 def load(path):
@@ -28,7 +28,9 @@ def load(path):
             zero_code_noise=dac.Density(frequencies, np.array(data["zero_code_noise"], dtype=float)),
             cell_noise=dac.Density(frequencies, np.array(data["cell_noise"], dtype=float)),
             gain_noise=dac.Density(frequencies, np.array(data["gain_noise"], dtype=float)),
-            bounce=np.array(data["bounce"], dtype=float) if "bounce" in data else None)
+            bounce=np.array(data["bounce"], dtype=float) if "bounce" in data else None,
+            tia_law=tia.Law(**data["tia_law"]) if "tia_law" in data else None,
+            tia_response=np.array(data["tia_response"], dtype=float) if "tia_response" in data else None)
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: not a parameter file of the model bench ({error})") from error
     parameters.check()
@@ -36,8 +38,9 @@ def load(path):
 
 
 def with_charges(parameters, charges):
-    return dac.Parameters(parameters.levels, charges, parameters.transimpedance_ohm, parameters.pole_hz,
-                          parameters.zero_code_noise, parameters.cell_noise, parameters.gain_noise, parameters.bounce)
+    fields = dict(vars(parameters))
+    fields["charges"] = charges
+    return dac.Parameters(**fields)
 
 
 def delay_charges(unit_a, delay_s, asymmetry_s):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import signal
 
-from . import dwa, modulator, spectrum
+from . import dwa, modulator, spectrum, tia
 
 CLOCK_HZ = modulator.CLOCK_HZ
 UNIT_A = 3.125e-6
@@ -32,6 +32,8 @@ class Parameters:
     cell_noise: Density         # A^2/Hz of one cell in use
     gain_noise: Density         # 1/Hz, relative
     bounce: np.ndarray = None   # (3, 3) coulombs that a switching cell gains for each cell more that switches with it
+    tia_law: tia.Law = None     # the TIA's input pair, and the linear virtual-ground voltage for a step of 1 A
+    tia_response: np.ndarray = None  # (periods, phases) from the clock edge, see model/tia.py
 
     def check(self):
         levels = np.asarray(self.levels)
@@ -48,6 +50,13 @@ class Parameters:
                 raise ValueError("bounce must be 3 x 3 and finite")
         if not self.transimpedance_ohm > 0 or not self.pole_hz > 0:
             raise ValueError("transimpedance and pole must be positive")
+        if (self.tia_law is None) != (self.tia_response is None):
+            raise ValueError("the TIA's law needs its response, and the response its law")
+        if self.tia_law is not None:
+            self.tia_law.check()
+            response = np.asarray(self.tia_response)
+            if response.ndim != 2 or response.shape[1] != len(tia.PHASES) or not np.all(np.isfinite(response)):
+                raise ValueError(f"the TIA's response must be finite, periods by {len(tia.PHASES)} phases")
 
 
 def ideal(cells=dwa.CELLS, unit_a=UNIT_A, feedback_ohm=FEEDBACK_OHM, pole_hz=400e3):
@@ -123,12 +132,15 @@ def differential_current(states, parameters, rng):
 
 
 def output(codes, parameters, rng):
-    """Output volts for a record of codes: v[n] = R_t H(i)[n] + n0[n], with H the TIA's pole
-    and n0 the zero-code noise."""
+    """Output volts for a record of codes: v[n] = R_t H(i)[n] + n0[n] - e[n], with H the
+    TIA's pole, n0 the zero-code noise and e the TIA's large-signal error, the average over
+    period n of d(u) (model/tia.py), where the model has the TIA's law."""
     current = differential_current(dwa.cell_states(codes), parameters, rng)
     # exact for a current held over each period: a first-order pole and one period of delay
     decay = np.exp(-2 * np.pi * parameters.pole_hz / CLOCK_HZ)
     volts = parameters.transimpedance_ohm * signal.lfilter([0.0, 1.0 - decay], [1.0, -decay], current)
+    if parameters.tia_law is not None:
+        volts = volts - tia.output_error(current, parameters.tia_response, parameters.tia_law)
     noise = parameters.zero_code_noise
     if noise.values.max() > 0:
         volts = volts + spectrum.shaped_noise(noise.frequencies, noise.values, len(volts), CLOCK_HZ, rng)
