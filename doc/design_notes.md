@@ -238,6 +238,20 @@ Before and after, same netlists and mismatch draws (`build/base` and `build/new2
 The cells' spread under mismatch (sigma 0.013 to 0.056 I_u ns) and the worst sample (-95.4 dB before, -95.6 dB after) are kept. noise_error_db (0.0001 to 0.0645 dB) and fullscale_v (1.99342 to 2.00754 V) are the same to the last digit, because the reference and unit decks converge to the same operating points. The alone and copied asymmetries of the block deck move by up to 0.014 I_u ns, as its one driver's charges do. At fast_hot the mean asymmetry is 0.011 to 0.033 I_u ns lower than before.
 At fast_hot sample 1, where THD+N moved most, a fine Gear run of the same kind (3,526 points, `build/scratch/F1_fast_hot_sample_1`, on the netlists of `build/base`) puts the mean asymmetry at -0.0256 I_u ns, against -0.0059 before and -0.0192 now. Its cells lie up to 0.024 I_u ns from the earlier deck's and up to 0.009 from the present one's. With its charges in the earlier run's parameters the model reads -93.2 dB, against -100.1 dB with the earlier deck's charges and -95.2 dB with the present ones, so there the earlier deck was 7 dB optimistic and the present one is 2 dB optimistic. The trapezoidal fine run of that sample was stopped before it finished. The fine runs at tt sample 1 are `build/scratch/R1` (Gear) and `build/scratch/R2` (trapezoidal), the present deck's `build/scratch/n1`.
 
+**The TIA's large-signal law.** The model had the TIA as a transimpedance with one pole, but under the modulator's own code stream the virtual grounds swing by some 80 mV peak to peak, where the input pair is no longer linear. The TIA's loop crosses over near 1 MHz, so a code step first charges the feedback capacitors, and the output takes over only after 150 to 200 ns. The TIA deck (`benches/model_tia.sp`) measures this at the corner. It holds the TIA with its feedback network and its 100 pF and 100 kOhm loads, and a cell at +1, one at -1 and one dumped, each with copies of its bus currents for the other cells in its state, so that the virtual grounds see the cascoded outputs and switch capacitance of 16 cells. VCM, the cells' bias lines, the switch-gate levels and the TIA's bias current (through its mirror diode) take the values of the unit deck's operating point at code 0. The cells' current enters as Norton steps of one code each (the mean of the cells' +1 and -1 currents), 2.5 ns after each clock edge with tanh edges of 0.5 ns. The deck plays the code-stream bench's two stretches of the -1 dBFS sine (near a zero crossing and near the peak, four lead-in and 20 measured clocks each, from ten clocks at the first code), a one-code step held twelve periods, and +8 and -8 codes held six clocks each.
+
+The input pair's differential drain current against INP - INN fits i1 = a tanh((v - v0)/w) + c within 0.5 % of a (rms) at every corner run, with w = 110.4 mV and a = 20.1 uA at tt, 129.0 mV and 16.9 uA at slow_hot and 131.5 mV and 22.5 uA at fast_hot. Behind the pair the TIA is linear, so the linear-equivalent input u = (i1 - c) w / a answers the cells' current linearly, and the one-code step gives its response (20 mV at its peak, 0.6 of a period after the edge, then falling with the feedback pole). The model adds the responses to every current step of its record at 14 phases of each period, and the virtual grounds sit at v - v0 = w atanh(u/w) = u + d(u). Because the feedback resistors carry what the DAC gives, the output in the band falls short by d(u), and the record loses the period average of d(u). For the deck's own stretches the model's swing agrees with the deck's within 3.5 %.
+
+The model prints its swing for the code-stream bench's two stretches (`vg_pp_mv_model_zero`, `vg_pp_mv_model_peak`) and the TIA deck's own (`vg_pp_mv_tia_zero`, `vg_pp_mv_tia_peak`). Against the whole-circuit code-stream figures of an earlier review of this circuit (71 and 87 mV at tt, 92 and 118 mV at fast_hot):
+
+| Corner | Model, zero crossing / peak (mV) | TIA deck (mV) | Whole circuit, review (mV) | THD+N (dB) | DR (dB) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 83.4 / 86.5 | 82.5 / 88.6 | 71 / 87 | -96.17 | 97.01 | 168 |
+| slow_hot | 83.9 / 85.0 | 83.5 / 88.2 | | -97.42 | 101.45 | 172 |
+| fast_hot | 110.3 / 119.1 | 108.1 / 119.5 | 92 / 118 | -94.29 | 91.89 | 160 |
+
+Runs: `signoff sim signoff/ibadex.toml model --corner tt,fast_hot --samples 0` (run folder `build/law_tt_fh`) and the slow_hot runs above. The peaks agree, and near the zero crossing the model reads 17 to 20 % more than the whole circuit. The deck's cells step in 1 ns, and the real cells' make-before-break edges were not modelled here, which is the first place to look for that difference. With the law, THD+N still meets the -90 dB row, but the dynamic range misses the 102 dB row at every corner run, by 5 dB at tt and 10 dB at fast_hot, where the swing is largest. d(u) grows with the cube of the swing, so a TIA that holds its virtual grounds to a sixth of this swing leaves about a two-hundredth of the error. The TIA deck costs about 3 s of CPU, and a model run now takes 160 to 181 s (`build/law_tt_fh`, `build/law_slow_hot_s3`, two runs at a time).
+
 ## Selector testbench, reset test and flow
 
 ### Testbench against the model's vectors
@@ -314,7 +328,7 @@ The model in `model/` plays a 1 kHz sine at -1 dBFS through the whole signal pat
 
 ### Where each parameter comes from
 
-The command bench `model` (`model/bench.py`) runs five decks of its own at the corner and mismatch sample it is given, through the sign-off's header and netlist, and prints the figures. The block decks are `benches/model_units.sp`, `benches/model_blocks.sp` and `benches/model_edges.sp`, and the script adds their sources and control lines.
+The command bench `model` (`model/bench.py`) runs six decks of its own at the corner and mismatch sample it is given, through the sign-off's header and netlist, and prints the figures. The block decks are `benches/model_units.sp`, `benches/model_blocks.sp`, `benches/model_edges.sp` and `benches/model_tia.sp`, and the script adds their sources and control lines.
 
 | Parameter | Deck | How it is taken |
 |---|---|---|
@@ -327,6 +341,7 @@ The command bench `model` (`model/bench.py`) runs five decks of its own at the c
 | Relative gain noise | the same two runs | the rise of bias_gen's contributions, over the cell's output step squared |
 | 4kT/R of silent resistors | lone: every kit resistor geometry of the netlist once, in series, AC and noise at 1 Hz | see below |
 | Transistor reference | whole circuit, `.noise` at code 0 with the noise bench's nodesets and state windows | ngspice's integral from 20 Hz to 20 kHz |
+| The TIA's large-signal law and its virtual grounds' step response | tia: the TIA with its loads, three cells with copies for the array's output impedance, the unit deck's bias at code 0, Norton steps of one code | the input pair's drain currents against INP - INN, fitted with a tanh, and its linear-equivalent input after a one-code step (see The TIA's large-signal law) |
 
 res_xhigh_po reads between 0.0000 and 0.0016 of 4kT/R in the lone deck at every corner (only its two heads make noise), and res_high_po reads 1.0000. Every res_xhigh_po in the block deck therefore gets a plain resistor of 10^6 times its resistance in parallel, which sees the same transfer to the output, and its contribution times 10^6 is the 4kT/R that the kit resistor lacks, at the corner's temperature. At tt one cell at +1 then carries 60 pA of current noise in the band, 38 pA of it from the transistors (mostly the main devices' flicker) and 47 pA from the two degeneration resistors, and its white floor at 20 kHz is 1.27e-25 A^2/Hz against 1.22e-25 for two 272 kOhm resistors. The bias lines give 2.2 ppm of gain noise in the band, 2.1 ppm of it from the filter resistors. At code 0 the added resistors give less than 1e-5 uVrms, so the model and the transistors see the same TIA and differ only in how the cells are counted.
 
@@ -461,6 +476,24 @@ The worst is -95.4 dB at fast_hot, sample 2, and the stretch of -100 dB is met a
 A shorter edge deck was tried for run time, with the six changes alone (the holds taken from the block deck) and a largest step of 20 ns instead of 5 ns. At fast_hot without mismatch its edge deck took 217 s against 327 s, but the mean asymmetry moved from +0.0038 to +0.0248 I_u ns and THD+N from -100.4 to -94.8 dB (`signoff sim ... model --corner fast_hot` on a copy, run folder not kept). The earlier states of each transition and the coarser step were not told apart, so the deck keeps its ten states and 5 ns.
 
 **Guide corners on the clock's corners.** With the copied currents, the block deck's second transient stopped at every corner with "timestep too small" at 914.802 ns, and so had the 16-driver deck with some of the ideal capacitors above. That instant is both the end of the clock source's falling edge and the first corner of the time-step guide, which the script wrote to ten digits, so ngspice met two breakpoints a few femtoseconds apart. The guide now starts 0.55 ns after the middle of the edge, 0.05 ns off the clock's corners, and a test keeps every guide corner at least 0.04 ns from them.
+
+## Dynamic range, contributor by contributor
+
+The model bench prints the dynamic range as it is measured at the part (`dr_db`, row `dynamic_range`, at least 102 dB at every corner with three mismatch samples). A 1 kHz tone at -60 dBFS goes from the modulator through the same model and parameters as the THD+N record, and the noise and distortion between 20 Hz and 20 kHz, without the tone's five bins, are set against the power of a sine of 2 V differential peak. The bins are scaled by the Hann window's power, so that a white floor and the tone each read their own power. The tests hold a white floor of known power within 0.2 dB, the same figure for a tone at -60, -40 and -6 dBFS, and 110.1 dB for the ideal model, which is the modulator's quantization noise left in the band.
+
+`python3 model/breakdown.py PARAMETERS.json` adds the model's parts to the ideal model one at a time, each with the run's own figures. At slow_hot, the corner with the most noise, nominal (`signoff sim signoff/ibadex.toml model --corner slow_hot --samples 0`, run folder `build/law_slow_hot`) and sample 3 (`--samples 3`, run folder `build/law_slow_hot_s3`):
+
+| Model | DR nominal (dB) | DR sample 3 (dB) | THD+N nominal (dB) | THD+N sample 3 (dB) |
+|---|---|---|---|---|
+| modulator alone | 110.11 | 110.11 | -112.68 | -112.68 |
+| + zero-code noise (TIA and feedback resistors) | 106.11 | 106.11 | -106.25 | -106.24 |
+| + cell current noise and bias-line gain noise | 106.03 | 106.03 | -103.76 | -103.75 |
+| + the cells' own levels, transimpedance and pole | 106.02 | 105.39 | -103.39 | -103.08 |
+| + transition charges (edge asymmetry) | 104.21 | 103.49 | -101.14 | -99.09 |
+| + bounce of the shared lines | 103.83 | 103.01 | -100.96 | -99.20 |
+| + the TIA's large-signal law | 101.45 | 101.11 | -97.42 | -96.50 |
+
+The zero-code noise is the largest single loss. Its 5.41 uVrms alone would give 108.3 dB, and beside the modulator's own noise it leaves 106.1 dB. The cells' noise adds little, because at -60 dBFS few cells are in use. The transition charges cost 1.8 to 2.5 dB and the bounce another 0.4 to 0.5 dB, and the TIA's law takes a further 1.9 to 2.4 dB, so that nominal and all three samples at slow_hot (101.11 to 101.60 dB) miss the 102 dB row by 0.4 to 0.9 dB. Without the law the same runs read 103.0 and 103.8 dB, against 103.3 dB worst and 110.1 dB for the modulator alone from an earlier replay of the last sign-off run's model, which took its charges from the earlier edge deck.
 
 ## Conversion bench run time
 
