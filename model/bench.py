@@ -8,7 +8,11 @@ import re
 import resource
 import sys
 
-import numpy as np
+# one thread for numpy's linear algebra too: the run's CPU counts every thread
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import numpy as np  # noqa: E402
 
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))

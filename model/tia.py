@@ -140,7 +140,7 @@ def output_error(current, response, law, chunk=1 << 17):
     for start in range(0, len(current), chunk):
         first = max(0, start - periods)
         u = linear_input(steps[first:start + chunk], response)[start - first:]
-        error[start:start + chunk] = law.excess(u) @ weights
+        error[start:start + chunk] = (law.excess(u) * weights).sum(axis=1)
     return error
 
 
