@@ -1,18 +1,8 @@
-"""The TIA's large-signal law: its input pair's static law and the virtual grounds' response.
+"""The TIA's large-signal law: the input pair's tanh law and the virtual grounds' step response.
 
-The virtual grounds follow the cells' current steps: the TIA's loop crosses over near
-1 MHz, so a step charges the feedback capacitors for some 150 ns before the output takes
-it over. The input pair turns the differential virtual-ground voltage v into a differential
-current i1 = a tanh((v - v0) / w) + c, which is linear only for |v - v0| << w. Written in
-the linear-equivalent input u = (i1 - c) w / a, everything behind the pair is linear, so u
-is the linear response to the cells' current and the virtual grounds sit at
-
-    v - v0 = w atanh(u / w) = u + d(u),
-
-and, the feedback resistors taking what the DAC gives, the output in the band is short by
-d(u): v_out = R_fb i_dac - v. The model takes u from a measured step response, and subtracts
-the average of d(u) over every clock period from its output record.
-"""
+With u = (i1 - c) w / a the pair's linear-equivalent input, which the cells' current drives
+linearly, the virtual grounds sit at v - v0 = w atanh(u / w) = u + d(u), and the output in the
+band falls short by d(u)."""
 
 from dataclasses import dataclass
 
@@ -23,7 +13,7 @@ from . import dwa, modulator
 
 PERIOD_S = 1 / modulator.CLOCK_HZ
 
-# the stretches that the code-stream bench plays (tools/code_stream.py): the codes of a
+# the stretches that the code-stream bench plays: the codes of a
 # -1 dBFS 1 kHz sine from the modulator's first sample, 4 lead-in clocks from a settled
 # start at the stretch's first code, then 20 clocks measured
 STREAM_LEVEL_DBFS = -1.0
