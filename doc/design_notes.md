@@ -250,7 +250,7 @@ The model prints its swing for the code-stream bench's two stretches (`vg_pp_mv_
 | slow_hot | 83.9 / 85.0 | 83.5 / 88.2 | | -97.42 | 101.45 | 172 |
 | fast_hot | 110.3 / 119.1 | 108.1 / 119.5 | 92 / 118 | -94.29 | 91.89 | 160 |
 
-Runs: `signoff sim signoff/ibadex.toml model --corner tt,fast_hot --samples 0` (run folder `build/law_tt_fh`) and the slow_hot runs above. The peaks agree, and near the zero crossing the model reads 17 to 20 % more than the whole circuit. The deck's cells step in 1 ns, and the real cells' make-before-break edges were not modelled here, which is the first place to look for that difference. With the law, THD+N still meets the -90 dB row, but the dynamic range misses the 102 dB row at every corner run, by 5 dB at tt and 10 dB at fast_hot, where the swing is largest. d(u) grows with the cube of the swing, so a TIA that holds its virtual grounds to a sixth of this swing leaves about a two-hundredth of the error. The TIA deck costs about 3 s of CPU, and a model run now takes 160 to 181 s (`build/law_tt_fh`, `build/law_slow_hot_s3`, two runs at a time).
+Runs: `signoff sim signoff/ibadex.toml model --corner tt,fast_hot --samples 0` (run folder `build/law_tt_fh`) and the slow_hot runs above. The peaks agree, and near the zero crossing the model reads 17 to 20 % more than the whole circuit. The deck's cells step in 1 ns, and the real cells' make-before-break edges were not modelled here, which is the first place to look for that difference. With the law, THD+N still meets the -90 dB row (-92.8 to -94.8 dB at fast_hot with three samples, `build/law_fast_hot_s3`), but the dynamic range misses the 102 dB row at every corner run, by 5 dB at tt and by 9.4 to 10.1 dB at fast_hot (91.9 to 92.6 dB in nominal and three samples), where the swing is largest. d(u) grows with the cube of the swing, so a TIA that holds its virtual grounds to a sixth of this swing leaves about a two-hundredth of the error. The TIA deck costs about 3 s of CPU, and a model run now takes 160 to 185 s (`build/law_tt_fh`, `build/law_slow_hot_s3`, `build/law_fast_hot_s3`, two runs at a time).
 
 ## Selector testbench, reset test and flow
 
