@@ -173,6 +173,85 @@ The drivers now use L 0.6. With it the noise and latch benches were run at the f
 
 **First time point after a `uic` start.** The settling script refused the start-up waveform because ngspice's first point after a `uic` start lies 0.1 ns in, not at 0. It now accepts a first point within the first microsecond and still refuses a waveform that starts later.
 
+### Model
+
+**Run time of the model bench.** A model run took 465 to 507 s of CPU, against 2 minutes planned (`signoff sim signoff/ibadex.toml model --corner tt,fast_hot --samples 3 -j 8`, run folder `build/base`, eight runs beside other work). The decks' own counts (`rusage all` in copies of their run folders) showed where it went:
+
+| Deck | CPU | What costs |
+|---|---|---|
+| lone resistors | 0.5 s | |
+| reference `.noise` | 21 s | 8 s reading and expanding the whole circuit, 9 s for its operating point (13 Newton iterations), 3 s for the noise sweep |
+| unit deck | 27 s | 9 s reading, 3 s operating point, 18 s for 257 time points of 2,300 devices |
+| block deck | 85 s | two transients of 2,937 points each (3.0 Newton iterations a point), the noise and AC runs 5 s |
+| edge deck | 320 to 363 s | 2,912 points at about 0.11 s each (8,066 equations, 3.8 iterations a point, 64 % device evaluation and 36 % sparse factor and solve), and a 26 s operating point of 56 iterations |
+| the model itself | about 12 s | two records of 1,047,552 samples |
+
+Three causes stood out. The time-step guide was a PWL source with a corner every 0.1 or 0.3 ns, and every corner is a breakpoint, after which ngspice restarts at first order with a tenth of the next interval, so the guide took four or five steps of 0.01 to 0.04 ns between corners (about 170 time points in the 11 ns after each switching edge). The select lines' PWL corners did the same at the rising edges, which held 19 % of the points. And each `.nodeset` is held in the first Newton iterations by a search over every node of the circuit, so with the sparse solver the whole-circuit operating point cost 0.6 s an iteration with the noise bench's 767 nodesets against 15 ms without any, and the edge deck, whose drivers had none, needed 56 iterations.
+
+The decks now work as follows:
+
+- The guide is two sinusoids in quadrature (1 GHz, 10 mV) on 1 pF each, switched on by tanh windows from 0.3 to 10.5 ns after each switching edge. The truncation error control then keeps the step at 0.05 to 0.16 ns there without any breakpoint.
+- The select lines are tanh steps of 0.3 ns, so they set no breakpoint either. They change while CLK is high and the rings hold.
+- The largest step is 25 ns and trtol is 30 in the edge deck and in the block deck's transients. The guide sets the steps where the charges are made, and elsewhere the charge integrals moved by less than 0.001 I_u ns between runs (cumulative charge compared point by point).
+- The transients stop 0.97 periods after the last measured edge, which drops one falling edge that measured nothing.
+- The block decks take the drivers' nodesets too, and every deck leaves out the nodesets of resistor strings, the select lines and the switch gates, which did not change the number of iterations. The edge deck's operating point takes 16 iterations.
+
+Each run of `signoff sim signoff/ibadex.toml model --corner tt,fast_hot --samples 3 -j 8` (run folder `build/new2`, the same eight runs beside other work) then took 190 to 195 s of CPU: reference 15 to 17 s, unit deck 22 to 24 s, block deck 44 to 51 s, edge deck 92 to 99 s (903 points at tt sample 1) and the model 12 s. Run with one other model run beside it (`build/law_slow_hot`, slow_hot) the decks took 13, 18, 38 and 81 s. The 2 minutes of the plan are not reached. The edge deck alone still needs about 900 time points of 16 drivers and cells, each evaluated about four times, and reading and expanding the whole circuit costs 8 s in each of three decks.
+
+Options that did not work, each tried on the edge deck of tt sample 1 (on the netlists of `build/base`, folders under `build/scratch`):
+
+| Change | Points | Mean asymmetry against the fine Gear run (I_u ns) | Why it was dropped |
+|---|---|---|---|
+| no guide, Gear, 5 ns | 1,518 | -0.032 | under-resolved edges |
+| no guide, trapezoidal | 1,296 | +0.019 | under-resolved edges |
+| PWL guide, trapezoidal | 2,779 | +0.005 | delay 0.08 ns longer, and no cheaper |
+| KLU | | | slower than the sparse solver, both as a deck option and set before the transient |
+| bypass | 1,363 | +0.026 | moves the charges |
+| sinusoid guide at 0.5 GHz | 747 | +0.036 | too few points at the edges |
+| trtol 100 | 543 | +0.022 | the guide loses hold of the step |
+| select lines without the kit buffers | 1,515 | | 15 % faster, but the buffers' devices draw mismatch, and without them every later device draws another sample |
+
+**How precise the charges are.** The per-cell asymmetry depends on the integration at the level of 0.01 I_u ns, and THD+N on that by several dB. Two fine runs of the same edge deck without guide, with trtol 0.5 and steps of at most 2 ns, one with Gear integration (3,630 points) and one trapezoidal (3,168 points), differ by 0.0067 I_u ns in their mean asymmetry. At tt sample 1 the same model parameters give the following THD+N with each run's charges in place of the bench's:
+
+| Charges from | Points | Mean asymmetry (I_u ns) | Largest cell against the fine Gear run | THD+N (dB) |
+|---|---|---|---|---|
+| fine run, Gear | 3,630 | -0.0096 | | -99.17 |
+| fine run, trapezoidal | 3,168 | -0.0029 | 0.0079 | -100.99 |
+| before: PWL guide, 5 ns | 2,939 | -0.0143 | 0.0060 | -96.90 |
+| now | 903 | -0.0057 | 0.0062 | -100.60 |
+
+The earlier deck lay 0.005 I_u ns below the fine Gear run and 0.011 below the trapezoidal one, and read 2.3 to 4.1 dB worse than either. The present one lies between them. A THD+N figure of one mismatch sample is therefore uncertain by about 2 dB from the integration alone, and a change of the deck moves it within that.
+
+Before and after, same netlists and mismatch draws (`build/base` and `build/new2`):
+
+| Run | THD+N before / after (dB) | Asymmetry before / after (I_u ns) | Sigma before / after | Min before / after | Max before / after | CPU before / after (s) |
+|---|---|---|---|---|---|---|
+| tt | -101.12 / -101.33 | -0.0055 / -0.0043 | 0.0000 / 0.0001 | -0.0055 / -0.0043 | -0.0055 / -0.0042 | 465 / 195 |
+| tt sample 1 | -96.90 / -100.08 | -0.0143 / -0.0057 | 0.0304 / 0.0305 | -0.0685 / -0.0606 | +0.0505 / +0.0586 | 486 / 191 |
+| tt sample 2 | -102.04 / -101.68 | +0.0022 / +0.0020 | 0.0130 / 0.0133 | -0.0215 / -0.0245 | +0.0254 / +0.0262 | 477 / 192 |
+| tt sample 3 | -99.57 / -99.13 | -0.0093 / -0.0095 | 0.0249 / 0.0242 | -0.0577 / -0.0554 | +0.0392 / +0.0363 | 474 / 190 |
+| fast_hot | -99.60 / -99.69 | +0.0071 / -0.0081 | 0.0007 / 0.0019 | +0.0065 / -0.0099 | +0.0078 / -0.0062 | 490 / 190 |
+| fast_hot sample 1 | -100.11 / -95.62 | -0.0059 / -0.0192 | 0.0559 / 0.0546 | -0.0976 / -0.1078 | +0.1102 / +0.0973 | 501 / 190 |
+| fast_hot sample 2 | -95.39 / -98.80 | +0.0199 / +0.0092 | 0.0432 / 0.0440 | -0.0491 / -0.0614 | +0.1163 / +0.1056 | 507 / 191 |
+| fast_hot sample 3 | -95.53 / -96.32 | +0.0179 / -0.0150 | 0.0510 / 0.0501 | -0.0574 / -0.0902 | +0.1010 / +0.0674 | 488 / 190 |
+
+The cells' spread under mismatch (sigma 0.013 to 0.056 I_u ns) and the worst sample (-95.4 dB before, -95.6 dB after) are kept. noise_error_db (0.0001 to 0.0645 dB) and fullscale_v (1.99342 to 2.00754 V) are the same to the last digit, because the reference and unit decks converge to the same operating points. The alone and copied asymmetries of the block deck move by up to 0.014 I_u ns, as its one driver's charges do. At fast_hot the mean asymmetry is 0.011 to 0.033 I_u ns lower than before.
+At fast_hot sample 1, where THD+N moved most, a fine Gear run of the same kind (3,526 points, `build/scratch/F1_fast_hot_sample_1`, on the netlists of `build/base`) puts the mean asymmetry at -0.0256 I_u ns, against -0.0059 before and -0.0192 now. Its cells lie up to 0.024 I_u ns from the earlier deck's and up to 0.009 from the present one's. With its charges in the earlier run's parameters the model reads -93.2 dB, against -100.1 dB with the earlier deck's charges and -95.2 dB with the present ones, so there the earlier deck was 7 dB optimistic and the present one is 2 dB optimistic. The trapezoidal fine run of that sample was stopped before it finished. The fine runs at tt sample 1 are `build/scratch/R1` (Gear) and `build/scratch/R2` (trapezoidal), the present deck's `build/scratch/n1`.
+
+**The TIA's large-signal law.** The model had the TIA as a transimpedance with one pole, but under the modulator's own code stream the virtual grounds swing by some 80 mV peak to peak, where the input pair is no longer linear. The TIA's loop crosses over near 1 MHz, so a code step first charges the feedback capacitors, and the output takes over only after 150 to 200 ns. The TIA deck (`benches/model_tia.sp`) measures this at the corner. It holds the TIA with its feedback network and its 100 pF and 100 kOhm loads, and a cell at +1, one at -1 and one dumped, each with copies of its bus currents for the other cells in its state, so that the virtual grounds see the cascoded outputs and switch capacitance of 16 cells. VCM, the cells' bias lines, the switch-gate levels and the TIA's bias current (through its mirror diode) take the values of the unit deck's operating point at code 0. The cells' current enters as Norton steps of one code each (the mean of the cells' +1 and -1 currents), 2.5 ns after each clock edge with tanh edges of 0.5 ns. The deck plays the code-stream bench's two stretches of the -1 dBFS sine (near a zero crossing and near the peak, four lead-in and 20 measured clocks each, from ten clocks at the first code), a one-code step held twelve periods, and +8 and -8 codes held six clocks each.
+
+The input pair's differential drain current against INP - INN fits i1 = a tanh((v - v0)/w) + c within 0.5 % of a (rms) at every corner run, with w = 110.4 mV and a = 20.1 uA at tt, 129.0 mV and 16.9 uA at slow_hot and 131.5 mV and 22.5 uA at fast_hot. Behind the pair the TIA is linear, so the linear-equivalent input u = (i1 - c) w / a answers the cells' current linearly, and the one-code step gives its response (20 mV at its peak, 0.6 of a period after the edge, then falling with the feedback pole). The model adds the responses to every current step of its record at 14 phases of each period, and the virtual grounds sit at v - v0 = w atanh(u/w) = u + d(u). Because the feedback resistors carry what the DAC gives, the output in the band falls short by d(u), and the record loses the period average of d(u). For the deck's own stretches the model's swing agrees with the deck's within 3.5 %.
+
+The model prints its swing for the code-stream bench's two stretches (`vg_pp_mv_model_zero`, `vg_pp_mv_model_peak`) and the TIA deck's own (`vg_pp_mv_tia_zero`, `vg_pp_mv_tia_peak`). Against the whole-circuit code-stream figures of an earlier review of this circuit (71 and 87 mV at tt, 92 and 118 mV at fast_hot):
+
+| Corner | Model, zero crossing / peak (mV) | TIA deck (mV) | Whole circuit, review (mV) | THD+N (dB) | DR (dB) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 83.4 / 86.5 | 82.5 / 88.6 | 71 / 87 | -96.17 | 97.01 | 168 |
+| slow_hot | 83.9 / 85.0 | 83.5 / 88.2 | | -97.42 | 101.45 | 172 |
+| fast_hot | 110.3 / 119.1 | 108.1 / 119.5 | 92 / 118 | -94.29 | 91.89 | 160 |
+
+Runs: `signoff sim signoff/ibadex.toml model --corner tt,fast_hot --samples 0` (run folder `build/law_tt_fh`) and the slow_hot runs above. The peaks agree, and near the zero crossing the model reads 17 to 20 % more than the whole circuit. The deck's cells step in 1 ns, and the real cells' make-before-break edges were not modelled here, which is the first place to look for that difference. With the law, THD+N still meets the -90 dB row (-92.8 to -94.8 dB at fast_hot with three samples, `build/law_fast_hot_s3`), but the dynamic range misses the 102 dB row at every corner run, by 5 dB at tt and by 9.4 to 10.1 dB at fast_hot (91.9 to 92.6 dB in nominal and three samples), where the swing is largest. d(u) grows with the cube of the swing, so a TIA that holds its virtual grounds to a sixth of this swing leaves about a two-hundredth of the error. The TIA deck costs about 3 s of CPU, and a model run now takes 160 to 185 s (`build/law_tt_fh`, `build/law_slow_hot_s3`, `build/law_fast_hot_s3`, two runs at a time).
+
 ## Selector testbench, reset test and flow
 
 ### Testbench against the model's vectors
@@ -249,7 +328,7 @@ The model in `model/` plays a 1 kHz sine at -1 dBFS through the whole signal pat
 
 ### Where each parameter comes from
 
-The command bench `model` (`model/bench.py`) runs five decks of its own at the corner and mismatch sample it is given, through the sign-off's header and netlist, and prints the figures. The block decks are `benches/model_units.sp`, `benches/model_blocks.sp` and `benches/model_edges.sp`, and the script adds their sources and control lines.
+The command bench `model` (`model/bench.py`) runs six decks of its own at the corner and mismatch sample it is given, through the sign-off's header and netlist, and prints the figures. The block decks are `benches/model_units.sp`, `benches/model_blocks.sp`, `benches/model_edges.sp` and `benches/model_tia.sp`, and the script adds their sources and control lines.
 
 | Parameter | Deck | How it is taken |
 |---|---|---|
@@ -262,6 +341,7 @@ The command bench `model` (`model/bench.py`) runs five decks of its own at the c
 | Relative gain noise | the same two runs | the rise of bias_gen's contributions, over the cell's output step squared |
 | 4kT/R of silent resistors | lone: every kit resistor geometry of the netlist once, in series, AC and noise at 1 Hz | see below |
 | Transistor reference | whole circuit, `.noise` at code 0 with the noise bench's nodesets and state windows | ngspice's integral from 20 Hz to 20 kHz |
+| The TIA's large-signal law and its virtual grounds' step response | tia: the TIA with its loads, three cells with copies for the array's output impedance, the unit deck's bias at code 0, Norton steps of one code | the input pair's drain currents against INP - INN, fitted with a tanh, and its linear-equivalent input after a one-code step (see The TIA's large-signal law) |
 
 res_xhigh_po reads between 0.0000 and 0.0016 of 4kT/R in the lone deck at every corner (only its two heads make noise), and res_high_po reads 1.0000. Every res_xhigh_po in the block deck therefore gets a plain resistor of 10^6 times its resistance in parallel, which sees the same transfer to the output, and its contribution times 10^6 is the 4kT/R that the kit resistor lacks, at the corner's temperature. At tt one cell at +1 then carries 60 pA of current noise in the band, 38 pA of it from the transistors (mostly the main devices' flicker) and 47 pA from the two degeneration resistors, and its white floor at 20 kHz is 1.27e-25 A^2/Hz against 1.22e-25 for two 272 kOhm resistors. The bias lines give 2.2 ppm of gain noise in the band, 2.1 ppm of it from the filter resistors. At code 0 the added resistors give less than 1e-5 uVrms, so the model and the transistors see the same TIA and differ only in how the cells are counted.
 
@@ -396,6 +476,24 @@ The worst is -95.4 dB at fast_hot, sample 2, and the stretch of -100 dB is met a
 A shorter edge deck was tried for run time, with the six changes alone (the holds taken from the block deck) and a largest step of 20 ns instead of 5 ns. At fast_hot without mismatch its edge deck took 217 s against 327 s, but the mean asymmetry moved from +0.0038 to +0.0248 I_u ns and THD+N from -100.4 to -94.8 dB (`signoff sim ... model --corner fast_hot` on a copy, run folder not kept). The earlier states of each transition and the coarser step were not told apart, so the deck keeps its ten states and 5 ns.
 
 **Guide corners on the clock's corners.** With the copied currents, the block deck's second transient stopped at every corner with "timestep too small" at 914.802 ns, and so had the 16-driver deck with some of the ideal capacitors above. That instant is both the end of the clock source's falling edge and the first corner of the time-step guide, which the script wrote to ten digits, so ngspice met two breakpoints a few femtoseconds apart. The guide now starts 0.55 ns after the middle of the edge, 0.05 ns off the clock's corners, and a test keeps every guide corner at least 0.04 ns from them.
+
+## Dynamic range, contributor by contributor
+
+The model bench prints the dynamic range as it is measured at the part (`dr_db`, row `dynamic_range`, at least 102 dB at every corner with three mismatch samples). A 1 kHz tone at -60 dBFS goes from the modulator through the same model and parameters as the THD+N record, and the noise and distortion between 20 Hz and 20 kHz, without the tone's five bins, are set against the power of a sine of 2 V differential peak. The bins are scaled by the Hann window's power, so that a white floor and the tone each read their own power. The tests hold a white floor of known power within 0.2 dB, the same figure for a tone at -60, -40 and -6 dBFS, and 110.1 dB for the ideal model, which is the modulator's quantization noise left in the band.
+
+`python3 model/breakdown.py PARAMETERS.json` adds the model's parts to the ideal model one at a time, each with the run's own figures. At slow_hot, the corner with the most noise, nominal (`signoff sim signoff/ibadex.toml model --corner slow_hot --samples 0`, run folder `build/law_slow_hot`) and sample 3 (`--samples 3`, run folder `build/law_slow_hot_s3`):
+
+| Model | DR nominal (dB) | DR sample 3 (dB) | THD+N nominal (dB) | THD+N sample 3 (dB) |
+|---|---|---|---|---|
+| modulator alone | 110.11 | 110.11 | -112.68 | -112.68 |
+| + zero-code noise (TIA and feedback resistors) | 106.11 | 106.11 | -106.25 | -106.24 |
+| + cell current noise and bias-line gain noise | 106.03 | 106.03 | -103.76 | -103.75 |
+| + the cells' own levels, transimpedance and pole | 106.02 | 105.39 | -103.39 | -103.08 |
+| + transition charges (edge asymmetry) | 104.21 | 103.49 | -101.14 | -99.09 |
+| + bounce of the shared lines | 103.83 | 103.01 | -100.96 | -99.20 |
+| + the TIA's large-signal law | 101.45 | 101.11 | -97.42 | -96.50 |
+
+The zero-code noise is the largest single loss. Its 5.41 uVrms alone would give 108.3 dB, and beside the modulator's own noise it leaves 106.1 dB. The cells' noise adds little, because at -60 dBFS few cells are in use. The transition charges cost 1.8 to 2.5 dB and the bounce another 0.4 to 0.5 dB, and the TIA's law takes a further 1.9 to 2.4 dB, so that nominal and all three samples at slow_hot (101.11 to 101.60 dB) miss the 102 dB row by 0.4 to 0.9 dB. Without the law the same runs read 103.0 and 103.8 dB, against 103.3 dB worst and 110.1 dB for the modulator alone from an earlier replay of the last sign-off run's model, which took its charges from the earlier edge deck.
 
 ## Conversion bench run time
 
