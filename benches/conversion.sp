@@ -108,7 +108,11 @@ set xtrtol=7
 * against res_xhigh_po's false branch, and this run starts powered up. It needs a quarter
 * fewer Newton iterations for the same levels. Bypass skips devices whose terminals
 * have not moved beyond the Newton tolerances.
-option method=trap bypass=1
+* chgtol is raised from 1e-14 to 1e-13 C. The default sets the truncation limit of
+* every femtofarad gate charge and keeps the clock edges at about 26 time points each;
+* at 1e-13 C a run needs a fifth fewer Newton iterations and the levels move by at
+* most 0.001 LSB.
+option method=trap bypass=1 chgtol=1e-13
 tran 5n 5.011523437e-05 0 160n
 let vdiff = v(OUTP) - v(OUTN)
 wrdata ramp.txt vdiff
