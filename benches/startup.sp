@@ -93,7 +93,13 @@ set num_threads=1
 * power-up from zero; XSPICE forces trtol to 1 and ignores "option trtol", and
 * xtrtol keeps the SPICE default that the powerup bench runs with
 set xtrtol=7
-tran 10n 217.5u 0 100n uic
+
+* chgtol 1e-13 C spends fewer time points on the clock edges, and the 200 ns step
+* limit halves the points of the quiet stretches, where it binds. At 1 us a
+* degeneration node fell 57 V below VSSA for a point at slow_cold, so the limit
+* stays at 200 ns.
+option chgtol=1e-13
+tran 10n 217.5u 0 200n uic
 let vdiff = v(OUTP) - v(OUTN)
 wrdata startup.txt vdiff
 
