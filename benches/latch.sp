@@ -14,6 +14,10 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 * both outputs and virtual grounds start at the rail, the latched state
 .ic v(OUTP)={vdd} v(OUTN)={vdd} v(xdut.INP)={vdd} v(xdut.INN)={vdd}
 
+* The operating point with the outputs held at the rail is far from the nodesets and
+* needs gmin stepping. KLU takes it in about a tenth of the time of the default solver.
+.option klu
+
 * nodes of benches/state_windows.txt, written at the end of the run
 .control
 set num_threads=1
@@ -24,7 +28,8 @@ foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set state_nodes = ( $state_nodes xdut.xcore.snp{$cell} xdut.xcore.snn{$cell} xdut.xcore.snd{$cell} )
 end
 save $state_nodes
-tran 20n 30u
+* without a step limit ngspice takes the 20 ns print step as one, 1,500 points
+tran 20n 30u 0 200n
 let error_p = abs(v(OUTP) - v(xdut.VCM))
 let error_n = abs(v(OUTN) - v(xdut.VCM))
 meas tran end_error_p find error_p at=29u
