@@ -100,6 +100,9 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 
 .control
 set num_threads=1
+* chgtol 1e-13 C needs a quarter fewer Newton iterations, mostly at the select edges and
+* the filter release, and moves a unit step by about 1 uV
+option chgtol=1e-13
 tran 20n 184.2u 0 200n uic
 let vdiff = v(OUTP) - v(OUTN)
 meas tran zero avg vdiff from=119u to=120u
