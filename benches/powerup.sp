@@ -13,6 +13,7 @@ xdut VDDA 0 VDDD VREF PGOOD CLK OUTP OUTN
 vskew skew_level 0 dc {skew}
 
 .save v(OUTP) v(OUTN) v(load_cm) v(xdut.VCM) v(xdut.VONP) v(xdut.VONN) v(xdut.xbias.xcore.hold)
+.option klu
 
 .control
 set num_threads=1
@@ -42,6 +43,9 @@ if skew <> 0
     alter @m.xdut.xbias.xcore.xrn{$unit}.xm.msky130_fd_pr__nfet_g5v0d10v5[delvto] = d + 0.0052 * skew
   end
 end
+
+* chgtol 1e-13 C: fewer time points on the ramp and the release, same full scale and VCM
+option chgtol=1e-13
 tran 20n 160u 0 200n uic
 let vdiff = v(OUTP) - v(OUTN)
 meas tran fullscale_v avg vdiff from=155u to=160u
