@@ -173,6 +173,51 @@ The drivers now use L 0.6. With it the noise and latch benches were run at the f
 
 **First time point after a `uic` start.** The settling script refused the start-up waveform because ngspice's first point after a `uic` start lies 0.1 ns in, not at 0. It now accepts a first point within the first microsecond and still refuses a waveform that starts later.
 
+### Bench run times
+
+Two runs of `.ci/run` no longer fitted a two-core machine, so every transistor bench except the model's was timed again and its options trimmed. The time goes into device evaluation: in a whole-circuit transient about three quarters of the analysis is spent loading the 2,300 MOSFETs, and the matrix work and the truncation check share the rest. A run therefore costs what its Newton iterations cost, and the changes below either cut iterations, cut time points where a step limit and not the circuit set them, or make each iteration cheaper. Parsing and subcircuit expansion take about 6 s a run, the conversion bench's operating point 22 iterations and the start-up bench's final operating point 9 to 14 s, so none of them is worth touching.
+
+Where the time went before the changes, from hand runs of copies of the benches' own run folders with `rusage all` added (the conversion bench stopped after 26 clocks, at 9.5 us):
+
+| Bench, corner | Accepted / rejected points | Newton iterations | Where the points are |
+|---|---|---|---|
+| conversion, tt, first 26 clocks | 1,695 / 342 | 8,209 | 62 a clock, 53 of them within 16 ns after the two clock edges |
+| startup, slow_cold | 4,080 / 597 | 15,600 | 1,990 in the quiet stretches at the 100 ns step limit, 1,394 in the 16-clock burst, 500 around reset |
+| matching, tt, sample 1 | 1,855 / 300 | 8,150 | power-up, filter release and the 16 select edges |
+| latch, slow_hot | 1,523 / 3 | 3,085, and 2,854 for the operating point | every 20 ns: with no step limit given, ngspice takes the print step as one |
+| powerup, slow_cold, skew 1 | 986 / 94 | 4,029 | ramp and filter release, on the default sparse solver |
+
+The operating point of the latch bench, with both outputs held at the rail by `.ic`, failed dynamic gmin stepping and needed true gmin stepping on the default sparse solver, which took 163 s of the run's 244 s.
+
+The changes:
+
+- The charge tolerance `chgtol` goes from 1e-14 to 1e-13 C in the conversion, startup, matching, powerup and headroom benches. At the default it is the truncation limit of every femtofarad gate charge, so every clock or select edge costs about 26 time points. At 1e-13 C the first 26 clocks of the conversion bench need 6,464 iterations instead of 8,209, and their clock-period averages move by at most 0.0012 LSB. Larger values were tried on the same copy: 3e-13 C gave 5,864 iterations, 1e-12 C gave 6,239, and 1e-13 C with `xtrtol=10` gave 6,097, each with averages off by up to 0.0025 LSB, so 1e-13 C was kept.
+- The start-up bench's step limit goes from 100 to 200 ns, which halves the points of its quiet stretches. With a limit of 1 us the run needed 8,273 iterations instead of 9,649, but the degeneration node of cell 12 fell 57.3 V below VSSA for one point and the rail check voided the run, so the limit stays at 200 ns.
+- The latch bench uses KLU, which takes its stepped operating point in 1,453 iterations and 24 s, and a step limit of 200 ns.
+- The powerup and headroom benches use KLU, as the startup and matching benches already did. It brings an iteration from 24 to 15 ms.
+
+Runs before and after, each `signoff sim signoff/ibadex.toml BENCH --corner CORNER` unless marked as a hand run of a copied run folder. CPU seconds are those of the ngspice process (the start-up bench adds 9 to 14 s for its final operating point) and varied by up to a quarter with the machine's load, which other work shared, so the iteration counts are the firmer comparison. The runs before the changes are in `build/conv_base`, `build/conv_base_sc`, `build/start_base_sc`, `build/start_base_fh`, `build/match_base`, `build/latch_base`, `build/pu_base` and `build/hr_base`, those after in `build/conv_new_tt`, `build/conv_new_sh`, `build/conv_new_sc`, `build/conv_new_fh`, `build/start_new_sc`, `build/start_new_fh`, `build/match_new`, `build/latch_new`, `build/pu_new`, `build/pu_new_fh` and `build/hr_new`, and the hand runs in `build/exp`.
+
+| Bench, corner | Iterations before, after | CPU before | CPU after | Figures before | Figures after |
+|---|---|---|---|---|---|
+| conversion, tt | 8,209, 6,464 (first 26 clocks) | 786 s (wall) | 558 s | 33 levels, worst INL 0.0021 LSB, 2.00092 V, 3.2535 mW | 33, 0.0020 LSB, 2.00107 V, 3.2540 mW |
+| conversion, slow_hot | | 717 s (wall) | 528 s | 33, 0.0076 LSB, 1.99960 V, 2.5233 mW | 33, 0.0081 LSB, 2.00002 V, 2.5242 mW |
+| conversion, slow_cold | | 620 s | 422 s | 33, 0.0018 LSB, 1.99991 V, 2.6866 mW | 33, 0.0038 LSB, 2.00036 V, 2.6872 mW |
+| conversion, fast_hot | | | 493 s | | 33, 0.0040 LSB, 2.00259 V, 4.0931 mW |
+| startup, slow_cold | 15,600, 9,649 | 246 s (hand run) | 158 s | settling 81.276 us, gate-bulk 4.4606 V | 81.318 us, 4.4605 V |
+| startup, slow_cold, PGOOD at 10 us | | | 152 s | | 81.287 us, 4.4607 V |
+| startup, fast_hot | | 332 s | 172 s | 48.140 us, 5.0911 V | 48.128 us, 5.0901 V |
+| matching, tt, samples 1 to 3 | 8,150, 6,016 (sample 1, hand runs) | 126, 128, 118 s | 86, 76, 77 s | sigma 0.17119, 0.19428, 0.20525 %, steps 125.36994, 124.92006, 125.11681 mV | 0.17119, 0.19430, 0.20517 %, 125.37100, 124.92306, 125.11862 mV |
+| latch, slow_hot | 5,939, 1,851 (hand runs) | 235 s | 31 s | 10.6214 mV | 10.6214 mV |
+| powerup, slow_cold, skew 1 and -1 | 4,029, 3,492 (skew 1, hand runs) | 87, 88 s | 50, 41 s | right, full scale 1.9996 and 1.9991 V, VCM -0.637 and +0.663 % | the same |
+| headroom, slow_cold | | 108 s | 48 s | 0.21613 V, 3.1229 uA | 0.21613 V, 3.1229 uA |
+
+The latch bench at its other corners reads 2.5204 mV (tt, 8 s), 5.4925 mV (slow_cold, 12 s) and 4.1853 mV (fast_hot, 80 s), the figures of the last sign-off run, and the powerup bench at fast_hot comes up right with both skews in 42 and 39 s. The conversion bench's full scale moves by up to 0.45 mV and its worst INL by up to 0.002 LSB (0.25 mV), inside the Newton tolerance on a 2 V output, as bypass did before. The gate-bulk maximum at fast_hot is 1 mV lower because the longer steps sample the end of the ramp more coarsely. The planted hold-off fault still fails every run of its row with the changed powerup bench: full scale 0.325 and 0.328 V at slow_cold and 1.099 and 1.098 V at fast_hot.
+
+**Three clocks a code.** The ramp was also tried with three clocks a code and the three windows half a period apart, so that every level keeps the same 0.95 periods of settling before its first window. On the waveforms of the runs above, analysed with those windows, the worst INL read 0.0072 LSB at tt and 0.0124 LSB at slow_hot instead of 0.0021 and 0.0076, and full scale moved by up to 1.1 mV. The quarter-period ratio of the window averages falls from 0.866 to 0.855 over the first period after a switch at slow_hot, so the settling is not yet a single exponential there, and Aitken's extrapolation over two periods magnifies that by about three. The bench keeps four clocks a code.
+
+**Selector flow.** A run of the flow took 400 s of CPU on two threads (308 s of wall time): about 95 s for the detailed router's pin access, which the stock flow runs twice (before global routing and again in detailed routing), 140 s for the routing iterations, which work on a single region of this small die and so on one thread, 17 s for KLayout's DRC and about 45 s for everything else. A core utilization of 30 % and a placement density of 0.45 instead of 40 % and 0.60 cut the routing iterations to 100 s but left the run at 390 s and grew the cell area to 3,875 um^2, so the settings stay as they were.
+
 ## Selector testbench, reset test and flow
 
 ### Testbench against the model's vectors
