@@ -110,8 +110,8 @@ set xtrtol=7
 * have not moved beyond the Newton tolerances.
 * chgtol is raised from 1e-14 to 1e-13 C. The default sets the truncation limit of
 * every femtofarad gate charge and keeps the clock edges at about 26 time points each;
-* at 1e-13 C a run needs a fifth fewer Newton iterations and the levels move by at
-* most 0.001 LSB.
+* at 1e-13 C a run needs a fifth fewer Newton iterations, and the worst INL moves by
+* 0.002 LSB and full scale by 0.45 mV at most.
 option method=trap bypass=1 chgtol=1e-13
 tran 5n 5.011523437e-05 0 160n
 let vdiff = v(OUTP) - v(OUTN)
