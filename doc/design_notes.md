@@ -212,7 +212,7 @@ Runs before and after, each `signoff sim signoff/ibadex.toml BENCH --corner CORN
 | powerup, slow_cold, skew 1 and -1 | 4,029, 3,492 (skew 1, hand runs) | 87, 88 s | 50, 41 s | right, full scale 1.9996 and 1.9991 V, VCM -0.637 and +0.663 % | the same |
 | headroom, slow_cold | | 108 s | 48 s | 0.21613 V, 3.1229 uA | 0.21613 V, 3.1229 uA |
 
-The latch bench at its other corners reads 2.5204 mV (tt, 8 s), 5.4925 mV (slow_cold, 12 s) and 4.1853 mV (fast_hot, 80 s), the figures of the last sign-off run, and the powerup bench at fast_hot comes up right with both skews in 42 and 39 s. The conversion bench's full scale moves by up to 0.45 mV and its worst INL by up to 0.002 LSB (0.25 mV), inside the Newton tolerance on a 2 V output, as bypass did before. The gate-bulk maximum at fast_hot is 1 mV lower because the longer steps sample the end of the ramp more coarsely. The planted hold-off fault still fails every run of its row with the changed powerup bench: full scale 0.325 and 0.328 V at slow_cold and 1.099 and 1.098 V at fast_hot.
+All ten matching samples at tt came up right with the change (`build/match_new10`, 68 to 101 s a sample), with a mean sigma of 0.203 % and unit steps of 124.62 to 125.37 mV, the figures of the last sign-off run. The start-up bench at tt and slow_hot (`build/start_new_rest`) settles in 63.134 and 79.586 us with gate-bulk maxima of 4.8836 and 4.4188 V, in 190 and 176 s. The latch bench at its other corners reads 2.5204 mV (tt, 8 s), 5.4925 mV (slow_cold, 12 s) and 4.1853 mV (fast_hot, 80 s), the figures of the last sign-off run, and the powerup bench at fast_hot comes up right with both skews in 42 and 39 s. The conversion bench's full scale moves by up to 0.45 mV and its worst INL by up to 0.002 LSB (0.25 mV), inside the Newton tolerance on a 2 V output, as bypass did before. The gate-bulk maximum at fast_hot is 1 mV lower because the longer steps sample the end of the ramp more coarsely. The planted hold-off fault still fails every run of its row with the changed powerup bench: full scale 0.325 and 0.328 V at slow_cold and 1.099 and 1.098 V at fast_hot.
 
 **Three clocks a code.** The ramp was also tried with three clocks a code and the three windows half a period apart, so that every level keeps the same 0.95 periods of settling before its first window. On the waveforms of the runs above, analysed with those windows, the worst INL read 0.0072 LSB at tt and 0.0124 LSB at slow_hot instead of 0.0021 and 0.0076, and full scale moved by up to 1.1 mV. The quarter-period ratio of the window averages falls from 0.866 to 0.855 over the first period after a switch at slow_hot, so the settling is not yet a single exponential there, and Aitken's extrapolation over two periods magnifies that by about three. The bench keeps four clocks a code.
 
