@@ -8,7 +8,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 include tb/Makefile.cosim
 include layout/Makefile.layout
 
-.PHONY: all deps ramp test signoff tables probe check-probe rails check-rails headroom nodesets powerup-sweep crossed clean
+.PHONY: all deps ramp test signoff tables probe check-probe rails check-rails stream check-stream headroom nodesets powerup-sweep crossed clean
 
 all: cosim
 
@@ -20,7 +20,7 @@ ramp: deps cosim layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 	cat build/signoff/ibadex.sim.conversion/spec/conversion/tt/post.log
 
-test: deps cosim check-probe check-rails
+test: deps cosim check-probe check-rails check-stream
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim layout
@@ -54,6 +54,20 @@ check-rails:
 	mkdir -p build
 	$(PYTHON) tools/rail_nodes.py spice/*.sp --ports "$(TOP_PORTS)" --drawn dac_array --out build/rail_nodes.inc
 	diff -u benches/rail_nodes.inc build/rail_nodes.inc
+
+# select sources, code table and nodesets of the code-stream bench; the nodesets come from
+# the conversion and stability nodesets, so make nodesets reruns this
+stream:
+	$(PYTHON) tools/code_stream.py --out benches/code_stream_selects.inc --codes benches/code_stream_codes.txt \
+		--nodesets benches/code_stream_nodesets.inc
+
+check-stream:
+	mkdir -p build/stream
+	$(PYTHON) tools/code_stream.py --out build/stream/code_stream_selects.inc --codes build/stream/code_stream_codes.txt \
+		--nodesets build/stream/code_stream_nodesets.inc
+	diff -u benches/code_stream_selects.inc build/stream/code_stream_selects.inc
+	diff -u benches/code_stream_codes.txt build/stream/code_stream_codes.txt
+	diff -u benches/code_stream_nodesets.inc build/stream/code_stream_nodesets.inc
 
 # power-up of 40 mismatch samples at each corner, outside CI; one ngspice thread a run
 SWEEP_CORES ?= 6
@@ -91,6 +105,7 @@ nodesets: cosim layout
 		--origin "the settled end of the conversion bench at slow_cold, code 0, select inputs left out"
 	grep -v -e '^\.nodeset v(\(posa\|nega\|pos\|neg\)[0-9]*)' -e '^\.nodeset v(xdut\.xcore\.xdrv[0-9]*\.\(posb\|negb\))' \
 		build/conversion_nodesets.inc > benches/conversion_nodesets.inc
+	$(MAKE) stream
 
 clean: clean-cosim
 	rm -rf build

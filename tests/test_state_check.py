@@ -182,3 +182,16 @@ def test_exit_code_and_message(tmp_path):
                              str(tmp_path / "none.txt")], capture_output=True, text=True)
     assert result.returncode == 1
     assert "state_check:" in result.stderr
+
+
+def test_mixed_state_checks_bias_and_output_common_mode(tmp_path):
+    # code +14 near the sine's peak: outputs 1.75 V apart, gates in both states, so only
+    # the any lines and the output common mode apply
+    values = dict(BIAS)
+    values.update(outp=2.5007 + 0.875, outn=2.5007 - 0.875)
+    assert state_check.main([WINDOWS, write_state(tmp_path / "a.txt", "mixed", values)]) == 0
+    values.update(outp=2.5007 + 0.875 + 0.12)
+    assert state_check.main([WINDOWS, write_state(tmp_path / "b.txt", "mixed", values)]) == 1
+    values = dict(BIAS)
+    values.update(outp=2.5007, outn=2.5007, vonn=values["vdda"])
+    assert state_check.main([WINDOWS, write_state(tmp_path / "c.txt", "mixed", values)]) == 1

@@ -8,7 +8,7 @@ import re
 import sys
 
 CELLS = 16
-STATES = {"any", "dump", "positive"}
+STATES = {"any", "dump", "positive", "mixed"}
 # ngspice's notes: one an analysis, one a rescued operating point, one a fallback
 ANALYSIS = "Doing analysis at TEMP"
 RESCUED = "stepping completed"
