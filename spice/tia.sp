@@ -7,10 +7,10 @@
 
 * bias
 xmbias IBT IBT VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA at gm/ID 6 at L 2 (gm/ID table), mirror unit
-xmtail tail IBT VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA, 0.85 V of V_SD left at slow_cold
+xmtail tail IBT VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 uA, twice the pair gm of the first design against the code steps
 
 * input pair
-xm1p first_p INP tail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58 $ 10 uA at gm/ID 18 at L 2 (gm/ID table), area for flicker
+xm1p first_p INP tail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58 $ 20 uA near weak inversion (gm/ID table, L 2), area for flicker
 xm1n first_n INN tail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58 $ as xm1p
 
 * start-up
@@ -22,7 +22,7 @@ xmstartp first_p IBT tail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 ad=17.4 as=
 xmstartn first_n IBT tail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as xmstartp
 
 * first-stage loads, set by common-mode feedback
-xm3p first_p cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 4, below the L 8 row at gm/ID 6 (gm/ID table), long L for flicker
+xm3p first_p cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA at low gm/ID (gm/ID table), long L for flicker
 xm3n first_n cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xm3p
 
 * output stage
@@ -32,10 +32,10 @@ xm7p DRVP IBT VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=40
 xm7n DRVN IBT VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ as xm7p
 
 * Miller compensation
-xrzp first_p zero_p VSSA sky130_fd_pr__res_high_po w=1.41 l=5.31 $ 1.5 kOhm, about 4/gm of xm6p, left-half-plane zero
-xrzn first_n zero_n VSSA sky130_fd_pr__res_high_po w=1.41 l=5.31 $ as xrzp
-xccp zero_p DRVP sky130_fd_pr__cap_mim_m3_1 w=89 l=89 $ 16 pF, loop crossover 1.1 to 1.6 MHz
-xccn zero_n DRVN sky130_fd_pr__cap_mim_m3_1 w=89 l=89 $ as xccp
+xrzp first_p zero_p VSSA sky130_fd_pr__res_high_po w=1.41 l=85 $ 24 kOhm, zero near 1.4 MHz lends phase at the crossover; 30 kOhm left 35 deg of common-mode margin at slow_cold
+xrzn first_n zero_n VSSA sky130_fd_pr__res_high_po w=1.41 l=85 $ as xrzp
+xccp zero_p DRVP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, with the doubled pair current six times the first design's gm/Cc, which sets the virtual-ground step
+xccn zero_n DRVN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ as xccp
 
 * common-mode sense
 xrsp SENP sense VSSA sky130_fd_pr__res_high_po w=1.41 l=867 $ 200 kOhm, 5 uA at full scale
@@ -44,8 +44,8 @@ xcsp SENP sense sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, zero at 800 kHz for
 xcsn SENN sense sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xcsp
 
 * common-mode error amplifier
-xmcmtail cmtail IBT VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA
-xm8 cmfb sense cmtail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA at gm/ID 8 at L 2 (gm/ID table), low gm for a slow common-mode loop
+xmcmtail cmtail IBT VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 uA, so that xm11 carries what each first-stage load carries
+xm8 cmfb sense cmtail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA at W 20, low gm for a slow common-mode loop; W 40 left 35 deg of common-mode margin at slow_cold with the 5 pF C_c
 xm9 cmdump VCM cmtail VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xm8
 xm11 cmfb cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one first-stage load, 1:1 mirror keeps the mirror pole high
 xm12 cmdump cmdump VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ balances xm11
@@ -70,6 +70,12 @@ xrfn3 fbn2 fbn3 VSSA sky130_fd_pr__res_high_po w=1.41 l=16.16
 xrfn4 fbn3 fbn4 VSSA sky130_fd_pr__res_high_po w=1.41 l=16.16
 xrfn5 fbn4 OUTP VSSA sky130_fd_pr__res_high_po w=1.41 l=16.16
 xcfn INN OUTP sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* virtual-ground capacitor
+* The code steps reach the virtual grounds faster than the loop can follow. This
+* capacitor holds them above the loop's crossover and lowers the feedback factor,
+* which keeps the crossover near 1 MHz with the faster first stage.
+xcx INP INN sky130_fd_pr__cap_mim_m3_1 w=245 l=245 $ 120 pF, INP - INN of 7 to 13 mV pp under the code stream (TIA alone, every corner)
 
 .ends tia_feedback
 

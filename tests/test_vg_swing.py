@@ -39,6 +39,8 @@ def test_known_answer(tmp_path, capsys):
     wave = write_stream(tmp_path / "stream.txt", time, vg, vout)
     assert vg_swing.main([wave, CODES, "--stretch", "1"]) == 0
     out = capsys.readouterr().out
+    assert vg_swing.main([wave, CODES, "--stretch", "1.0"]) == 0
+    assert capsys.readouterr().out == out
     assert "vg_pp_mv = 42.000" in out
     rms = float(out.split("vg_rms_mv = ")[1].split()[0])
     # each bump is a triangle 0.4 periods wide: mean square h^2 * 0.4 / 3 over its clock
@@ -122,6 +124,7 @@ def test_exit_code_on_missing_input(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1 and "vg_swing:" in result.stderr
     assert "vg_pp_mv" not in result.stdout
-    result = subprocess.run([sys.executable, script, str(tmp_path / "none.txt"), CODES, "--stretch"],
-                            capture_output=True, text=True)
-    assert result.returncode != 0
+    for stretch in ([], ["0.5"], ["x"]):
+        result = subprocess.run([sys.executable, script, str(tmp_path / "none.txt"), CODES, "--stretch"] + stretch,
+                                capture_output=True, text=True)
+        assert result.returncode != 0

@@ -96,11 +96,19 @@ def swing(time, vg, vout, lead_in, codes, period=PERIOD_S):
             "low": float(values.min()), "mean_error_lsb": mean_error}
 
 
+def stretch_number(text):
+    """Stretch index; signoff passes a parameter given on its command line as 1.0."""
+    value = float(text)
+    if not value.is_integer():
+        raise argparse.ArgumentTypeError(f"stretch {text} is not a whole number")
+    return int(value)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("wave", help="stream.txt of the bench: time, vg, vout")
     parser.add_argument("codes", help="benches/code_stream_codes.txt")
-    parser.add_argument("--stretch", type=int, required=True)
+    parser.add_argument("--stretch", type=stretch_number, required=True)
     args = parser.parse_args(argv)
     first, lead_in, codes = read_codes(args.codes, args.stretch)
     time, vg, vout = read_wave(args.wave)
