@@ -74,8 +74,9 @@ xcfn INN OUTP sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * virtual-ground capacitor
 * The code steps reach the virtual grounds faster than the loop can follow. This
 * capacitor holds them above the loop's crossover and lowers the feedback factor,
-* which keeps the crossover near 1 MHz with the faster first stage.
-xcx INP INN sky130_fd_pr__cap_mim_m3_1 w=245 l=245 $ 120 pF, INP - INN of 7 to 13 mV pp under the code stream (TIA alone, every corner)
+* which keeps the crossover near 2 MHz with the faster first stage. More of it
+* makes the closed loop ring, because the feedback factor's pole falls under R_fb C_f.
+xcx INP INN sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF, INP - INN of 8 to 16 mV pp under the code stream (TIA alone, every corner); 120 pF rang enough to spoil the ramp's extrapolated levels
 
 .ends tia_feedback
 
