@@ -85,7 +85,7 @@ foreach state $states
     end
 
     * Voltage then current injection, for the TIA in differential and common
-    * mode. The crossovers lie between 100 kHz and 2 MHz at every corner, and
+    * mode. The crossovers lie between 100 kHz and 5 MHz at every corner, and
     * loop_gain.py fails when one leaves its sweep.
     foreach kind v i
       foreach mode $modes

@@ -149,6 +149,65 @@ The drivers now use L 0.6. With it the noise and latch benches were run at the f
 
 **Impact ionisation at fast_hot.** The PMOS devices pass about 20 % extra drain current from the well at 3 V of V_SD, differently in the input and CMFB pairs, so the output common mode sits 22 mV below VCM. This moves the virtual grounds 22 mV away from DUMP, which changes a cell's current negligibly, so it is left.
 
+### TIA under the code stream
+
+The `code_stream` bench plays the modulator's own codes for a -1 dBFS, 1 kHz sine through the whole circuit and prints the peak-to-peak of INP - INN over 20 clocks. Its select sources, code table and nodesets come from `tools/code_stream.py` (`make stream`). Stretch 0 plays samples 3076 to 3099 of `modulate(sine(-1, 1000, N))`, just after the rising zero crossing at sample 3072, where the codes move between -1 and +2. Stretch 1 plays samples 3804 to 3827, 86 to 88 degrees into the period, where they move between 13 and 16. The first four clocks of each are lead-in, and the cells follow the selector's DWA (`model/dwa.py`) from sample 0, with no dither. The row `code_stream_swing` allows 20 mV, a sixth of the first design's worst swing, since a cubic error falls with the cube of the swing.
+
+**Operating point in the false bias state.** With the conversion bench's nodesets alone (code 0) the bench's operating point went through gmin stepping and settled with VONP at 4.61 V, VONN at 0.085 V and VDDA pulled down to 4.80 V through its 0.5 Ohm wiring (tt, both stretches, run `build/cs_tt_0`). The nodesets of a driver disagreed with its select lines wherever the first code put its cell at +1. The bench now has nodesets of its own: each driver and its gates from the stability bench's dump or +16 operating point (mirrored for a cell at -1), and the TIA between those two points in proportion to the code. The operating point now converges directly at every corner.
+
+**The first TIA's swing.** The first design swung as the review found:
+
+| Corner | Stretch 0 (mV pp / mV rms) | Stretch 1 (mV pp / mV rms) | Run |
+|---|---|---|---|
+| tt | 82.4 / 16.3 | 88.1 / 21.8 | `build/cs_tt_1` |
+| slow_cold | 63.0 / 12.6 | 66.0 / 16.8 | `build/cs_old` |
+| slow_hot | 83.1 / 16.2 | 87.4 / 21.7 | `build/cs_old` |
+| fast_hot | 107.5 / 20.5 | 119.4 / 27.9 | `build/cs_old` |
+
+Within a clock the output must ramp at I/C_f to carry a code step I, so the first stage must drive C_c I/C_f into the Miller capacitor, and the virtual grounds sit near I C_c/(g_m1 C_f) until R_fb takes over. A step of 3 units at tt is 9.4 uA a side, and with C_c = 16 pF and g_m1 = 180 uS this is 42 mV a side, as the bench shows. A capacitor across the virtual grounds only smooths the edges, and it puts a pole of the feedback factor near 1/(2 pi R_fb (C_f + C_T)), under its zero at 400 kHz. With 100 pF across INP and INN and the first amplifier, the TIA alone (ideal bias and cell currents, tt) swung 21 and 18 mV, but a linear model of the same loop read 39 degrees of differential margin and a closed-loop response that rang. So the capacitor alone was not taken.
+
+**Fix.** The repair raises g_m1/C_c about sixfold, and a capacitor across the virtual grounds keeps the loop's crossover near 2 MHz:
+
+| Device | Before | After | Why |
+|---|---|---|---|
+| xmtail | W 20, 20 uA | W 40, 40 uA | twice the pair's g_m |
+| xccp, xccn (C_c) | 16 pF | 5 pF | g_m1/C_c sets the step above |
+| xrzp, xrzn | 1.5 kOhm | 24 kOhm | zero near 1.4 MHz, phase at the crossover |
+| xcx, INP to INN | none | 60 pF | holds the edges and lowers the feedback factor |
+| xmcmtail | W 20, 20 uA | W 40, 40 uA | xm11 carries what each first-stage load carries |
+| xm8, xm9 | W 20 at 10 uA | W 20 at 20 uA | common-mode loop no faster than before |
+
+The sizes were chosen on the TIA alone, with the sign-off's model corners, ideal cell currents of 62.5 mV/R_fb and the real load, and then checked on the whole circuit. Other candidates failed on the TIA alone: 30 kOhm zero resistors left 35 to 40 degrees of common-mode margin at slow_cold, and so did the error pair at W 40 with C_c = 5 pF. Three times the pair current read the output common mode 0.11 to 0.24 V below VCM at fast_hot, because the input pair's impact ionisation grows with its current while the error pair had to be slowed further. The chosen TIA alone swung 8.6 mV at slow_cold, 10.5 at slow_hot, 11.6 at tt and 15.6 at fast_hot.
+
+**One side left at the old compensation.** The first whole-circuit run of the repair had the zero resistor and Miller capacitor changed on one side only. It swung 23.2 and 24.2 mV at fast_hot (run `build/cs_f1_fh`) with 61.2 degrees of differential margin (run `build/stab_f1_fh`), against 16 mV and 77 degrees for the TIA alone. The TIA alone built from that run's own netlist reproduced the bench and showed the mismatch, and both sides now carry the same devices.
+
+**Ringing with 120 pF.** With 120 pF across the virtual grounds, the conversion bench at slow_cold (the conversion run of the first `make nodesets` after the repair) read 32 of 33 levels. Every level's three-period extrapolation overshot by 0.175 LSB, code -16 (reached by a 2 V step) by -0.21 LSB, and code -15 ended 0.282 LSB off the end-point line, while the unextrapolated worst INL was 0.134 LSB. A capacitor C_T much larger than C_f at each virtual ground gives the closed loop the denominator s^2 R_fb (C_f + C_T)/w_u + s (R_fb C_f + 1/w_u) + 1, whose damping fell to about 0.8, so each level approaches its final value with an overshoot that the extrapolation over-reads. With 60 pF the TIA alone reads +0.035 LSB of extrapolation error at slow_cold, against +0.114 LSB with 120 pF, for 2 mV more swing at fast_hot.
+
+**Results.** Each figure is one run a corner, `signoff sim signoff/ibadex.toml BENCH --corner CORNER`, before the repair (the last sign-off run for the locked rows, this section's runs for the code stream) and after it:
+
+| Figure | Corner | Before | After (run) |
+|---|---|---|---|
+| INP - INN, stretch 0 / 1 (mV pp) | tt | 82.4 / 88.1 | 11.5 / 11.8 (`build/cs_new`) |
+| | slow_cold | 63.0 / 66.0 | 8.6 / 8.9 (`build/cs_new`) |
+| | slow_hot | 83.1 / 87.4 | 11.2 / 11.8 (`build/cs_new`) |
+| | fast_hot | 107.5 / 119.4 | 15.6 / 16.4 (`build/cs_new`) |
+| INP - INN, stretch 0 / 1 (mV rms) | fast_hot | 20.5 / 27.9 | 3.1 / 4.2 (`build/cs_new`) |
+| Differential / common-mode / bias margin (deg) | tt | 76.1 / 78.7 / 69.1 | 93.2 / 80.2 / 69.1 (`build/stab_new_tt`) |
+| | slow_cold | 82.4 / 81.0 / 65.7 | 102.3 / 67.6 / 65.7 (`build/stab_new_slow_cold`) |
+| | slow_hot | 75.0 / 78.7 / 64.0 | 89.8 / 83.4 / 64.0 (`build/stab_new_slow_hot`) |
+| | fast_hot | 69.5 / 75.8 / 70.5 | 79.0 / 70.9 / 70.5 (`build/stab_new_fast_hot`) |
+| Zero-code noise (uVrms) | tt | 4.44 | 4.21 (`build/noise_new_tt`) |
+| | slow_cold | 4.07 | 3.87 (`build/noise_new_slow_cold`) |
+| | slow_hot | 5.41 | 5.13 (`build/noise_new_slow_hot`) |
+| | fast_hot | 4.84 | 4.57 (`build/noise_new_fast_hot`) |
+| Levels / worst INL (LSB) / full scale (V) | tt | 33 / 0.0021 / 2.0009 | 33 / 0.046 / 2.0040 (`build/conv_new_tt`) |
+| | slow_cold | 33 / 0.0018 / 1.9999 | 33 / 0.073 / 2.0044 (`build/conv_new_slow_cold`) |
+| | fast_hot | 33 / 0.0036 / 2.0026 | 33 / 0.026 / 2.0038 (`build/conv_new_fast_hot`) |
+| Power at 5.0 V (mW) | tt | 3.25 | 3.45 (`build/conv_new_tt`) |
+| Start-up settling, PGOOD at 60 and at 10 us (us) / gate-bulk (V) | slow_cold | 81.3 and 81.3 / 4.46 | 81.2 and 81.2 / 4.46 (`build/startup_new_sc`) |
+
+The crossovers moved up with the faster first stage: the differential loop now crosses at 1.2 to 3.2 MHz and the common-mode loop at 1.4 to 4.4 MHz, with the last falling crossing taken. The worst INL grew because the closed loop still overshoots slightly. At slow_cold the extrapolation moves every level by about +0.12 LSB, but code -16, reached by a 2 V step, by -0.12 LSB, which tilts the end-point line (unextrapolated worst INL 0.158 LSB). The noise fell at every corner because the input pair runs at twice the current. The model's block decks, the model bench and the other benches were not rerun here.
+
 ### Benches and simulation
 
 **Noise of fully-on thick-oxide NMOS.** The whole-circuit `.noise` at code 0 (tt) listed 177 nfet_g5v0d10v5 devices with a NaN contribution, and ngspice's total of 4.44 uVrms silently left them out. The kit's thermal noise for this device goes negative in triode at high gate overdrive: at V_DS 50 mV and tt it is NaN for L 0.5 from V_GS 3.2 V (2.3 V for W 5) and for L 1 at 5.0 V, and at ss and -40 C from about 2.0 V at L 0.5, 2.5 V at L 1 and 3.3 V at L 2. The devices were the latch, buffer and output NMOS of every switch driver and a few switches in bias_gen, all on at DC with V_GS of 3 V or more. Every NMOS that is on at DC now has a length for which its gate drive stays inside the finite region at every corner (L 4 in bias_gen, L 2 or L 1 in the driver), and the bench at tt lists no bad contribution.
