@@ -279,11 +279,11 @@ def whole_nodesets(path, least=300):
     return out
 
 
-def translated_nodesets(path, cells=1, least=50):
+def translated_nodesets(path, cells=1, least=50, drivers=True):
     """The noise bench's nodesets renamed for a block deck: bias_gen, the TIA, the first
-    `cells` cells and drivers and the shared lines keep their voltages. A deck of one cell
-    names it xcell and its driver xdrv, of several xcell0 and xdrv0 on. The CHEAP_NODES
-    are left out."""
+    `cells` cells and, with `drivers`, their drivers and the shared lines keep their voltages.
+    A deck of one cell names it xcell and its driver xdrv, of several xcell0 and xdrv0 on.
+    The CHEAP_NODES are left out."""
     out = []
     for node, value in nodeset_lines(path):
         if CHEAP_NODES.search(node):
@@ -294,7 +294,7 @@ def translated_nodesets(path, cells=1, least=50):
             node = node[len("xdut."):]
         elif cell or driver:
             found = cell or driver
-            if int(found.group(1)) >= cells:
+            if int(found.group(1)) >= cells or (driver and not drivers):
                 continue
             name = "xcell" if cell else "xdrv"
             node = f"{name}{found.group(1) if cells > 1 else ''}.{found.group(2)}"
@@ -468,7 +468,7 @@ def run_blocks(folder, root, header, netlist, windows):
     deck = write_deck(folder, "blocks.sp", ["IBADEX model: bias generator, driver, cell and TIA",
                                              f".include {header}", f".include {netlist}",
                                              f".include {os.path.expandvars(KIT_CELLS)}"]
-                      + translated_nodesets(os.path.join(root, NODESETS))
+                      + translated_nodesets(os.path.join(root, NODESETS), drivers=False)
                       + select_sources() + guide_source()
                       + [".control", f"set edges_stop = {EDGES_STOP:.6g}", f"set tran_max = {TRAN_MAX_S:.6g}",
                          f"set tran_trtol = {TRAN_TRTOL:g}", ".endc",
@@ -577,7 +577,8 @@ def run_tia(folder, root, header, netlist, bias, code_a, windows):
     stop = len(program) * tia.PERIOD_S
     parameters = [f".param tia_{name} = {bias[name]:.9g}" for name in BIAS_PARAMETERS]
     pair = [PAIR_VECTOR.format(device=device) for device in ("xm1p", "xm1n")]
-    columns = ["v(vcm)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"] + pair
+    tail = PAIR_VECTOR.format(device="xmtail")
+    columns = ["v(vcm)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"] + pair + [tail]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(columns),
                f"tran 0.1n {stop:.6g} 0 {TIA_MAX_S:.6g}", "wrdata tia.txt " + " ".join(columns), ".endc"]
     deck = write_deck(folder, "tia.sp", ["IBADEX model: the TIA's large-signal law", f".include {header}",
@@ -596,7 +597,10 @@ def run_tia(folder, root, header, netlist, bias, code_a, windows):
     time = table["time"]
     volts = table["v(inp)"] - table["v(inn)"]
     current = table[pair[0].lower()] - table[pair[1].lower()]
-    law = tia.fit_law(volts, current)
+    # The TIA holds its inputs far inside the pair's bend, so the law takes the
+    # tail current at code 0 as its amplitude and its width from the slope.
+    tail_a = float(abs(np.mean(table[tail.lower()][time < 0.5 * tia.PERIOD_S])))
+    law = tia.fit_law(volts, current, amplitude=tail_a)
     u = law.linear_input(current)
     step_at = marks["step"] * tia.PERIOD_S
     response = tia.step_response(time, u, step_at, code_a)

@@ -57,9 +57,15 @@ class Law:
             raise ValueError("the law needs a finite amplitude and a positive width")
 
 
-def fit_law(volts, current, least_span=3.0):
+def fit_law(volts, current, least_span=3.0, amplitude=None, least_pinned_v=5e-3):
     """Fit i1 = a tanh((v - v0) / w) + c to samples of the pair, which must reach at least
-    least_span widths of v from end to end, so that the bend is seen and not guessed."""
+    least_span widths of v from end to end, so that the bend is seen and not guessed.
+
+    A pair that holds its inputs well inside that range is fitted with a given amplitude
+    instead, its tail current, which is where i1 ends when one side takes it all. Then the
+    width follows from the slope alone and the samples need only span least_pinned_v."""
+    if amplitude is not None:
+        return fit_pinned(volts, current, amplitude, least_pinned_v)
     volts = np.asarray(volts, dtype=float)
     current = np.asarray(current, dtype=float)
     if volts.shape != current.shape or volts.ndim != 1 or len(volts) < 20:
@@ -78,6 +84,31 @@ def fit_law(volts, current, least_span=3.0):
     if np.ptp(volts) < least_span * law.width:
         raise ValueError(f"the samples span {np.ptp(volts) * 1e3:.1f} mV, under {least_span} widths of "
                          f"{law.width * 1e3:.1f} mV")
+    return law
+
+
+def fit_pinned(volts, current, amplitude, least_v):
+    """The tanh law with |a| given: width, offsets and the sign of a from the samples."""
+    volts = np.asarray(volts, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if volts.shape != current.shape or volts.ndim != 1 or len(volts) < 20:
+        raise ValueError("the law needs two equal vectors of at least 20 samples")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(current))):
+        raise ValueError("the law's samples must be finite")
+    if not (np.isfinite(amplitude) and amplitude > 0):
+        raise ValueError(f"the law's amplitude must be a positive current, not {amplitude!r}")
+    if np.ptp(volts) < least_v:
+        raise ValueError(f"the samples span {np.ptp(volts) * 1e3:.2f} mV, under {least_v * 1e3:.1f} mV")
+    slope = np.polyfit(volts, current, 1)[0]
+    signed = amplitude * np.sign(slope)
+    start = [max(abs(signed / slope), 1e-3), np.median(volts), 0.0]
+    try:
+        found, _ = optimize.curve_fit(lambda v, w, v0, c: signed * np.tanh((v - v0) / w) + c, volts, current,
+                                      p0=start, maxfev=20000)
+    except (RuntimeError, optimize.OptimizeWarning) as error:
+        raise ValueError(f"the tanh law does not fit: {error}") from error
+    law = Law(signed, *found)
+    law.check()
     return law
 
 

@@ -132,6 +132,9 @@ def test_translated_nodesets():
     assert ".nodeset v(xdrv0.snp_on) = 3.07161" in several
     # resistor strings, the feedback string, select lines and switch gates cost more than they save
     assert not any(re.search(r"xrbias|fbp2|spd4|pos3|neg3", line) for line in several)
+    # the block deck's driver changes state between its analyses, so it takes no driver nodesets
+    bare = bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), least=1, drivers=False)
+    assert bare == [line for line in lines if "xdrv" not in line] and len(bare) == len(lines) - 1
 
 
 def test_whole_nodesets():

@@ -118,3 +118,32 @@ def test_tia_program_and_its_sources():
     for clock in (marks["zero"] + 3, marks["peak"] + 7, marks["law"] + 2):
         moment = clock * tia.PERIOD_S + 0.5 * tia.PERIOD_S
         assert expression_value(into, moment) == pytest.approx(program[clock] * 3e-6, abs=1e-12)
+
+
+def test_pinned_law_takes_its_width_from_the_slope_in_either_sign():
+    law = tia.Law(-20e-6, 0.18, 1e-3, 2e-7)
+    volts = np.linspace(-0.04, 0.04, 200)
+    found = tia.fit_pinned(volts, law.current(volts), 20e-6, 5e-3)
+    assert found.amplitude == pytest.approx(-20e-6)
+    assert found.width == pytest.approx(0.18, rel=1e-3)
+    assert found.offset_v == pytest.approx(1e-3, abs=1e-5)
+    rising = tia.fit_law(volts, -law.current(volts), amplitude=20e-6)
+    assert rising.amplitude == pytest.approx(20e-6)
+    assert rising.width == pytest.approx(0.18, rel=1e-3)
+    # twice the tail current with the same slope is twice the width
+    assert tia.fit_law(volts, law.current(volts), amplitude=40e-6).width == pytest.approx(0.36, rel=2e-2)
+
+
+def test_pinned_law_refuses_a_bad_amplitude_or_too_narrow_samples():
+    law = tia.Law(20e-6, 0.18)
+    volts = np.linspace(-0.04, 0.04, 200)
+    for amplitude in (0.0, -20e-6, float("nan")):
+        with pytest.raises(ValueError):
+            tia.fit_law(volts, law.current(volts), amplitude=amplitude)
+    narrow = np.linspace(-1e-3, 1e-3, 50)
+    with pytest.raises(ValueError):
+        tia.fit_law(narrow, law.current(narrow), amplitude=20e-6)
+    current = law.current(volts)
+    current[3] = np.inf
+    with pytest.raises(ValueError):
+        tia.fit_law(volts, current, amplitude=20e-6)
