@@ -111,21 +111,25 @@ def differential_current(states, parameters, rng):
              (("gain", parameters.gain_noise), ("cell", parameters.cell_noise))}
 
     charges = np.broadcast_to(parameters.charges, (cells, 3, 3))
-    bounce = np.zeros((3, 3)) if parameters.bounce is None else np.asarray(parameters.bounce)
+    bounce = np.zeros((3, 3)) if parameters.bounce is None else np.array(parameters.bounce, dtype=float)
+    np.fill_diagonal(bounce, 0.0)
+    states = states.astype(np.int8)
     earlier = np.vstack([states[:1], states[:-1]])
     fewer = (earlier != states).sum(axis=1) - cells
-    static = np.zeros(count)
-    charge = np.zeros(count)
+
+    # each cell's period by one index, (previous + 1) 3 + (state + 1), into tables of nine
+    key = ((earlier + 1) * 3 + states + 1).astype(np.intp)
+    index = np.arange(cells)[None, :]
+    static_table = np.tile(np.asarray(parameters.levels, dtype=float), (1, 3))
+    charge_table = charges.reshape(cells, 9)
+    static = static_table[index, key].sum(axis=1)
+    charge = charge_table[index, key].sum(axis=1) + fewer * bounce.ravel()[key].sum(axis=1)
     own = np.zeros(count)
-    for cell in range(cells):
-        column = states[:, cell].astype(np.int64)
-        static += parameters.levels[cell][column + 1]
-        previous = earlier[:, cell].astype(np.int64)
-        charge += charges[cell][previous + 1, column + 1]
-        charge += np.where(previous != column, fewer * bounce[previous + 1, column + 1], 0.0)
-        if noisy["cell"]:
-            own += column * spectrum.shaped_noise(parameters.cell_noise.frequencies,
-                                                  parameters.cell_noise.values, count, CLOCK_HZ, rng)
+    if noisy["cell"]:
+        shaper = spectrum.NoiseShaper(parameters.cell_noise.frequencies, parameters.cell_noise.values, count,
+                                      CLOCK_HZ)
+        for cell in range(cells):
+            own += states[:, cell] * shaper.draw(rng)
     gain = (spectrum.shaped_noise(parameters.gain_noise.frequencies, parameters.gain_noise.values,
                                   count, CLOCK_HZ, rng) if noisy["gain"] else 0.0)
     return static * (1 + gain) + charge * CLOCK_HZ + own

@@ -150,14 +150,26 @@ def density_on_grid(frequencies, density, grid):
     return values
 
 
+class NoiseShaper:
+    """Gaussian noise of `count` samples at `clock_hz` whose one-sided density follows
+    `density`, one independent record a draw."""
+
+    def __init__(self, frequencies, density, count, clock_hz):
+        if count < 2:
+            raise ValueError("noise needs two samples or more")
+        self.count = count
+        bins = np.fft.rfftfreq(count, 1.0 / clock_hz)
+        target = density_on_grid(frequencies, density, bins)
+        target[-1] = 0 if count % 2 == 0 else target[-1]
+        # E|X_k|^2 = N S_k fs / 2 gives the density S_k after the inverse transform
+        self.scale = np.sqrt(count * target * clock_hz / 2 / 2)
+
+    def draw(self, rng):
+        size = len(self.scale)
+        spectrum = self.scale * (rng.standard_normal(size) + 1j * rng.standard_normal(size))
+        return np.fft.irfft(spectrum, self.count)
+
+
 def shaped_noise(frequencies, density, count, clock_hz, rng):
     """Gaussian noise of `count` samples at `clock_hz` whose one-sided density follows `density`."""
-    if count < 2:
-        raise ValueError("noise needs two samples or more")
-    bins = np.fft.rfftfreq(count, 1.0 / clock_hz)
-    target = density_on_grid(frequencies, density, bins)
-    target[-1] = 0 if count % 2 == 0 else target[-1]
-    # E|X_k|^2 = N S_k fs / 2 gives the density S_k after the inverse transform
-    scale = np.sqrt(count * target * clock_hz / 2 / 2)
-    spectrum = scale * (rng.standard_normal(len(bins)) + 1j * rng.standard_normal(len(bins)))
-    return np.fft.irfft(spectrum, count)
+    return NoiseShaper(frequencies, density, count, clock_hz).draw(rng)

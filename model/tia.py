@@ -7,7 +7,7 @@ band falls short by d(u)."""
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import optimize
+from scipy import optimize, signal
 
 from . import dwa, modulator
 
@@ -99,10 +99,11 @@ def step_response(time, u, moment, step_a, periods=RESPONSE_PERIODS, phases=PHAS
 def linear_input(steps, response):
     """(clocks, phases) of u for a record of current steps, steps[n] taken at clock n's edge."""
     steps = np.asarray(steps, dtype=float)
-    periods = response.shape[0]
-    result = np.zeros((len(steps), response.shape[1]))
-    for lag in range(min(periods, len(steps))):
-        result[lag:] += steps[:len(steps) - lag, None] * response[lag][None, :]
+    response = np.asarray(response, dtype=float)
+    result = np.empty((len(steps), response.shape[1]))
+    # one FIR filter a phase, its taps the response period by period
+    for phase in range(response.shape[1]):
+        result[:, phase] = signal.lfilter(response[:, phase], [1.0], steps)
     return result
 
 

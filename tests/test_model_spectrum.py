@@ -97,6 +97,22 @@ def test_shaped_noise_has_its_density(shape):
     assert power[high].mean() == pytest.approx(density[-1], rel=0.05)
 
 
+def test_noise_shaper_draws_what_shaped_noise_does():
+    frequencies = np.array([2.0, 2e4])
+    density = np.array([4e-12, 1e-12])
+    shaper = spectrum.NoiseShaper(frequencies, density, 4096, CLOCK)
+    shared = np.random.default_rng(3)
+    first, second = shaper.draw(shared), shaper.draw(shared)
+    single = np.random.default_rng(3)
+    assert np.array_equal(first, spectrum.shaped_noise(frequencies, density, 4096, CLOCK, single))
+    assert np.array_equal(second, spectrum.shaped_noise(frequencies, density, 4096, CLOCK, single))
+    assert not np.allclose(first, second)
+    with pytest.raises(ValueError):
+        spectrum.NoiseShaper(frequencies, density, 1, CLOCK)
+    with pytest.raises(ValueError):
+        spectrum.NoiseShaper(frequencies, -density, 4096, CLOCK)
+
+
 def test_spectrum_reads_a_known_tone_and_harmonic_in_dbfs():
     clock = 3.072e6
     count = spectrum.coherent_length(1000.0, clock, 16)

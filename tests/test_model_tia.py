@@ -46,6 +46,15 @@ def test_fit_refuses_narrow_or_garbled_samples():
         tia.fit_law(volts[:-1], LAW.current(volts))
 
 
+def test_linear_input_adds_each_steps_response():
+    response = np.array([[1.0, 2.0], [3.0, 4.0]])
+    u = tia.linear_input([1.0, 0.0, -2.0], response)
+    assert np.array_equal(u, [[1.0, 2.0], [3.0, 4.0], [-2.0, -4.0]])
+    # a late step reaches no earlier clock, and the lags are not swapped
+    u = tia.linear_input([0.0, 1.0], response[::-1])
+    assert np.array_equal(u, [[0.0, 0.0], [3.0, 4.0]])
+
+
 def test_step_response_of_a_known_run():
     period = tia.PERIOD_S
     time = np.linspace(0, 20 * period, 20001)
