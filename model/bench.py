@@ -279,17 +279,19 @@ def whole_nodesets(path, least=300):
     return out
 
 
-def translated_nodesets(path, cells=1, least=50):
+def translated_nodesets(path, cells=1, least=50, drivers=True):
     """The noise bench's nodesets renamed for a block deck: bias_gen, the TIA, the first
-    `cells` cells and drivers and the shared lines keep their voltages. A deck of one cell
-    names it xcell and its driver xdrv, of several xcell0 and xdrv0 on. The CHEAP_NODES
-    are left out."""
+    `cells` cells and drivers (unless `drivers` is false) and the shared lines keep their
+    voltages. A deck of one cell names it xcell and its driver xdrv, of several xcell0 and
+    xdrv0 on. The CHEAP_NODES are left out."""
     out = []
     for node, value in nodeset_lines(path):
         if CHEAP_NODES.search(node):
             continue
         cell = re.match(r"^xdut\.xcore\.xarray\.xcell(\d+)_(.+)$", node)
         driver = re.match(r"^xdut\.xcore\.xdrv(\d+)\.(\w+)$", node)
+        if driver and not drivers:
+            continue
         if node.startswith(("xdut.xbias.", "xdut.xtia.")):
             node = node[len("xdut."):]
         elif cell or driver:
@@ -468,7 +470,9 @@ def run_blocks(folder, root, header, netlist, windows):
     deck = write_deck(folder, "blocks.sp", ["IBADEX model: bias generator, driver, cell and TIA",
                                              f".include {header}", f".include {netlist}",
                                              f".include {os.path.expandvars(KIT_CELLS)}"]
-                      + translated_nodesets(os.path.join(root, NODESETS))
+                      # the driver's nodesets hold its latches in the dump state, which the +1
+                      # state's operating points (noise and AC) then reach only by gmin stepping
+                      + translated_nodesets(os.path.join(root, NODESETS), drivers=False)
                       + select_sources() + guide_source()
                       + [".control", f"set edges_stop = {EDGES_STOP:.6g}", f"set tran_max = {TRAN_MAX_S:.6g}",
                          f"set tran_trtol = {TRAN_TRTOL:g}", ".endc",

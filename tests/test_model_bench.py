@@ -126,6 +126,8 @@ def test_translated_nodesets():
                      ".nodeset v(xdrv.snp_on) = 3.07161", ".nodeset v(xcell.sp) = 3.61129"]
     with pytest.raises(ValueError):
         bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"))
+    alone = bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), least=1, drivers=False)
+    assert alone == [line for line in lines if "xdrv" not in line]
     several = bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), cells=16, least=1)
     assert several[-3:] == [".nodeset v(xcell0.sp) = 3.61129", ".nodeset v(xcell1.sp) = 3.61",
                             ".nodeset v(xdrv4.snd_on) = 0.01"]
