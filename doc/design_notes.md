@@ -198,7 +198,28 @@ The decks now work as follows:
 
 Each run of `signoff sim signoff/ibadex.toml model --corner tt,fast_hot --samples 3 -j 8` (run folder `build/new2`, the same eight runs beside other work) then took 190 to 195 s of CPU: reference 15 to 17 s, unit deck 22 to 24 s, block deck 44 to 51 s, edge deck 92 to 99 s (903 points at tt sample 1) and the model 12 s. Run with one other model run beside it (`build/law_slow_hot`, slow_hot) the decks took 13, 18, 38 and 81 s. The 2 minutes of the plan are not reached. The edge deck alone still needs about 900 time points of 16 drivers and cells, each evaluated about four times, and reading and expanding the whole circuit costs 8 s in each of three decks.
 
-Options that did not work, each tried on the edge deck of tt sample 1 (on the netlists of `build/base`, folders under `build/scratch`):
+**Gmin stepping in the block deck.** The block deck's counts (`rusage all` in a copy of tt sample 1, `build/exp/st_blocks`) showed 11,961 Newton iterations, of which only 6,768 were in its two transients. The operating points of the +1 state, for its noise run and for its AC run, each took 2,574 iterations, because direct Newton and dynamic gmin stepping failed and true gmin stepping was needed. The driver's nodesets hold its latches in the dump state, which the +1 state contradicts. The block deck now leaves the driver's nodesets out (`build/exp/bk_nodrv`). Its dump-state operating points still converge directly, each +1 operating point takes 43 iterations, the deck 6,940 in all, and its elapsed time fell from 38.9 to 23.7 s. Both transients' charges agree with the earlier deck's within 1e-8 I_u ns, and the +1 noise total within 1e-10.
+
+The model's two records now look each cell's current and charge up in one table of nine entries indexed by its previous and present state, shape the cells' noise once for all 16 cells, and run the TIA's step response as one FIR filter a phase. The random draws come in the same order, so THD+N and the dynamic range are the same to 1e-12 dB, and the two records take 9.4 s of CPU instead of 11.5 s (fast_hot sample 1, beside two ngspice runs).
+
+The edge deck is now the largest share. Its counts at tt sample 1 (`build/exp/st_edges`) are 8,074 equations, 903 accepted and 175 rejected time points and 3,656 Newton iterations in the transient, with 53 s of device evaluation, 21 s of sparse factoring and 8 s of solving in 90 s of analysis. Its operating point takes 16 iterations and about 5 s, nearly all of it the nodesets' search (`build/exp/eop_all`).
+
+Before and after on the same netlists and mismatch draws (`signoff sim signoff/ibadex.toml model --corner tt --samples 3 -j 2`, run folder `build/before_tt`, and the fast_hot runs of `build/law_fast_hot_s3`, on the same revision before these changes, against `--corner tt,fast_hot --samples 3 -j 2`, run folder `build/after`, two runs at a time beside other work on the machine):
+
+| Run | Reference before / after (s) | Unit deck (s) | Block deck (s) | Edge deck (s) | cpu_s |
+|---|---|---|---|---|---|
+| tt | 19.7 / 10.9 | 27.2 / 18.6 | 52.4 / 19.9 | 100.7 / 89.1 | 220.5 / 157.1 |
+| tt sample 1 | 12.4 / 12.7 | 25.2 / 18.0 | 36.9 / 22.6 | 123.7 / 89.1 | 223.0 / 158.1 |
+| tt sample 2 | 18.6 / 11.3 | 23.2 / 17.7 | 52.2 / 23.9 | 116.1 / 94.6 | 234.8 / 163.8 |
+| tt sample 3 | 17.5 / 13.3 | 21.5 / 19.2 | 46.8 / 21.0 | 97.2 / 85.7 | 203.8 / 155.9 |
+| fast_hot | 10.9 / 10.4 | 18.0 / 17.6 | 28.4 / 22.0 | 93.2 / 82.7 | 170.3 / 149.5 |
+| fast_hot sample 1 | 12.6 / 13.3 | 21.4 / 19.9 | 35.1 / 25.4 | 87.9 / 85.6 | 177.8 / 159.3 |
+| fast_hot sample 2 | 11.6 / 10.4 | 25.5 / 18.5 | 34.2 / 20.1 | 93.9 / 85.3 | 184.6 / 152.5 |
+| fast_hot sample 3 | 10.0 / 9.6 | 20.6 / 19.8 | 29.0 / 19.7 | 95.1 / 89.2 | 172.7 / 154.1 |
+
+thdn_db, dr_db, every edge_asymmetry figure, noise_error_db, fullscale_v and vg_pp_mv_model are the same to the last printed digit in every run. The CPU time moves by several seconds with the load of the machine (tt sample 2 took 235 s before with more runs beside it), so the decks' own counts are the better measure of what changed. A model run now takes 150 to 164 s. The 120 s of the plan are not reached, and the attempts below did not get closer.
+
+Options that did not work, each tried on the edge deck of tt sample 1 (on the netlists of `build/base`, folders under `build/scratch`), and the operating-point attempts on the decks of tt sample 1 of `build/before_tt` (folders under `build/exp`):
 
 | Change | Points | Mean asymmetry against the fine Gear run (I_u ns) | Why it was dropped |
 |---|---|---|---|
@@ -210,6 +231,11 @@ Options that did not work, each tried on the edge deck of tt sample 1 (on the ne
 | sinusoid guide at 0.5 GHz | 747 | +0.036 | too few points at the edges |
 | trtol 100 | 543 | +0.022 | the guide loses hold of the step |
 | select lines without the kit buffers | 1,515 | | 15 % faster, but the buffers' devices draw mismatch, and without them every later device draws another sample |
+| reference `.noise` and unit transient in one process | | | the `.noise` needs the sparse solver, under which the transient's own operating point costs the 7 s of nodeset search that reading the circuit once saves |
+| reference deck under KLU | | | ngspice-45 refuses it ("Noise simulation is not (yet) supported with 'option KLU'", `build/exp/refk`) |
+| reference deck without the drivers' nodesets | | | 47 iterations instead of 14, 20.5 s of CPU instead of 14.9 s (`build/exp/ref1`, `build/exp/ref0`) |
+| reference deck without the cells' and supplies' nodesets | | | 21 iterations, no cheaper (`build/exp/ref_a`, `build/exp/ref_b`) |
+| no nodesets at all | | | direct Newton and dynamic gmin stepping fail: 2,466 iterations and 56 s for the reference operating point, 2,950 and 59 s for the edge deck's (`build/exp/ref_none`, `build/exp/eop_none`) |
 
 **How precise the charges are.** The per-cell asymmetry depends on the integration at the level of 0.01 I_u ns, and THD+N on that by several dB. Two fine runs of the same edge deck without guide, with trtol 0.5 and steps of at most 2 ns, one with Gear integration (3,630 points) and one trapezoidal (3,168 points), differ by 0.0067 I_u ns in their mean asymmetry. At tt sample 1 the same model parameters give the following THD+N with each run's charges in place of the bench's:
 
