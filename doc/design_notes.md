@@ -194,7 +194,7 @@ The decks now work as follows:
 - The select lines are tanh steps of 0.3 ns, so they set no breakpoint either. They change while CLK is high and the rings hold.
 - The largest step is 25 ns and trtol is 30 in the edge deck and in the block deck's transients. The guide sets the steps where the charges are made, and elsewhere the charge integrals moved by less than 0.001 I_u ns between runs (cumulative charge compared point by point).
 - The transients stop 0.97 periods after the last measured edge, which drops one falling edge that measured nothing.
-- The block decks take the drivers' nodesets too, and every deck leaves out the nodesets of resistor strings, the select lines and the switch gates, which did not change the number of iterations. The edge deck's operating point takes 16 iterations.
+- The edge deck takes the drivers' nodesets too (the block deck no longer does, see Gmin stepping in the block deck), and every deck leaves out the nodesets of resistor strings, the select lines and the switch gates, which did not change the number of iterations. The edge deck's operating point takes 16 iterations.
 
 Each run of `signoff sim signoff/ibadex.toml model --corner tt,fast_hot --samples 3 -j 8` (run folder `build/new2`, the same eight runs beside other work) then took 190 to 195 s of CPU: reference 15 to 17 s, unit deck 22 to 24 s, block deck 44 to 51 s, edge deck 92 to 99 s (903 points at tt sample 1) and the model 12 s. Run with one other model run beside it (`build/law_slow_hot`, slow_hot) the decks took 13, 18, 38 and 81 s. The 2 minutes of the plan are not reached. The edge deck alone still needs about 900 time points of 16 drivers and cells, each evaluated about four times, and reading and expanding the whole circuit costs 8 s in each of three decks.
 
@@ -217,7 +217,7 @@ Before and after on the same netlists and mismatch draws (`signoff sim signoff/i
 | fast_hot sample 2 | 11.6 / 10.4 | 25.5 / 18.5 | 34.2 / 20.1 | 93.9 / 85.3 | 184.6 / 152.5 |
 | fast_hot sample 3 | 10.0 / 9.6 | 20.6 / 19.8 | 29.0 / 19.7 | 95.1 / 89.2 | 172.7 / 154.1 |
 
-thdn_db, dr_db, every edge_asymmetry figure, noise_error_db, fullscale_v and vg_pp_mv_model are the same to the last printed digit in every run. The CPU time moves by several seconds with the load of the machine (tt sample 2 took 235 s before with more runs beside it), so the decks' own counts are the better measure of what changed. A model run now takes 150 to 164 s. The 120 s of the plan are not reached, and the attempts below did not get closer.
+thdn_db, dr_db, every edge_asymmetry figure, noise_error_db, fullscale_v and vg_pp_mv_model are the same to the last printed digit in every run. The CPU time of one deck moves by up to a third with the load of the machine (the edge deck, unchanged, took 85.7 to 123.7 s at tt), so the decks' own counts are the better measure of what changed. A model run now takes 150 to 164 s. The 120 s of the plan are not reached, and the attempts below did not get closer.
 
 Options that did not work, each tried on the edge deck of tt sample 1 (on the netlists of `build/base`, folders under `build/scratch`), and the operating-point attempts on the decks of tt sample 1 of `build/before_tt` (folders under `build/exp`):
 
