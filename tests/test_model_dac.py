@@ -53,6 +53,10 @@ def test_bounce_acts_on_switching_cells_for_each_cell_that_holds():
     # one cell fewer than all: each switching cell loses one bounce charge
     expected_charge = np.array([0.0, 0.0, -5.0, -1.0, 0.0]) * 1e-15
     assert current == pytest.approx(static + expected_charge * dac.CLOCK_HZ, rel=1e-12)
+    # a holding cell takes no bounce, whatever the diagonal says
+    parameters.bounce = parameters.bounce + np.eye(3) * 7e-15
+    again = dac.differential_current(states, parameters, np.random.default_rng(0))
+    assert again == pytest.approx(current, rel=1e-12)
 
 
 def test_bounce_per_cell():
