@@ -217,7 +217,7 @@ Before and after on the same netlists and mismatch draws (`signoff sim signoff/i
 | fast_hot sample 2 | 11.6 / 10.4 | 25.5 / 18.5 | 34.2 / 20.1 | 93.9 / 85.3 | 184.6 / 152.5 |
 | fast_hot sample 3 | 10.0 / 9.6 | 20.6 / 19.8 | 29.0 / 19.7 | 95.1 / 89.2 | 172.7 / 154.1 |
 
-thdn_db, dr_db, every edge_asymmetry figure, noise_error_db, fullscale_v and vg_pp_mv_model are the same to the last printed digit in every run. The CPU time of one deck moves by up to a third with the load of the machine (the edge deck, unchanged, took 85.7 to 123.7 s at tt), so the decks' own counts are the better measure of what changed. A model run now takes 150 to 164 s. The 120 s of the plan are not reached, and the attempts below did not get closer.
+thdn_db, dr_db, every edge_asymmetry figure, noise_error_db, fullscale_v and vg_pp_mv_model are the same to the last printed digit in every run. The CPU time of one deck moves by up to a third with the load of the machine (the edge deck, unchanged, took 85.7 to 123.7 s at tt), so the decks' own counts are the better measure of what changed. At the slow corners (`signoff sim signoff/ibadex.toml model --corner slow_cold,slow_hot --samples 3 -j 2`, run folder `build/after_slow`) no block deck needed gmin stepping, and the block deck took 17 to 29 s. At slow_hot every figure is again the same as in `build/law_slow_hot_s3` and `build/law_slow_hot` (block deck 33 to 38 s before, 21 to 28 s after), but the runs took 135 to 185 s of CPU on a busier machine, the unchanged edge deck alone 74 to 112 s. A model run now takes 150 to 164 s at tt and fast_hot and 135 to 185 s at the slow corners. The 120 s of the plan are not reached, and the attempts below did not get closer.
 
 Options that did not work, each tried on the edge deck of tt sample 1 (on the netlists of `build/base`, folders under `build/scratch`), and the operating-point attempts on the decks of tt sample 1 of `build/before_tt` (folders under `build/exp`):
 
