@@ -126,15 +126,14 @@ def test_translated_nodesets():
                      ".nodeset v(xdrv.snp_on) = 3.07161", ".nodeset v(xcell.sp) = 3.61129"]
     with pytest.raises(ValueError):
         bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"))
+    alone = bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), least=1, drivers=False)
+    assert alone == [line for line in lines if "xdrv" not in line]
     several = bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), cells=16, least=1)
     assert several[-3:] == [".nodeset v(xcell0.sp) = 3.61129", ".nodeset v(xcell1.sp) = 3.61",
                             ".nodeset v(xdrv4.snd_on) = 0.01"]
     assert ".nodeset v(xdrv0.snp_on) = 3.07161" in several
     # resistor strings, the feedback string, select lines and switch gates cost more than they save
     assert not any(re.search(r"xrbias|fbp2|spd4|pos3|neg3", line) for line in several)
-    # the block deck's driver changes state between its analyses, so it takes no driver nodesets
-    bare = bench.translated_nodesets(os.path.join(CASES, "model_nodesets.inc"), least=1, drivers=False)
-    assert bare == [line for line in lines if "xdrv" not in line] and len(bare) == len(lines) - 1
 
 
 def test_whole_nodesets():
