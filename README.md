@@ -116,9 +116,9 @@ Both commands do their own set-up (the Python packages, the selector's co-simula
 | `make ramp` | the main job: plays the 33-level ramp through the whole circuit at the typical corner and prints each level, its error in LSB, the full scale and the power |
 | `make test` | the tests of the measurement scripts and generators, and a check that the generated bench files are current |
 
-`make selector` runs the selector's testbench and reset test in Icarus, `make flow` takes the selector through the OpenROAD flow on sky130hd, `make signoff` runs the whole sign-off of `signoff/ibadex.toml`, `make headroom` the cell headroom check at slow_cold with R_deg at its silicon value, and `make tables` regenerates the gm/ID and delay tables in `doc/tables/`. `make datasheet DATASHEET_RUN="..."` rewrites `doc/datasheet.md` and its curves from the sign-off run in `build/signoff/ibadex`, naming the run as given. `make layout` draws the array into `build/layout/` and `make layout-png` renders `doc/dac_array.png`. After a change to any netlist, `make nodesets` renews the starting points of the static benches and of the conversion bench, `make probe` the start-up bench's gate-bulk probe and `make rails` the power-up benches' rail check; `make test` fails while the probe or the rail check is stale, and stale nodesets show as operating points that need gmin stepping in the static benches' logs.
+`make selector` runs the selector's testbench and reset test in Icarus, `make flow` takes the selector through the OpenROAD flow on sky130hd, `make signoff` runs the whole sign-off of `signoff/ibadex.toml`, `make headroom` the cell headroom check at slow_cold with R_deg at its silicon value, and `make tables` regenerates the gm/ID and delay tables in `doc/tables/`. `make datasheet DATASHEET_RUN="..."` rewrites `doc/datasheet.md` and its curves from the sign-off run in `build/signoff/ibadex`, naming the run as given. `make layout` draws the array into `build/layout/` and `make layout-png` renders `doc/dac_array.png`. After a change to any netlist, `make nodesets` renews the starting points of the static benches and of the conversion bench, `make probe` the start-up bench's gate-bulk probe `make rails` the power-up benches' rail check, and `make stream` the code-stream bench's select sources, code table and nodesets (`make nodesets` runs it too); `make test` fails while the probe, the rail check or the code-stream files are stale, and stale nodesets show as operating points that need gmin stepping in the static benches' logs.
 
-Two sweeps run outside CI, each with its own configuration in `sweeps/`. `make powerup-sweep` powers up 40 mismatch samples at each corner, prints how many came up right and fails on any miss. `make crossed` runs the short benches at four crossed corners (slow and cold at 5.5 V, fast and hot at 4.5 V, and transistors against passives both ways). Both take `SWEEP_CORES` (6 by default), one ngspice thread a run.
+Two sweeps run outside CI, each with its own configuration in `sweeps/`. `make powerup-sweep` powers up 40 mismatch samples at each corner, prints how many came up right and fails on any miss. `make crossed` runs the short benches at four crossed corners (slow and cold at 5.5 V, fast and hot at 4.5 V, and transistors against passives both ways), and the model there nominal and with three mismatch samples. Both take `SWEEP_CORES` (6 by default), one ngspice thread a run.
 
 ## Layout of the repository
 
