@@ -121,6 +121,19 @@ The drivers now use L 0.6. With it the noise and latch benches were run at the f
 
 `make crossed` was run again with the final drivers (equal ring pull-ups, L 0.6 write stacks and the capacitor across VONN and VONP, run `build/crossed`). Every row was met. Noise read 4.02 to 4.86 uVrms, the TIA margins at least 69.1 and 75.7 deg, bias_gen's smallest margin 62.6 deg (ss, 125 C, 4.5 V, against 71.8 before the capacitor), TIA release at most 13.9 mV and the headroom margin at least 0.170 V, and both skewed power-ups came up right at every corner. The model at the crossed corners (`signoff sim sweeps/crossed.toml model --samples 0`, run `build/crossed_model`, no mismatch) gave THD+N of -102.2 dB (ss, -40 C, 5.5 V), -94.1 dB (ff, 125 C, 4.5 V), -101.3 dB (ss, 125 C, 4.5 V) and -101.4 dB (ff, -40 C, 5.5 V).
 
+`make crossed` was run once more after the TIA's virtual-ground repair (run folders `build/crossed` and `build/crossed_model`, three runs at a time). Now the model runs with three mismatch samples at each crossed corner as well.
+
+| Corner | Power-up full scale (V), skew +1 / -1 | TIA release (mV) | Noise (uVrms) | PM / CM PM / bias PM (deg) | Headroom (V) | THD+N nominal, samples (dB) | Dynamic range nominal, samples (dB) |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 5.5 V, passives high | 1.9996 / 1.9991 | 13.7 | 3.83 | 99.9 / 61.9 / 76.7 | 0.219 | -99.2, -99.1 to -103.1 | 106.6, 106.0 to 106.6 |
+| ff, 125 C, 4.5 V, passives low | 2.0016 / 2.0011 | 13.3 | 4.58 | 78.2 / 70.4 / 64.4 | 0.175 | -95.2, -93.9 to -95.4 | 106.2, 105.6 in all three |
+| ss, 125 C, 4.5 V, passives low | 1.9994 / 1.9989 | 34.2 | 4.49 | 79.4 / 72.6 / 62.6 | 0.170 | -101.7, -97.8 to -101.1 | 103.8, 103.0 to 103.7 |
+| ff, -40 C, 5.5 V, passives high | 2.0016 / 2.0010 | 3.1 | 3.95 | 103.5 / 66.8 / 79.0 | 0.223 | -101.8, none (below) | 107.4, none (below) |
+
+Every bench row was met. THD+N stays inside -90 dB at ff, 125 C and 4.5 V with 3.9 dB to spare (-93.85 dB worst, sample 2), where the stretch of -100 dB is missed, and the dynamic range is 103.0 dB at worst (ss, 125 C, 4.5 V, sample 3). The TIA now releases more slowly from the rails at ss and 125 C (34.2 mV after 29 us, against 13.9 before the repair and 100 allowed), because its Miller capacitors are smaller.
+
+**Mismatch samples at ff, -40 C, 5.5 V.** All three samples of the model failed in their reference `.noise` run, which refuses negative or undefined contributions: 6 to 8 of them read nan, the first of each on a switch driver's xsnd_data device (sample 1 on driver 11). That is the kit's thermal noise of a fully-on nfet_g5v0d10v5 in triode again, as in the noise bench's note above, now reached with the devices' mismatch draws at L 0.6. The nominal run at that corner is finite. No fix was tried, and the two rows stand in `signoff/pending` under the crossed configuration. A longer write stack (L 0.8 or L 1, which read finite on the nominal netlist) is the likely repair, and it must then be shown again on the conversion bench and the model's edge timing.
+
 ### Switch driver
 
 **Static level shifter into the floating domain.** A PMOS-cascode latch and a PMOS-only shifter followed by a NAND stage both failed, because the switch-gate domains are only a little wider than two PMOS thresholds, so the cascode floor is no valid low. The first working driver held each of the six gates in a latch written in a short window after each falling clock edge.
