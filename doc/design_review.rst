@@ -172,7 +172,7 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
    * - D2
      - Under the modulator's own code stream the virtual grounds swing 71 to 118 mV peak to peak (tt to fast_hot), where the PMOS input pair compresses by several percent, and no row saw it.
      - high
-     - See the code-stream entry of the design notes for the circuit repair and its figures.
+     - The TIA's input pair runs at 40 uA with 5 pF Miller capacitors and 24 kOhm zero resistors, and 60 pF of MIM sits across INP and INN, so the code steps are held about six times better. A new code-stream bench plays the modulator's own codes through the whole circuit near a zero crossing and near the peak (8.6 to 16.4 mV peak to peak at the four corners in the runs that chose the sizes), and the model takes the input pair's tanh law and the virtual grounds' step response from a TIA deck of its own, with its predicted swing printed beside the bench's.
      - ``code_stream`` at every corner (``code_stream_swing``); the model's TIA law and ``vg_pp_mv_model``
    * - D3
      - A stopped clock (high or low), a lost VDDD or RST_N with CLK high leaves the last code at the output: +16 stays at +2.001 V 19 us after the clock stops high and the selects ask for dump.
