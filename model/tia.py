@@ -57,6 +57,17 @@ class Law:
             raise ValueError("the law needs a finite amplitude and a positive width")
 
 
+def law_samples(volts, current):
+    """The pair's samples as two equal, finite float vectors of at least 20 values."""
+    volts = np.asarray(volts, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if volts.shape != current.shape or volts.ndim != 1 or len(volts) < 20:
+        raise ValueError("the law needs two equal vectors of at least 20 samples")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(current))):
+        raise ValueError("the law's samples must be finite")
+    return volts, current
+
+
 def fit_law(volts, current, least_span=3.0, amplitude=None, least_pinned_v=5e-3):
     """Fit i1 = a tanh((v - v0) / w) + c to samples of the pair, which must reach at least
     least_span widths of v from end to end, so that the bend is seen and not guessed.
@@ -66,12 +77,7 @@ def fit_law(volts, current, least_span=3.0, amplitude=None, least_pinned_v=5e-3)
     width follows from the slope alone and the samples need only span least_pinned_v."""
     if amplitude is not None:
         return fit_pinned(volts, current, amplitude, least_pinned_v)
-    volts = np.asarray(volts, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if volts.shape != current.shape or volts.ndim != 1 or len(volts) < 20:
-        raise ValueError("the law needs two equal vectors of at least 20 samples")
-    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(current))):
-        raise ValueError("the law's samples must be finite")
+    volts, current = law_samples(volts, current)
     slope = np.polyfit(volts, current, 1)[0]
     start = [np.ptp(current) / 2 * np.sign(slope), max(np.ptp(volts) / 4, 1e-3), np.median(volts), 0.0]
     try:
@@ -89,12 +95,7 @@ def fit_law(volts, current, least_span=3.0, amplitude=None, least_pinned_v=5e-3)
 
 def fit_pinned(volts, current, amplitude, least_v):
     """The tanh law with |a| given: width, offsets and the sign of a from the samples."""
-    volts = np.asarray(volts, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if volts.shape != current.shape or volts.ndim != 1 or len(volts) < 20:
-        raise ValueError("the law needs two equal vectors of at least 20 samples")
-    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(current))):
-        raise ValueError("the law's samples must be finite")
+    volts, current = law_samples(volts, current)
     if not (np.isfinite(amplitude) and amplitude > 0):
         raise ValueError(f"the law's amplitude must be a positive current, not {amplitude!r}")
     if np.ptp(volts) < least_v:
