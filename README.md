@@ -38,26 +38,28 @@ A code sampled on a rising CLK edge reaches the switches on the following fallin
 
 ## Results
 
-All figures come from one full sign-off run, `.ci/run` on a clean clone of revision cd0a3c6 on 2026-12-20, which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`. Both ended in SIGNOFF PASS. The THD+N stretch of -100 dB, which gates nothing, is met at tt alone. The 16-cell array is simulated from its Magic extraction (capacitance only) in every transistor bench except the model's block and edge decks, which use the cell's schematic; bias_gen, the switch drivers and the TIA are schematics, and signoff labels a figure "schematic" while any block of its bench is one. THD+N and the noise agreement come from the model, whose parameters come from block simulations at the same corner. The worst corner is given, with the corner that set it. `doc/datasheet.md` has every row with its minimum, typical and maximum from the same run.
+All figures come from one full sign-off run, `.ci/run` on a clean clone of revision 2c798f3 on 2026-12-21, pinned to six cores with `taskset -c 2-7` (the other two ran the same revision's two-core timing below), which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`. The array's configuration ended in SIGNOFF PASS. In `signoff/ibadex.toml` every one of the 26 rows was met, but the run ended in SIGNOFF FAIL on one planted fault, the cell fault that the model's noise row should catch, because at slow_hot the faulted circuit now stops the model on its operating-point check (see Known issues). That fault stands in `signoff/pending` since, so the same revision with the pending row reads SIGNOFF OPEN. The THD+N stretch of -100 dB, which gates nothing, is met at tt and slow_hot without mismatch. The 16-cell array is simulated from its Magic extraction (capacitance only) in every transistor bench except the model's block and edge decks, which use the cell's schematic; bias_gen, the switch drivers and the TIA are schematics, and signoff labels a figure "schematic" while any block of its bench is one. THD+N, the dynamic range and the noise agreement come from the model, whose parameters come from block simulations at the same corner. The worst corner is given, with the corner that set it. `doc/datasheet.md` has every row with its minimum, typical and maximum from the two-core run of the same revision, whose figures are the same.
 
 | Row | Limit | Result | Bench, corner | Source | Status |
 |---|---|---|---|---|---|
-| Zero-code noise, 20 Hz to 20 kHz | at most 11 uVrms (stretch 7) | 5.41 uVrms (4.07 to 5.41) | noise, slow_hot | transistors | met |
-| Ramp levels within 0.25 LSB | 33 | 33 at every corner, worst INL 0.0076 LSB | conversion, slow_hot | transistors | met |
-| Full scale, untrimmed | 1.96 to 2.04 V | 1.9996 to 2.0026 V | conversion, fast_hot | transistors | met |
-| Power at 5.0 V, 27 C | at most 8 mW | 3.25 mW | conversion, tt | transistors | met |
-| Unit-current sigma, mean of 10 samples | at most 0.5 % | 0.203 % | matching, tt | transistors | met |
-| Unit output step, every sample (own row) | 122.5 to 127.5 mV | 124.62 to 125.37 mV | matching, tt | transistors | met |
-| TIA differential phase margin, 100 pF | at least 55 deg | 69.5 deg | stability, fast_hot | transistors | met |
-| TIA common-mode phase margin | at least 45 deg | 75.8 deg | stability, fast_hot | transistors | met |
+| Zero-code noise, 20 Hz to 20 kHz | at most 11 uVrms (stretch 7) | 5.13 uVrms (3.87 to 5.13) | noise, slow_hot | transistors | met |
+| Ramp levels within 0.25 LSB | 33 | 33 at every corner, worst INL 0.155 LSB | conversion, slow_hot | transistors | met |
+| Full scale, untrimmed | 1.96 to 2.04 V | 2.0040 to 2.0097 V | conversion, slow_hot | transistors | met |
+| Power at 5.0 V, 27 C | at most 8 mW | 3.45 mW | conversion, tt | transistors | met |
+| Unit-current sigma, mean of 10 samples | at most 0.5 % | 0.207 % | matching, tt | transistors | met |
+| Unit output step, every sample (own row) | 122.5 to 127.5 mV | 124.4 to 125.7 mV | matching, tt | transistors | met |
+| TIA differential phase margin, 100 pF | at least 55 deg | 79.0 deg | stability, fast_hot | transistors | met |
+| TIA common-mode phase margin | at least 45 deg | 67.6 deg | stability, slow_cold | transistors | met |
 | Smallest bias_gen loop margin | at least 45 deg | 64.0 deg | stability, slow_hot | transistors | met |
-| Start-up settling, PGOOD at 60 us | at most 200 us | 81.3 us | startup, slow_cold | transistors | met |
-| Start-up settling, PGOOD at 10 us (own row) | at most 200 us | 81.3 us | startup, slow_cold | transistors | met |
+| Start-up settling, PGOOD at 60 us | at most 200 us | 81.2 us | startup, slow_cold | transistors | met |
+| Start-up settling, PGOOD at 10 us (own row) | at most 200 us | 81.2 us | startup, slow_cold | transistors | met |
 | Largest gate-bulk voltage | at most 5.5 V | 5.09 V | startup, fast_hot | transistors | met |
-| Power-up, start-up pairs skewed 4 sigma either way (own row) | right | right in 4 of 4 (full scale 1.9991 to 2.0023 V) | powerup, slow_cold and fast_hot | transistors | met |
-| TIA release from outputs at VDDA (own row) | at most 100 mV from VCM after 29 us | 10.6 mV | latch, slow_hot | transistors | met |
+| Power-up, start-up pairs skewed 4 sigma either way (own row) | right | right in 4 of 4 | powerup, slow_cold and fast_hot | transistors | met |
+| TIA release from outputs at VDDA (own row) | at most 100 mV from VCM after 29 us | 24.8 mV | latch, slow_hot | transistors | met |
 | Cell V_DS margin, R_deg at silicon value (own row) | at least 0 V | 0.216 V | headroom, slow_cold | transistors, R_deg lengthened | met |
-| THD+N, 1 kHz at -1 dBFS, three samples a corner | at most -90 dB (stretch -100) | -95.4 dB worst (-98.5 to -101.1 dB without mismatch) | model, fast_hot sample 2 | model | met (stretch met at tt only) |
+| Virtual-ground swing under the code stream (own row) | at most 20 mV peak to peak | 16.3 mV (8.7 to 16.3) | code_stream, fast_hot, near the peak | transistors | met |
+| THD+N, 1 kHz at -1 dBFS, three samples a corner | at most -90 dB (stretch -100) | -93.9 dB worst (-98.6 to -101.4 dB without mismatch) | model, slow_cold sample 2 | model | met (stretch at tt and slow_hot only) |
+| Dynamic range, -60 dBFS tone removed, three samples a corner (own row) | at least 102 dB | 103.2 dB worst (103.2 to 106.1) | model, slow_hot sample 3 | model | met |
 | Model zero-code noise against the transistors | at most 1 dB | 0.0001 dB | model, every corner | model | met |
 | Selector against the model's vectors | 0 mismatches, at least 10,000 cycles | 0 of 13,770 | selector | RTL in Icarus | met |
 | Unknown selector outputs after reset | 0 | 0 | selector | RTL in Icarus | met |
@@ -65,40 +67,51 @@ All figures come from one full sign-off run, `.ci/run` on a clean clone of revis
 | Routing, DRC and antenna violations | 0 | 0 (area 3,806 um^2) | flow | routed selector | met |
 | Extracted capacitance of the seven buses (array's own row) | at most 680 fF | 665.16 fF | wiring | extracted array | met |
 
-Per corner, from the same run:
+Per corner, from the same run (the dynamic range without mismatch is the model's nominal run, which prints it beside THD+N):
 
-| Corner | Noise (uVrms) | Levels | Full scale (V) | Worst INL (LSB) | Power (mW) | PM / CM PM / bias PM (deg) | Settling (us) | Gate-bulk (V) | TIA release (mV) | THD+N, nominal (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.44 | 33 | 2.0009 | 0.0021 | 3.25 | 76.1 / 78.7 / 69.1 | 63.1 | 4.88 | 2.5 | -101.1 |
-| slow_cold | 4.07 | 33 | 1.9999 | 0.0018 | | 82.4 / 81.0 / 65.7 | 81.3 | 4.46 | 5.5 | -98.5 |
-| slow_hot | 5.41 | 33 | 1.9996 | 0.0076 | | 75.0 / 78.7 / 64.0 | 79.6 | 4.42 | 10.6 | -100.0 |
-| fast_hot | 4.84 | 33 | 2.0026 | 0.0036 | | 69.5 / 75.8 / 70.5 | 48.1 | 5.09 | 4.2 | -99.6 |
+| Corner | Noise (uVrms) | Full scale (V) | Worst INL (LSB) | Power (mW) | PM / CM PM / bias PM (deg) | Settling (us) | Gate-bulk (V) | TIA release (mV) | Swing, zero / peak (mV pp) | THD+N, nominal (dB) | DR, nominal (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.21 | 2.0042 | 0.046 | 3.45 | 93.2 / 80.2 / 69.1 | 63.1 | 4.88 | 5.1 | 11.5 / 11.8 | -101.4 | 106.1 |
+| slow_cold | 3.87 | 2.0047 | 0.070 | | 102.3 / 67.6 / 65.7 | 81.2 | 4.46 | 12.0 | 8.7 / 9.0 | -98.6 | 104.2 |
+| slow_hot | 5.13 | 2.0097 | 0.155 | | 89.8 / 83.4 / 64.0 | 79.5 | 4.42 | 24.8 | 11.2 / 11.8 | -101.1 | 104.0 |
+| fast_hot | 4.57 | 2.0040 | 0.026 | | 79.0 / 70.9 / 70.5 | 48.1 | 5.09 | 12.6 | 15.6 / 16.3 | -99.9 | 105.9 |
 
-THD+N meets -90 dB in all 12 mismatch samples, -95.4 dB at worst. The model gives every cell its own switch driver, because mismatch spreads the drivers' edge asymmetry by about 0.04 I_u ns against a budget of about 0.03 I_u ns, and it counts the bounce of the shared lines with the number of cells that switch on each edge. That bounce was the larger effect. With every cell switching, VONN - VONP fell by 90 mV and a scratch estimate read about -75 dB, until each driver got its 12.5 pF capacitor across the two lines. `doc/design_notes.md` has the measurements, the capacitor trials and the driver attempts before them.
+### The TIA under the code stream
 
-The noise bench prints the five largest contributors. At every corner they are the TIA's first-stage loads, its input pair and the feedback resistor units, and no device reads a negative or undefined contribution. ngspice makes no thermal noise for res_xhigh_po, so the cells' degeneration resistors are missing from these figures, but at code 0 no cell reaches the virtual grounds; the model adds 4kT/R for every such resistor in its block decks. Every static bench converges directly from its nodesets and checks its bias lines, virtual grounds, outputs and every switch gate against `benches/state_windows.txt`, and the conversion bench does the same at its first and last point. Every bench that powers up fails when a net on a res_xhigh_po leaves the rails by 0.5 V.
+The modulator moves the code by up to three steps every clock, and the first TIA let its virtual grounds swing 63 to 119 mV peak to peak under that stream, where its input pair is no longer linear. With the repaired TIA (40 uA in the input pair, 5 pF Miller capacitors and 60 pF across INP and INN) the `code_stream` bench reads 8.7 to 16.3 mV. It plays stretches of the modulator's own codes for a -1 dBFS 1 kHz sine through the whole circuit, the drivers, the extracted array, the TIA and bias_gen, near a zero crossing and near the peak, 20 measured clocks each. The model takes the input pair's tanh law and the virtual grounds' step response from a TIA deck of its own at each corner, and predicts 11.46 / 11.44 mV at tt, 8.65 / 8.71 at slow_cold, 11.11 / 11.20 at slow_hot and 15.42 / 15.48 at fast_hot for the same stretches (model runs `build/model_all` on the same netlist), within 6 % of the bench. With the law in the record, a TIA that swung as the first one did gave a dynamic range of 91.9 to 97.0 dB, so the repair is what keeps the headline. `doc/design_notes.md` (Dynamic range, contributor by contributor) has the breakdown: the second-order modulator alone allows 110.1 dB, the zero-code noise brings slow_hot to 106.1 dB, and the cells' transition charges and the lines' bounce take it to about 103 to 104 dB.
 
-Outside CI, the crossed corners (`make crossed`, run folder `build/crossed`) met every row of the benches run there with the final drivers: noise 4.02 to 4.86 uVrms, phase margins of at least 69.1, 75.7 and 62.6 deg, both start-up skews right, TIA release within 13.9 mV and a cell V_DS margin of at least 0.170 V. The model at the same corners (`signoff sim sweeps/crossed.toml model --samples 0`, run folder `build/crossed_model`) gave THD+N of -94.1 dB at ff_hot_low, -102.2 at ss_cold_high, -101.3 at ss_hot_rc_low and -101.4 at ff_cold_rc_high. The power-up sweep under Gear integration, on the final netlist (`make powerup-sweep`, run folder `build/powerup_sweep`), brought every one of the 159 runs that finished up right, but two at fast_hot were voided by one-point excursions of the res_xhigh_po model, one of which then stopped with "timestep too small", so it counts 158 of 160 and stands in `signoff/pending`.
+The noise bench prints the five largest contributors. At every corner they are the TIA's first-stage loads, its input pair and the feedback resistor units, and no device reads a negative or undefined contribution. ngspice makes no thermal noise for res_xhigh_po, so the cells' degeneration resistors are missing from these figures, but at code 0 no cell reaches the virtual grounds; the model adds 4kT/R for every such resistor in its block decks. Every static bench converges directly from its nodesets and checks its bias lines, virtual grounds, outputs and every switch gate against `benches/state_windows.txt`, and the conversion and code-stream benches do the same at their first point. Every bench that powers up fails when a net on a res_xhigh_po leaves the rails by 0.5 V.
+
+### Known issues
+
+- The planted fault `tests/faults/cell_not_off.patch` is no longer counted as caught. The repaired TIA holds its output common mode 24.8 mV below VCM at slow_hot (10.7 mV before), because its first-stage loads and their mirror diode sit at different V_DS and the slow common-mode error pair turns the 2.2 uA that this costs into 25 mV, and the fault pulls the virtual grounds a further 27 mV down at +16, so the model's unit deck stops on its state window there instead of giving a model_noise figure. It stands in `signoff/pending`.
+- The conversion bench's worst INL rose from 0.0076 to 0.155 LSB at slow_hot, because the repaired loop settles with a slow tail that the bench's extrapolation does not fully remove. The row holds with a third of its margin.
+- THD+N under mismatch is set by the cells' edge asymmetry, and one sample's figure is uncertain by about 2 dB from the integration alone (`doc/design_notes.md`, Model).
+
+### Outside CI
+
+The crossed corners (`make crossed`, run folders `build/crossed` and `build/crossed_model`) met every row of the benches run there with the repaired TIA: noise 3.83 to 4.58 uVrms, phase margins of at least 78.2, 61.9 and 62.6 deg, both start-up skews right, TIA release within 34.2 mV and a cell V_DS margin of at least 0.170 V. The model there gave THD+N of -93.9 to -95.4 dB at ff, 125 C, 4.5 V (nominal and three samples), -99.1 to -103.1 dB at ss, -40 C, 5.5 V and -97.8 to -101.7 dB at ss, 125 C, 4.5 V with low passives, and a dynamic range of at least 103.0 dB. At ff, -40 C, 5.5 V with high passives the nominal run read -101.8 dB and 107.4 dB, but all three mismatch samples stopped in the model's reference `.noise`, where the kit's noise of a fully-on thick-oxide NMOS in a switch driver reads nan; they stand in `signoff/pending`. The power-up sweep (`make powerup-sweep`) was not rerun after the TIA repair. On the netlist before it, every one of the 159 runs that finished came up right, but two at fast_hot were voided by one-point excursions of the res_xhigh_po model, one of which then stopped with "timestep too small", so it counts 158 of 160 and stands in `signoff/pending`.
 
 ### CPU time
 
-Each ngspice run uses one thread. These are the wall times of the runs in the same sign-off run, with eight runs sharing eight cores and nothing else on the machine, so they are somewhat longer than the CPU time of each run. A run's wall time is taken from the first to the last file written in its folder. The model bench prints its own CPU time.
+Each ngspice run uses one thread. These are the wall times of the runs in the six-core sign-off run above, with six runs sharing six cores, so they are close to the CPU time of each run. A run's wall time is taken from the first to the last file written in its folder. The model bench prints its own CPU time.
 
-| Bench | Planned | Measured per run |
-|---|---|---|
-| noise | 2 min | 0.5 min |
-| conversion (from the operating point, 141 clocks) | 15 min | 12.1 to 14.2 min |
-| matching (one sample) | 2 min | 2.5 to 2.9 min |
-| stability (16 loop-gain sweeps) | 3 min | 1.1 to 1.6 min |
-| startup (with the final operating point's second process) | 4 min | 5.1 to 6.1 min |
-| powerup | | 1.7 to 2.4 min |
-| latch | | 1.8 to 3.3 min |
-| headroom | | 1.9 min |
-| model (five decks and the model) | 2 min | 6.2 to 8.8 min (365 to 505 s of CPU) |
-| selector | 10 min with the flow | under 1 s |
-| flow (two threads) | | 7.9 min |
+| Bench | Runs in CI | Planned | Measured per run | Sum |
+|---|---|---|---|---|
+| noise | 4 | 2 min | 0.4 to 0.5 min | 1.8 min |
+| conversion (from the operating point, 141 clocks) | 4 | 10 min | 7.4 to 9.0 min | 33.2 min |
+| matching (one sample) | 10 | 2 min | 1.3 to 1.7 min | 15.0 min |
+| stability (16 loop-gain sweeps) | 4 | 3 min | 1.0 to 1.1 min | 4.2 min |
+| startup (with the final operating point's second process) | 5 | 4 min | 3.0 to 3.6 min | 16.6 min |
+| powerup | 4 | | 1.0 min | 4.0 min |
+| latch | 4 | | 0.3 to 1.2 min | 2.9 min |
+| headroom | 1 | | 1.1 min | 1.1 min |
+| code_stream | 8 | 5 min | 3.2 to 3.5 min | 26.4 min |
+| model (six decks and the model) | 16 | 2 min | 2.8 to 3.4 min (150 to 199 s of CPU in the two-core run) | 49.6 min |
+| selector | 1 | 10 min with the flow | under 1 s | |
+| flow (two threads) | 1 | | 7.2 min | 7.2 min |
 
-The whole `.ci/run` took 50 minutes (2,986 s) on 8 cores, against an aim of 30: 2.5 minutes for the tests, the layout and the array's sign-off, 35 for the rows of `signoff/ibadex.toml` and 13 for its three faults, which run after the rows. It was not timed on two cores. The runs above add up to about 258 minutes of wall time and the faults' runs to about 40, so two cores would need well over two hours, against an aim of 85 minutes. The model bench is now the largest share (16 runs and 4 more for the planted fault), because its edge deck simulates all 16 drivers and cells (`doc/design_notes.md`, Drivers switching together), followed by conversion.
+The rows add up to 162 minutes, and the three planted faults to about 16 more (four model runs, four power-ups and the selector). The whole `.ci/run` took 36.1 minutes (2,163 s) on six cores: about 1.2 for the tests, the layout and the array's sign-off, 29.0 for the rows of `signoff/ibadex.toml` and 5.9 for its faults. TWO_CORE_TEXT Before this revision the proof cost about 305 CPU-minutes; the model is down from 365 to 505 s of CPU a run to 150 to 199 s, conversion from 12 to 14 minutes to 7.4 to 9.0, start-up from 5 to 6 to 3.0 to 3.6 and matching from 2.5 to 2.9 to 1.3 to 1.7, each with its figures kept (`doc/design_notes.md`, Model and Bench run times). The model and conversion still miss their planned minutes, and the model is the largest share.
 
 ## What you need
 
