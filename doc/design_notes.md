@@ -221,7 +221,7 @@ The sizes were chosen on the TIA alone, with the sign-off's model corners, ideal
 
 The crossovers moved up with the faster first stage: the differential loop now crosses at 1.2 to 3.2 MHz and the common-mode loop at 1.4 to 4.4 MHz, with the last falling crossing taken. The worst INL grew because the closed loop still overshoots slightly. At slow_cold the extrapolation moves every level by about +0.12 LSB, but code -16, reached by a 2 V step, by -0.12 LSB, which tilts the end-point line (unextrapolated worst INL 0.158 LSB). The noise fell at every corner because the input pair runs at twice the current. The model's block decks, the model bench and the other benches were not rerun here.
 
-**Conversion margin at slow_hot.** The sign-off run of the repaired circuit (`.ci/run` on a clean clone, pinned to six cores) read a worst INL of 0.155 LSB at slow_hot, against 0.0076 before the repair and 0.25 allowed, with every level lagging its settled value by about 0.17 LSB (0.19 LSB worst before extrapolation) and full scale at 2.0097 V. The TIA's closed loop now settles with a slow tail that is not one exponential, so the bench's three-window extrapolation leaves part of the lag in. The row holds, but with a third of its margin. A cleaner settling (a larger phase margin in the differential loop at slow_hot, or a feedback zero that cancels the slow pole) is the repair, and it was not tried.
+**Conversion margin at slow_hot.** The sign-off run of the repaired circuit (`.ci/run` on a clean clone, pinned to six cores) read a worst INL of 0.155 LSB at slow_hot, against 0.0076 before the repair and 0.25 allowed, with every level lagging its settled value by about 0.17 LSB (0.19 LSB worst before extrapolation) and full scale at 2.0097 V. The TIA's closed loop now settles with a slow tail that is not one exponential, so the bench's three-window extrapolation leaves part of the lag in. The INL curve of that run (`doc/datasheet_inl.png`) jumps after code -16 and then falls in a straight line to +16 at every corner, which is the signature of a slow tail left from the lead-in step from code 0 to -15, not of a static nonlinearity. The row holds, but with a third of its margin. A cleaner settling (a larger phase margin in the differential loop at slow_hot, or a feedback zero that cancels the slow pole) is the repair, and it was not tried.
 
 **Output common mode and the planted cell fault.** The repaired TIA holds its outputs' common mode 24.8 mV below VCM at slow_hot (code 0, model unit deck of the same run), against 10.7 mV with the first TIA (`build/law_slow_hot` of the model's own runs). The start-up devices carry no current there (9.5e-15 A in a copy of the noise bench's operating point at slow_hot). The same operating point shows where it comes from. The error pair's xm8 carries 17.42 uA and xm9 15.23 uA, because the first-stage loads xm3 sit at about 1.0 V of V_DS against the V_GS of their mirror diode xm11 and need 16.55 uA, the pair's share, from a gate that gives xm11 17.42 uA, and the common-mode tail carries 0.4 uA less than the pair's tail at its lower V_DS. The error pair runs at a low gm/ID for a slow loop, so the 2.2 uA imbalance costs 25 mV at its inputs. A diode and loads at equal V_DS (a level shift under xm11, or cascoded loads) would remove it, but that was not tried in the time left. The state windows hold INP and INN within 50 mV of VCM. The planted fault `tests/faults/cell_not_off.patch` removes one source from the +16 state as well, which pulls both virtual grounds down by a further 27 mV, so at slow_hot the model's unit deck stops on its state check (INP at 2.199 V against a window from 2.204 V) and gives no model_noise figure. signoff counts a run that gives no figure as an error, not as a caught fault, so the fault check fails, while the other three corners read the fault as before. The fault is not changed to one that avoids the window, and the window is not widened. The fault stands in `signoff/pending` until the common-mode offset is removed.
 
