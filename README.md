@@ -111,7 +111,7 @@ Each ngspice run uses one thread. These are the wall times of the runs in the si
 | selector | 1 | 10 min with the flow | under 1 s | |
 | flow (two threads) | 1 | | 7.2 min | 7.2 min |
 
-The rows add up to 162 minutes, and the three planted faults to about 16 more (four model runs, four power-ups and the selector). The whole `.ci/run` took 36.1 minutes (2,163 s) on six cores: about 1.2 for the tests, the layout and the array's sign-off, 29.0 for the rows of `signoff/ibadex.toml` and 5.9 for its faults. TWO_CORE_TEXT Before this revision the proof cost about 305 CPU-minutes; the model is down from 365 to 505 s of CPU a run to 150 to 199 s, conversion from 12 to 14 minutes to 7.4 to 9.0, start-up from 5 to 6 to 3.0 to 3.6 and matching from 2.5 to 2.9 to 1.3 to 1.7, each with its figures kept (`doc/design_notes.md`, Model and Bench run times). The model and conversion still miss their planned minutes, and the model is the largest share.
+The rows add up to 162 minutes, and the three planted faults to about 16 more (four model runs, four power-ups and the selector). The whole `.ci/run` took 36.1 minutes (2,163 s) on six cores: about 1.2 for the tests, the layout and the array's sign-off, 29.0 for the rows of `signoff/ibadex.toml` and 5.9 for its faults. The same revision pinned to two cores (`taskset -c 0,1`, beside the six-core run on the other six) took 94.3 minutes (5,657 s): 81.8 for the rows and 11.4 for the faults, against an aim of 85 and CI's limit of 120. It ended the same way, with the same figures. Eight cores were not timed on this revision. Before this revision the proof cost about 305 CPU-minutes; the model is down from 365 to 505 s of CPU a run to 150 to 199 s, conversion from 12 to 14 minutes to 7.4 to 9.0, start-up from 5 to 6 to 3.0 to 3.6 and matching from 2.5 to 2.9 to 1.3 to 1.7, each with its figures kept (`doc/design_notes.md`, Model and Bench run times). The model and conversion still miss their planned minutes, and the model is the largest share.
 
 ## What you need
 

@@ -2,21 +2,23 @@
 
 ## Budgets reached
 
-The plan's budgets against what the circuit reached. Sign-off figures are from the `.ci/run` of this revision on a clean clone (array extracted, other blocks schematic); block figures marked scratch come from block decks run while designing, at tt unless a corner is named.
+The plan's budgets against what the circuit reached. Sign-off figures are from the `.ci/run` of revision 2c798f3 on a clean clone (array extracted, other blocks schematic), unless a row says otherwise; block figures marked scratch come from block decks run while designing, at tt unless a corner is named.
 
 | Budget | Plan | Reached |
 |---|---|---|
 | Cell headroom margin at slow_cold, R_deg at silicon value | 0.31 V | 0.216 V smallest V_DS - V_DSAT of a conducting cell device (headroom bench, powered up, extracted array) |
-| Zero-code noise, slow_hot | 8.5 uVrms | 5.41 uVrms (noise bench); TIA alone 2.88 uVrms (scratch, ideal bias) |
-| Unit-current sigma | 0.24 % | 0.203 % mean of 10 samples, 0.16 to 0.29 % a sample (matching bench) |
-| Power at 5.0 V, 27 C | 4.6 mW | 3.25 mW whole circuit (conversion bench) |
-| Full-scale accuracy | 2 % | 0.13 % worst at a corner, 2.0026 V at fast_hot (conversion bench); 0.3 % worst sample (matching bench, 124.62 mV) |
+| Zero-code noise, slow_hot | 8.5 uVrms | 5.13 uVrms (noise bench); the first TIA alone 2.88 uVrms (scratch, ideal bias) |
+| Unit-current sigma | 0.24 % | 0.207 % mean of 10 samples (matching bench) |
+| Power at 5.0 V, 27 C | 4.6 mW | 3.45 mW whole circuit (conversion bench) |
+| Full-scale accuracy | 2 % | 0.49 % worst at a corner, 2.0097 V at slow_hot (conversion bench, with the lag its extrapolation leaves); 0.56 % worst sample (matching bench, 125.7 mV) |
 | Gate-bulk | 5.5 V | 5.09 V at fast_hot (startup bench), the VGP short held at the end of the ramp |
-| TIA phase margin, differential and common mode | 55 and 45 deg | 69.5 and 75.8 deg at fast_hot (stability bench) |
+| TIA phase margin, differential and common mode | 55 and 45 deg | 79.0 deg at fast_hot and 67.6 deg at slow_cold (stability bench) |
 | bias_gen loop margins | 45 deg | 64.0 deg at slow_hot with the drivers' capacitors across VONN and VONP (77.3 deg before them); VCM driver 91 to 98 deg (stability bench) |
+| Virtual-ground swing under the code stream | 20 mV pp | 16.3 mV at fast_hot near the peak, 8.7 mV at least (code_stream bench); 63 to 119 mV before the TIA repair |
+| Dynamic range at -60 dBFS, with the TIA's law | 102 dB | 103.2 dB at slow_hot sample 3 (model, three samples a corner) |
 | Lines within 1 % while shorted, after VDDA reaches 4.5 V | 40 us | 37 to 72 us (scratch bias_gen decks); the hold-off covers it |
 | Released line against its replica | 2 mV | 0.73 mV at most (scratch bias_gen decks, four corners) |
-| CPU a run | conversion 15, stability 3, noise 2 min, model 2 min | wall times in the loaded sign-off run: conversion 12.1 to 14.2, startup 5.1 to 6.1, matching 2.5 to 2.9, stability 1.1 to 1.6, noise 0.5, model 6.2 to 8.8 min; `.ci/run` 50 min on 8 cores |
+| CPU a run | conversion 15, stability 3, noise 2 min, model 2 min | wall times in the six-core sign-off run: conversion 7.4 to 9.0, startup 3.0 to 3.6, matching 1.3 to 1.7, stability 1.0 to 1.1, noise 0.4 to 0.5, code_stream 3.2 to 3.5 (plan 5), model 2.8 to 3.4 min; `.ci/run` 36.1 min on six cores, 94.3 min on two (aim 85) |
 
 ## Power-up sweep
 
