@@ -2,7 +2,7 @@
 
 IBADEX is the digital-input front end of an automotive Class-D audio amplifier on SKY130. A 33-level code (−16 to +16) is spread by a data-weighted-averaging selector over 16 tri-level current cells, and a transimpedance amplifier (TIA) turns their current into a differential voltage of ±2.00 V at full scale for the amplifier's loop filter. Its headline target is 102 dB of dynamic range over 20 Hz to 20 kHz, referred to 2 V differential peak, at the worst corner.
 
-Analog runs on g5v0d10v5 devices from 4.5 to 5.5 V, the selector from 1.62 to 1.98 V, and the design covers −40 to 125 °C. Every block is at transistor level and simulated as a whole. The 16-cell array is drawn, checked in Magic and netgen and simulated from its extraction in every bench; the other blocks are schematics. A behavioural model in Python takes the cells' currents, their switching charges and the noise from block simulations at each corner and gives THD+N, the selector has its own testbench, reset test and OpenROAD flow, and `doc/datasheet.md` describes the IP for integration. The results table says what is met and what is not.
+Analog runs on g5v0d10v5 devices from 4.5 to 5.5 V, the selector from 1.62 to 1.98 V, and the design covers −40 to 125 °C. Every block is at transistor level and simulated as a whole. The 16-cell array is drawn, checked in Magic and netgen and simulated from its extraction in every bench; the other blocks are schematics. A behavioural model in Python takes the cells' currents, their switching charges, the noise and the TIA's large-signal law from block simulations at each corner and gives THD+N and the dynamic range at -60 dBFS, a code-stream bench plays the modulator's own codes through the whole circuit, the selector has its own testbench, reset test and OpenROAD flow, and `doc/datasheet.md` describes the IP for integration. The results table says what is met and what is not.
 
 ```
           VREF   PGOOD
