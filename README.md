@@ -38,7 +38,7 @@ A code sampled on a rising CLK edge reaches the switches on the following fallin
 
 ## Results
 
-All figures come from one full sign-off run, `.ci/run` on a clean clone of revision 2c798f3 on 2026-12-21, pinned to six cores with `taskset -c 2-7` (the other two ran the same revision's two-core timing below), which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`. The array's configuration ended in SIGNOFF PASS. In `signoff/ibadex.toml` every one of the 26 rows was met, but the run ended in SIGNOFF FAIL on one planted fault, the cell fault that the model's noise row should catch, because at slow_hot the faulted circuit now stops the model on its operating-point check (see Known issues). That fault stands in `signoff/pending` since, so the same revision with the pending row reads SIGNOFF OPEN. The THD+N stretch of -100 dB, which gates nothing, is met at tt and slow_hot without mismatch. The 16-cell array is simulated from its Magic extraction (capacitance only) in every transistor bench except the model's block and edge decks, which use the cell's schematic; bias_gen, the switch drivers and the TIA are schematics, and signoff labels a figure "schematic" while any block of its bench is one. THD+N, the dynamic range and the noise agreement come from the model, whose parameters come from block simulations at the same corner. The worst corner is given, with the corner that set it. `doc/datasheet.md` has every row with its minimum, typical and maximum from the two-core run of the same revision, whose figures are the same.
+All figures come from one full sign-off run, `.ci/run` on a clean clone of revision 2c798f3 on 2026-12-21, pinned to six cores with `taskset -c 2-7` (the other two ran the same revision's two-core timing below), which runs `signoff run` on `signoff/dac_array.toml` and `signoff/ibadex.toml`. The array's configuration ended in SIGNOFF PASS. In `signoff/ibadex.toml` every one of the 26 rows was met, but the run ended in SIGNOFF FAIL on one planted fault, the cell fault that the model's noise row should catch, because at slow_hot the faulted circuit now stops the model on its operating-point check (see Known issues). That fault now stands in `signoff/pending`, so with that row the sign-off is expected to read SIGNOFF OPEN. No whole run of the revision with the row has finished yet. The THD+N stretch of -100 dB, which gates nothing, is met at tt and slow_hot without mismatch. The 16-cell array is simulated from its Magic extraction (capacitance only) in every transistor bench except the model's block and edge decks, which use the cell's schematic; bias_gen, the switch drivers and the TIA are schematics, and signoff labels a figure "schematic" while any block of its bench is one. THD+N, the dynamic range and the noise agreement come from the model, whose parameters come from block simulations at the same corner. The worst corner is given, with the corner that set it. `doc/datasheet.md` has every row with its minimum, typical and maximum from the two-core run of the same revision, whose figures are the same.
 
 | Row | Limit | Result | Bench, corner | Source | Status |
 |---|---|---|---|---|---|
