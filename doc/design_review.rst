@@ -192,7 +192,7 @@ Runs named here are benches of ``signoff/ibadex.toml`` unless they say otherwise
    * - D6
      - The proof cost about 305 CPU-minutes, 134.8 minutes on two cores, past CI's 120-minute limit.
      - high on 2 cores
-     - Faster model, conversion, start-up and matching benches; ``.ci/run`` timed on eight and on two cores.
+     - Faster model (150 to 199 s of CPU a run), conversion, start-up and matching benches; about 178 CPU-minutes with the code-stream bench. ``.ci/run`` took 94.3 minutes pinned to two cores and 36.1 on six, so the two-core aim of 85 minutes and the model's 2 minutes are still open.
      - CPU table and both timings in the README
    * - D7
      - The model's noise row compares two ``.noise`` runs of the same TIA at code 0, so it agrees by construction; the per-cell noise that sets THD+N's floor is not compared with the transistors in CI.
