@@ -167,8 +167,9 @@ xshn VGN shortn VGNR VGNR sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 
 
 * release rails
 * The release logic runs between VSSA and rail60 (0.6 VDDA) and between rail40
-* (0.4 VDDA) and VDDA. Both rails come from a divider on VDDA, so the shorts
-* are held from the first volt of the ramp, whatever the bias is doing.
+* (0.4 VDDA) and VDDA. Both rails come from a divider on VDDA, so, while PGOOD
+* is low, the shorts are held from the first volt of the ramp, whatever the bias
+* is doing.
 xrr1 VDDA rail80 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
 xrr2 rail80 rail60 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
 xrr3 rail60 rail40 VSSA sky130_fd_pr__res_high_po w=0.35 l=80

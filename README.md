@@ -20,7 +20,7 @@ Analog runs on g5v0d10v5 devices from 4.5 to 5.5 V, the selector from 1.62 to 1.
 
 Each unit cell has a PMOS source and an NMOS sink of I_u = 3.125 uA. Both are weak-inversion devices with a cascode and a res_xhigh_po degeneration resistor of about 272 kOhm, so the resistor sets the cell's noise and matching. Three PMOS and three NMOS switches, working as a second cascode, steer the source current to INP, INN or the dump node and the sink current from INN, INP or the dump node. A positive code connects |c| sources to INP and their sinks to INN, a negative code the other way round, and every other cell dumps into VCM. The differential output is 2·c·I_u·R_fb, so with R_fb = 20.0 kOhm one code step is 125 mV and +16 gives +2.00 V. At code 0 no cell touches the virtual grounds, so the output noise is that of the TIA and its two feedback resistors.
 
-bias_gen forces VREF across R_bias = 4.8·R_fb, built from the same 4.0 kOhm units as R_fb, and feeds the reference current into replica cells that set the cell gate lines. Full scale is therefore 8·VREF·R_fb/R_bias and does not depend on the resistor corner. The gate lines pass through RC noise filters (177 MOhm and 100 pF a line) that are shorted while PGOOD is low and for a hold-off of 80 to 130 us after it rises, timed by res_high_po and a MIM capacitor, so that the lines have settled through the replicas before the shorts open. The release logic runs between VSSA and 0.6 VDDA and between 0.4 VDDA and VDDA, two rails made from VDDA by a divider, so the shorts are held from the first volt of the ramp whatever the bias is doing. VCM, the dump node, has a class-AB driver that takes the difference between 16 sources and 16 sinks while they come up. Every node on a res_xhigh_po resistor also holds a junction that keeps it between the rails, because the kit's model of that resistor has a false branch near 1 kV that a power-up simulation can fall into. The switch drivers decode POS and NEG and hold each switch gate in a latch of its own domain (VSSA to VONN for the NMOS switches, VONP to VDDA for the PMOS switches), so that the switches move on the falling clock edge and not with the selector's own edges. All 16 drivers switch on that one edge, and each carries a 12.5 pF MIM capacitor across VONN and VONP, so that the charge they move between the two lines does not bounce them. The TIA is a two-stage Miller amplifier with continuous-time common-mode feedback and a start-up path that frees it if both outputs ever reach VDDA. The modulator moves the code by up to three steps every clock. The TIA runs 40 uA through its input pair with 5 pF Miller capacitors, and a 60 pF capacitor across its virtual grounds takes the fastest edges, so INP - INN stays within about 15 mV peak to peak under the code stream (`code_stream` bench), well inside the input pair's linear range.
+bias_gen forces VREF across R_bias = 4.8·R_fb, built from the same 4.0 kOhm units as R_fb, and feeds the reference current into replica cells that set the cell gate lines. Full scale is therefore 8·VREF·R_fb/R_bias and does not depend on the resistor corner. The gate lines pass through RC noise filters (177 MOhm and 100 pF a line) that are shorted while PGOOD is low and for a hold-off of 80 to 130 us after it rises, timed by res_high_po and a MIM capacitor, so that the lines have settled through the replicas before the shorts open. The release logic runs between VSSA and 0.6 VDDA and between 0.4 VDDA and VDDA, two rails made from VDDA by a divider, so, while PGOOD is low, the shorts are held from the first volt of the ramp whatever the bias is doing. VCM, the dump node, has a class-AB driver that takes the difference between 16 sources and 16 sinks while they come up. Every node on a res_xhigh_po resistor also holds a junction that keeps it between the rails, because the kit's model of that resistor has a false branch near 1 kV that a power-up simulation can fall into. The switch drivers decode POS and NEG and hold each switch gate in a latch of its own domain (VSSA to VONN for the NMOS switches, VONP to VDDA for the PMOS switches), so that the switches move on the falling clock edge and not with the selector's own edges. All 16 drivers switch on that one edge, and each carries a 12.5 pF MIM capacitor across VONN and VONP, so that the charge they move between the two lines does not bounce them. The TIA is a two-stage Miller amplifier with continuous-time common-mode feedback and a start-up path that frees it if both outputs ever reach VDDA. The modulator moves the code by up to three steps every clock. The TIA runs 40 uA through its input pair with 5 pF Miller capacitors, and a 60 pF capacitor across its virtual grounds takes the fastest edges, so INP - INN stays within about 15 mV peak to peak under the code stream (`code_stream` bench), well inside the input pair's linear range.
 
 ## Ports
 
@@ -29,7 +29,7 @@ bias_gen forces VREF across R_bias = 4.8·R_fb, built from the same 4.0 kOhm uni
 | VDDA, VSSA | supply | 4.5 to 5.5 V | analog supply and ground |
 | VDDD | supply | 1.62 to 1.98 V | selector and switch-driver logic |
 | VREF | input | 1.200 V | reference from the bench, loaded by an amplifier input |
-| PGOOD | input | VDDD logic | low shorts the bias noise filters, high releases them; it may rise once VDDA has reached its final value, and bias_gen holds the shorts for a further 80 to 130 us while the lines settle; a missing VDDD reads as low |
+| PGOOD | input | VDDD logic | low shorts the bias noise filters, high releases them; it may rise once VDDA has reached its final value, and bias_gen holds the shorts for a further 80 to 130 us while the lines settle; a missing VDDD reads as low; it must be low whenever VDDA is below 4.5 V |
 | CLK, RST_N | input | VDDD logic | 3.072 MHz clock, asynchronous active-low reset |
 | CODE[5:0] | input | VDDD logic | two's complement, −16 to +16, clamped beyond |
 | OUTP, OUTN | output | VDDA | VCM ± 1.00 V at full scale, into 100 pF to ground and 100 kOhm to VCM on each side |

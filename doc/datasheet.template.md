@@ -11,7 +11,7 @@ The analog part runs from 4.5 to 5.5 V on 5 V devices and the selector from 1.62
 | VDDA, VSSA | supply | 4.5 to 5.5 V | analog supply and ground |
 | VDDD | supply | 1.62 to 1.98 V | selector and switch-driver logic |
 | VREF | input | 1.200 V | reference, loaded by an amplifier input |
-| PGOOD | input | VDDD logic | low shorts the bias noise filters, high releases them |
+| PGOOD | input | VDDD logic | low shorts the bias noise filters, high releases them; low whenever VDDA is below its range |
 | CLK | input | VDDD logic | 3.072 MHz clock |
 | RST_N | input | VDDD logic | asynchronous active-low reset |
 | CODE[5:0] | input | VDDD logic | two's complement code, −16 to +16, clamped beyond |
@@ -32,7 +32,7 @@ Full scale is 8·VREF·R_fb/R_bias with both resistors of one kind, so it follow
 
 ## Using it
 
-Raise both supplies, hold RST_N low until the clock runs, and raise PGOOD once VDDA is at its final value. It may rise as early as the end of the supply ramp. bias_gen keeps its noise filters shorted for a further 80 to 130 us while the gate lines settle through their replicas, and then releases them on its own. The output is within 1 % of its final value well inside 200 us of the start of the supply ramp. Reset puts every cell in the dump state and clears both rotation pointers.
+Raise both supplies, hold RST_N low until the clock runs, and raise PGOOD once VDDA is at its final value. It may rise as early as the end of the supply ramp. Hold PGOOD low whenever VDDA is below 4.5 V, and raise it again only once VDDA is back at its final value. The hold-off timer is cleared only while PGOOD is low. If PGOOD stays high through a loss of VDDA, the filters reopen as soon as VDDA returns, before the gate lines have settled, and the output then settles only through the 177 MOhm and 100 pF filters, which fails the start-up row. bias_gen keeps its noise filters shorted for a further 80 to 130 us while the gate lines settle through their replicas, and then releases them on its own. The output is within 1 % of its final value well inside 200 us of the start of the supply ramp. Reset puts every cell in the dump state and clears both rotation pointers.
 
 A code is sampled on the rising CLK edge and reaches the switches on the following falling edge, so the selector's own edge skew never reaches the cells. The outputs sit at VDDA/2 at code 0.
 
